@@ -1,0 +1,9 @@
+* ota_fc macromodel for the ota_dc method test: 80 dB (gm = 100 uS, Rout = 100 Mohm) for small inputs, but the
+* output current is limited to 1 uA (tanh) and an exponential clamp from 2.25 V (1 pA e^((V - 2.25 V)/2 mV))
+* takes all of it near 2.278 V, so OUT can reach 2.2 V and not 2.3 V.
+.subckt ota_fc vdd vss inp inn out ibias
+Bgm vss out i = 1e-6*tanh(100*v(inp,inn))
+Rout out vss 100e6
+Bclamp out vss i = 1e-12*exp((v(out,vss)-2.25)/0.002)
+Rbias ibias vss 100e3
+.ends ota_fc

@@ -1,0 +1,3 @@
+# Bad: not TOML.
+this is a neuron, not a TOML table
+vdd: 3.3 V

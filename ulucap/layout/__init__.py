@@ -1,0 +1,1 @@
+"""Python that writes the Magic Tcl of each cell, and runs it."""

@@ -1,0 +1,86 @@
+"""The kit's device generators: one Magic cell a device variant, and the places of its terminals.
+
+A variant is drawn once by magic::gencell (nf = 1, gate contact on top, no guard ring, metal1 on every contact),
+renamed to a stable name, and read back, so that placement and wiring use the generator's own geometry."""
+
+import dataclasses
+
+from . import magic
+
+
+@dataclasses.dataclass(frozen=True)
+class Variant:
+    kind: str  # "nfet" or "pfet"
+    w: float
+    l: float
+
+    @property
+    def cell(self):
+        size = f"w{self.w:g}_l{self.l:g}".replace(".", "p")
+        return f"ota_{self.kind}_{size}"
+
+    @property
+    def device(self):
+        from ..kit import sky130
+        return sky130.NFET if self.kind == "nfet" else sky130.PFET
+
+
+@dataclasses.dataclass(frozen=True)
+class Geometry:
+    """In the variant's own coordinates, um: its box, and the metal1 of source, drain and gate."""
+
+    box: tuple
+    source: tuple
+    drain: tuple
+    gate: tuple
+    diff: tuple
+
+    @property
+    def width(self):
+        return self.box[2] - self.box[0]
+
+    @property
+    def height(self):
+        return self.box[3] - self.box[1]
+
+
+def generate_tcl(variants):
+    """Tcl that draws each variant in a scratch cell and saves it under its stable name."""
+    lines = ["drc off", "snap internal"]
+    for variant in variants:
+        scratch = f"scratch_{variant.cell}"
+        lines += [f"load {scratch} -silent", "box values 0 0 0 0",
+                  f"magic::gencell sky130::{variant.device} dev w {variant.w:g} l {variant.l:g} nf 1 m 1 "
+                  "guard 0 topc 1 botc 0 full_metal 1",
+                  f"set child [lindex [cellname list children {scratch}] 0]",
+                  f"cellname rename $child {variant.cell}",
+                  f"load {variant.cell}", f"save {variant.cell}"]
+    return "\n".join(lines)
+
+
+def _groups(rects):
+    """Rectangles that touch, merged into bounding boxes."""
+    groups = []
+    for rect in rects:
+        touching = [g for g in groups if any(_touch(rect, other) for other in g)]
+        merged = [rect] + [r for g in touching for r in g]
+        groups = [g for g in groups if g not in touching] + [merged]
+    return [tuple(f(r[i] for r in g) for i, f in enumerate((min, min, max, max))) for g in groups]
+
+
+def _touch(a, b):
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+
+
+def geometry(mag_path):
+    layers = magic.read_mag(mag_path)
+    every = [rect for rects in layers.values() for rect in rects]
+    box = tuple(f(r[i] for r in every) for i, f in enumerate((min, min, max, max)))
+    metal = sorted(_groups(layers.get("metal1", [])), key=lambda r: r[0])
+    if len(metal) != 3:
+        raise ValueError(f"{mag_path}: expected three pieces of metal1 (source, gate, drain), found {len(metal)}")
+    gate = max(metal, key=lambda r: r[3])
+    source, drain = [r for r in metal if r != gate]
+    diffs = [r for name in ("mvndiff", "mvpdiff") for r in layers.get(name, [])]
+    diff = tuple(f(r[i] for r in diffs) for i, f in enumerate((min, min, max, max)))
+    return Geometry(box, source, drain, gate, diff)

@@ -1,0 +1,94 @@
+"""Magic Tcl: a writer for boxes, paint, labels and the kit's device generators, and a runner."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from ..errors import BadInput, UlucapError
+
+GRID = 0.005  # um, Magic's internal grid at magscale 1 2
+DONE = "ULUCAP SCRIPT FINISHED"
+
+
+def snap(value):
+    """A coordinate in um on the 5 nm grid."""
+    return round(round(value / GRID) * GRID, 3)
+
+
+def um(value):
+    return f"{snap(value):.3f}um"
+
+
+class Tcl:
+    """Lines of a Magic script that draws one cell."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.lines = ["drc off", "snap internal", f"load {cell} -silent", "select top cell", "erase *"]
+
+    def box(self, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        self.lines.append(f"box values {um(x0)} {um(y0)} {um(x1)} {um(y1)}")
+
+    def paint(self, layer, x0, y0, x1, y1):
+        self.box(x0, y0, x1, y1)
+        self.lines.append(f"paint {layer}")
+
+    def label(self, text, layer, x0, y0, x1, y1, port=None):
+        """A label on LAYER over the box; with port, also a port of that index."""
+        self.box(x0, y0, x1, y1)
+        self.lines.append(f"label {text} c {layer}")
+        if port is not None:
+            self.lines.append(f"port make {port}")
+
+    def place(self, subcell, x, y, name):
+        """Place SUBCELL with the lower-left corner of its box at (x, y)."""
+        self.box(x, y, x, y)
+        self.lines += [f"getcell {subcell}", f"identify {name}", "select clear"]
+
+    def comment(self, text):
+        self.lines.append(f"# {text}")
+
+    def text(self):
+        return "\n".join(self.lines) + "\n"
+
+
+def run(script, folder, log_name):
+    """Run Tcl text in Magic with the kit's technology in FOLDER. The script must reach its end."""
+    from ..kit import sky130
+
+    if not shutil.which("magic"):
+        raise BadInput("magic is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{log_name}.tcl"
+    path.write_text("crashbackups stop\nif {[catch {\n" + script + "\n} problem]} { puts \"Error: $problem\" } "
+                    "else { puts \"\\n" + DONE + "\" }\nquit -noprompt\n")
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(sky130.magicrc()), path.name],
+                          cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    text = done.stdout + done.stderr
+    (folder / f"{log_name}.log").write_text(text)
+    if DONE not in text:
+        problem = next((line for line in text.split("\n") if line.startswith("Error")), "it stopped early")
+        raise UlucapError(f"magic failed on {path}: {problem}; see {folder / (log_name + '.log')}")
+    return text
+
+
+def read_mag(path):
+    """{layer: [(x0, y0, x1, y1) in um]} of a .mag file's own paint (uses are left out)."""
+    path = Path(path)
+    if not path.is_file():
+        raise UlucapError(f"{path} was not written")
+    text = path.read_text()
+    scale = re.search(r"^magscale (\d+) (\d+)", text, re.M)
+    unit = 0.01 * (int(scale[1]) / int(scale[2]) if scale else 1)
+    found, layer = {}, None
+    for line in text.split("\n"):
+        if line.startswith("<< "):
+            layer = line.strip("<> ").strip()
+        elif line.startswith("rect ") and layer:
+            x0, y0, x1, y1 = (int(word) * unit for word in line.split()[1:5])
+            found.setdefault(layer, []).append((round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
+    return found

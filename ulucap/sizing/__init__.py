@@ -1,0 +1,1 @@
+"""Sizing of the cells from the spec and the gm/ID tables."""

@@ -1,0 +1,307 @@
+"""Sizing of the folded-cascode OTA by gm/ID from the swept tables, and its predicted gain per corner.
+
+Topology (templates/cells/ota_fc.spice.j2): a p-channel input pair M1, M2 on the tail MT; n-channel sources M3,
+M4 that fold the pair's currents into the cascodes M5, M6; p-channel cascodes M7, M8 over the self-biased mirror
+M9, M10, whose gates sit on node m; the output is the drain of M6 and M8. The bias input IBIAS (sunk into the
+cell) feeds the diode MB1, whose units set every n-channel current; MB2 and MB3 make the p-channel bias pb; MB4
+and the weak diode MB5 make the p-channel cascode bias cp; MB6 and the weak diode MB7 the n-channel one, cn.
+
+Method (architecture section 3, Flow):
+- Currents are whole units of IBIAS/2. The tail, the folded branches and the three bias branches add up
+  within the spec's share of the current for the OTA and its bias.
+- Each device's W follows from its gm/ID target and its L through the tables (id per um of W).
+- The weak diodes are sized so that cn and cp leave the current sources and the mirror a set margin above
+  their saturation voltage.
+- At each corner the operating point is estimated from the tables (the diodes, then the folded node, the
+  mirror node and the tail), and at each output level over the membrane's swing the gain is
+  gm1 * (Rup || Rdown), with Rdown = ro6 + (1 + (gm6 + gmb6) ro6)(ro4 || ro2) and
+  Rup = ro8 + (1 + (gm8 + gmb8) ro8) ro10.
+- L of the cascodes and of the current sources, and the folded-branch current, are chosen among a list of
+  candidates: the least gain over the swing holds the floor (60 dB, plus a model margin) at every corner, and
+  the leak time constant tau = (A0 + 1)(C_f/C_s) T_ck at tt, with A0 the harmonic mean of the gain over the
+  swing, comes nearest the spec's request (design review case 1 of the second review; Razavi, "Imperfections").
+  A request more than 10 % away from every candidate is refused, naming the binding constraint.
+"""
+
+import itertools
+import math
+
+import numpy as np
+
+from ..errors import Infeasible, UlucapError
+from ..kit import sky130
+from ..tables import Table
+
+GAIN_FLOOR_DB = 60.0      # ota_gain of the specification
+MODEL_MARGIN_DB = 3.0     # the tables' prediction must clear the floor by this much
+TAU_TOLERANCE = 0.10      # the predicted leak time constant against the request
+LEVELS = 12               # output levels over the swing, ends included
+
+GM_ID = {"source": 8.0, "pair": 18.0, "cascode": 12.0, "top": 8.0}   # 1/V
+L_PAIR = 1.0
+L_WEAK = 4.0              # the weak diodes MB5 and MB7
+W_MAX = 20.0              # um of one unit
+W_MIN = 0.6               # um; below the layout's smallest drawn unit
+SAT_MARGIN = 0.20         # V above vdsat for the current sources under the cascodes
+L_CASCODE = (0.8, 1.0, 1.5, 2.0, 3.0)
+L_SOURCE = (1.0, 2.0, 3.0)
+FOLD_UNITS = (1, 2, 3)    # folded-branch current in units of IBIAS/2
+TAIL_UNITS = 8            # tail current in units of IBIAS/2
+PAIR_UNITS = 2            # units of each input device (ABBA)
+
+
+class Tables:
+    def __init__(self, folder):
+        self.folder = folder
+        self.cache = {}
+
+    def __call__(self, kind, process):
+        key = (kind, process)
+        if key not in self.cache:
+            self.cache[key] = Table.load(self.folder, kind, process)
+        return self.cache[key]
+
+
+def _round_w(w):
+    return round(max(W_MIN, w) * 20) / 20  # 0.05 um
+
+
+def _w_for(table, gm_id, current, l, vds, vsb=0.0):
+    """W (um) that carries CURRENT at the VGS where gm/ID = GM_ID."""
+    vgs = table.vgs_for("gm_id", gm_id, l, vds, vsb)
+    return current / table.lookup("id", l, vgs, vds, vsb)
+
+
+def _vgs(table, current, w, l, vds, vsb=0.0):
+    return table.vgs_for("id", current / w, l, vds, vsb)
+
+
+def _diode(table, current, w, l):
+    """VGS of a diode at CURRENT (VDS = VGS)."""
+    v = 1.0
+    for _ in range(6):
+        v = _vgs(table, current, w, l, v)
+    return v
+
+
+def candidate_devices(spec, tables, l_cascode_n, l_cascode_p, l_source, fold_units):
+    """The device list of one candidate, sized at tt and nominal supply."""
+    n, p = tables("nfet", "tt"), tables("pfet", "tt")
+    unit = spec.ibias / 2
+    i_tail, i_fold = TAIL_UNITS * unit, fold_units * unit
+    source_units = TAIL_UNITS // 2 + fold_units
+    w_ns = _round_w(_w_for(n, GM_ID["source"], unit, l_source, 0.5))
+    w_ps = _round_w(_w_for(p, GM_ID["source"], unit, l_source, 0.6))
+    w_pair = _round_w(_w_for(p, GM_ID["pair"], i_tail / 2 / PAIR_UNITS, L_PAIR, 1.5, 0.8))
+    w_nc = _round_w(_w_for(n, GM_ID["cascode"], i_fold, l_cascode_n, 1.0, 0.4))
+    w_pc = _round_w(_w_for(p, GM_ID["cascode"], i_fold, l_cascode_p, 0.6, 0.4))
+    w_top = _round_w(_w_for(p, GM_ID["top"], i_fold, l_source, 0.4))
+    # cn: the cascode's VGS above the source's vdsat plus margin; cp: the mirror's vdsat plus margin below VDD
+    # beside the p-cascode's VSG.
+    vgs_src = _diode(n, unit, w_ns, l_source)
+    vdsat_src = n.lookup("vdsat", l_source, vgs_src, 0.5, 0.0)
+    f_target = vdsat_src + SAT_MARGIN
+    vgs_nc = _vgs(n, i_fold, w_nc, l_cascode_n, 1.0, f_target)
+    w_b7 = _round_w(unit / n.lookup("id", L_WEAK, f_target + vgs_nc, f_target + vgs_nc, 0.0))
+    vsg_top = _vgs(p, i_fold, w_top, l_source, 0.4)
+    vdsat_top = p.lookup("vdsat", l_source, vsg_top, 0.4, 0.0)
+    sd_top = vdsat_top + SAT_MARGIN
+    vsg_pc = _vgs(p, i_fold, w_pc, l_cascode_p, 0.6, sd_top)
+    w_b5 = _round_w(unit / p.lookup("id", L_WEAK, sd_top + vsg_pc, sd_top + vsg_pc, 0.0))
+    D = lambda name, kind, w, l, m, d, g, s: dict(name=name, kind=kind, w=w, l=l, m=m, d=d, g=g, s=s,
+                                                  b="VDD" if kind == "pfet" else "VSS")
+    return [
+        D("MB1", "nfet", w_ns, l_source, 2, "IBIAS", "IBIAS", "VSS"),
+        D("MB2", "nfet", w_ns, l_source, 1, "pb", "IBIAS", "VSS"),
+        D("MB3", "pfet", w_ps, l_source, 1, "pb", "pb", "VDD"),
+        D("MB4", "nfet", w_ns, l_source, 1, "cp", "IBIAS", "VSS"),
+        D("MB5", "pfet", w_b5, L_WEAK, 1, "cp", "cp", "VDD"),
+        D("MB6", "pfet", w_ps, l_source, 1, "cn", "pb", "VDD"),
+        D("MB7", "nfet", w_b7, L_WEAK, 1, "cn", "cn", "VSS"),
+        D("MT", "pfet", w_ps, l_source, TAIL_UNITS, "tail", "pb", "VDD"),
+        D("M1", "pfet", w_pair, L_PAIR, PAIR_UNITS, "f1", "INP", "tail"),
+        D("M2", "pfet", w_pair, L_PAIR, PAIR_UNITS, "f2", "INN", "tail"),
+        D("M3", "nfet", w_ns, l_source, source_units, "f1", "IBIAS", "VSS"),
+        D("M4", "nfet", w_ns, l_source, source_units, "f2", "IBIAS", "VSS"),
+        D("M5", "nfet", w_nc, l_cascode_n, 1, "m", "cn", "f1"),
+        D("M6", "nfet", w_nc, l_cascode_n, 1, "OUT", "cn", "f2"),
+        D("M7", "pfet", w_pc, l_cascode_p, 1, "m", "cp", "p1"),
+        D("M8", "pfet", w_pc, l_cascode_p, 1, "OUT", "cp", "p2"),
+        D("M9", "pfet", w_top, l_source, 1, "p1", "m", "VDD"),
+        D("M10", "pfet", w_top, l_source, 1, "p2", "m", "VDD"),
+    ]
+
+
+def currents(spec, fold_units):
+    unit = spec.ibias / 2
+    tail, fold = TAIL_UNITS * unit, fold_units * unit
+    bias = spec.ibias + 3 * unit
+    return {"unit": unit, "tail": tail, "fold": fold, "bias": bias, "total": bias + tail + 2 * fold}
+
+
+def levels(spec):
+    return [float(v) for v in np.linspace(spec.swing_low, spec.swing_high, LEVELS)]
+
+
+def predict_gain(spec, tables, devices, corner):
+    """Gain (V/V) at each output level at CORNER (a name of the kit's CORNERS), from the tables."""
+    facts = sky130.CORNERS[corner]
+    vdd, process = facts["vdd"], facts["process"]
+    n, p = tables("nfet", process), tables("pfet", process)
+    d = {x["name"]: x for x in devices}
+    W = lambda name: d[name]["w"] * d[name]["m"]
+    L = lambda name: d[name]["l"]
+    unit = spec.ibias / 2
+    i_fold = currents(spec, _fold_units(d))["fold"]
+    i_half = TAIL_UNITS * unit / 2
+    vbn = _diode(n, unit * d["MB1"]["m"], W("MB1"), L("MB1"))
+    cn = _diode(n, unit, W("MB7"), L("MB7"))
+    cp = vdd - _diode(p, unit, W("MB5"), L("MB5"))
+    vsg_tail_bias = _diode(p, unit, W("MB3"), L("MB3"))
+    # Folded node f: M5 carries i_fold with its gate at cn.
+    f, m, p1 = 0.3, vdd - 1.2, vdd - 0.4
+    for _ in range(8):
+        f = cn - _vgs(n, i_fold, W("M5"), L("M5"), max(0.05, m - f), min(1.2, f))
+        p1 = cp + _vgs(p, i_fold, W("M7"), L("M7"), max(0.05, p1 - m), min(1.2, vdd - p1))
+        m = vdd - _vgs(p, i_fold, W("M9"), L("M9"), max(0.05, vdd - p1))
+    tail = spec.vcm + 1.0
+    for _ in range(8):
+        tail = spec.vcm + _vgs(p, i_half, W("M1"), L("M1"), max(0.05, tail - f), min(1.8, vdd - tail))
+    # Small-signal values at each output level.
+    gains = []
+    vsb_pair = min(1.8, vdd - tail)
+    vsg_pair = tail - spec.vcm
+    gm1 = p.lookup("gm", L("M1"), vsg_pair, tail - f, vsb_pair) * W("M1")
+    gds2 = p.lookup("gds", L("M2"), vsg_pair, tail - f, vsb_pair) * W("M2")
+    gds4 = n.lookup("gds", L("M4"), vbn, f, 0.0) * W("M4")
+    vsg10 = vdd - m
+    for vo in levels(spec):
+        vgs6, vds6 = cn - f, vo - f
+        gm6 = n.lookup("gm", L("M6"), vgs6, vds6, f) * W("M6")
+        gmb6 = n.lookup("gmb", L("M6"), vgs6, vds6, f) * W("M6")
+        gds6 = n.lookup("gds", L("M6"), vgs6, vds6, f) * W("M6")
+        vsg8, vsd8 = p1 - cp, p1 - vo
+        if vsd8 < 0.05 or vds6 < 0.05:
+            gains.append(1.0)  # the output has left the range where both cascodes conduct
+            continue
+        gm8 = p.lookup("gm", L("M8"), vsg8, vsd8, vdd - p1) * W("M8")
+        gmb8 = p.lookup("gmb", L("M8"), vsg8, vsd8, vdd - p1) * W("M8")
+        gds8 = p.lookup("gds", L("M8"), vsg8, vsd8, vdd - p1) * W("M8")
+        gds10 = p.lookup("gds", L("M10"), vsg10, vdd - p1, 0.0) * W("M10")
+        ro6, ro8, r_low, ro10 = 1 / gds6, 1 / gds8, 1 / (gds4 + gds2), 1 / gds10
+        down = ro6 + (1 + (gm6 + gmb6) * ro6) * r_low
+        up = ro8 + (1 + (gm8 + gmb8) * ro8) * ro10
+        gains.append(gm1 * up * down / (up + down))
+    point = {"vbn": vbn, "cn": cn, "cp": cp, "pb": vdd - vsg_tail_bias, "f": f, "m": m, "p1": p1, "tail": tail}
+    return gains, point
+
+
+def _fold_units(d):
+    return d["M3"]["m"] - TAIL_UNITS // 2
+
+
+def db(gain):
+    return 20 * math.log10(gain)
+
+
+def tau_for(spec, a0):
+    """The finite-gain leak time constant (Razavi, "Imperfections"), with C_r = C_p = 0 until the integrator is laid out."""
+    return (a0 + 1) / spec.weight / spec.fclk
+
+
+def a0_for(spec, tau):
+    return tau * spec.weight * spec.fclk - 1
+
+
+def evaluate(spec, tables, choice):
+    devices = candidate_devices(spec, tables, *choice)
+    per_corner, points = {}, {}
+    for corner in sky130.CORNERS:
+        gains, point = predict_gain(spec, tables, devices, corner)
+        per_corner[corner] = gains
+        points[corner] = point
+    tt = per_corner["tt"]
+    a0 = len(tt) / sum(1 / g for g in tt)   # harmonic mean: the leak adds 1/(A0+1) per cycle
+    least = {corner: db(min(g)) for corner, g in per_corner.items()}
+    return {"choice": choice, "devices": devices, "gains": per_corner, "least_db": least, "a0_tt": a0,
+            "tau": tau_for(spec, a0), "points": points}
+
+
+def size(spec, folder):
+    """The sized OTA of SPEC as a design dict (design.json); Infeasible names the binding constraint."""
+    tables = Tables(folder)
+    need_a0 = a0_for(spec, spec.tau_leak)
+    floor = 10 ** (GAIN_FLOOR_DB / 20)
+    if need_a0 < floor:
+        raise Infeasible(f"integrator.tau_leak = {spec.tau_leak * 1e3:g} ms needs A0 = {need_a0:.0f} "
+                         f"({db(max(need_a0, 1)):.1f} dB) at tt, below the {GAIN_FLOOR_DB:g} dB floor of ota_gain; "
+                         f"the shortest leak the floor allows is {tau_for(spec, floor) * 1e3:.1f} ms")
+    fitting = [u for u in FOLD_UNITS if currents(spec, u)["total"] <= spec.ota_current * (1 + 1e-9)]
+    if not fitting:
+        least = currents(spec, FOLD_UNITS[0])["total"]
+        raise Infeasible(f"current budget: the OTA and its bias need at least {least * 1e6:.2f} uA "
+                         f"(tail {TAIL_UNITS} and folds {FOLD_UNITS[0]} units of IBIAS/2); "
+                         f"budget.ota_current gives {spec.ota_current * 1e6:.2f} uA")
+    results = []
+    for choice in itertools.product(L_CASCODE, L_CASCODE, L_SOURCE, fitting):
+        try:
+            results.append(evaluate(spec, tables, choice))
+        except Infeasible:
+            continue  # a candidate whose operating point leaves the tables
+    if not results:
+        raise Infeasible("no candidate OTA has an operating point inside the tables at every corner")
+    holding = [r for r in results if min(r["least_db"].values()) >= GAIN_FLOOR_DB + MODEL_MARGIN_DB]
+    if not holding:
+        best = max(results, key=lambda r: min(r["least_db"].values()))
+        corner = min(best["least_db"], key=best["least_db"].get)
+        raise Infeasible(f"ota_gain: the best candidate keeps only {best['least_db'][corner]:.1f} dB at {corner} "
+                         f"over the swing, short of {GAIN_FLOOR_DB + MODEL_MARGIN_DB:g} dB "
+                         f"(the {GAIN_FLOOR_DB:g} dB floor and a {MODEL_MARGIN_DB:g} dB model margin) "
+                         f"within budget.ota_current = {spec.ota_current * 1e6:.2f} uA")
+    best = min(holding, key=lambda r: (abs(math.log(r["tau"] / spec.tau_leak)), currents(spec, r["choice"][3])["total"]))
+    miss = best["tau"] / spec.tau_leak - 1
+    if abs(miss) > TAU_TOLERANCE:
+        low = min(holding, key=lambda r: r["tau"])
+        high = max(holding, key=lambda r: r["tau"])
+        raise Infeasible(f"integrator.tau_leak = {spec.tau_leak * 1e3:g} ms needs A0 = {need_a0:.0f} at tt; "
+                         f"the candidates that hold {GAIN_FLOOR_DB + MODEL_MARGIN_DB:g} dB at every corner give "
+                         f"{low['tau'] * 1e3:.1f} ms to {high['tau'] * 1e3:.1f} ms; the nearest misses by {100 * miss:+.0f} %")
+    return design(spec, best, miss)
+
+
+def design(spec, best, miss):
+    l_nc, l_pc, l_src, fold = best["choice"]
+    return {
+        "point": spec.name, "kit": sky130.NAME, "spec": spec.as_dict(),
+        "vdd": spec.vdd, "vcm": spec.vcm, "ibias": spec.ibias, "c_load": spec.c_load,
+        "swing_low": spec.swing_low, "swing_high": spec.swing_high, "levels": levels(spec),
+        "choice": {"l_cascode_n": l_nc, "l_cascode_p": l_pc, "l_source": l_src, "fold_units": fold,
+                   "tail_units": TAIL_UNITS, "pair_units": PAIR_UNITS},
+        "currents": currents(spec, fold),
+        "devices": best["devices"],
+        "predicted_gain_db": {c: round(v, 2) for c, v in best["least_db"].items()},
+        "predicted_gain_db_levels": {c: [round(db(g), 2) for g in gains] for c, gains in best["gains"].items()},
+        "predicted_a0_tt": best["a0_tt"],
+        "predicted_tau_leak": best["tau"],
+        "tau_leak_miss_pct": 100 * miss,
+        "operating_points": best["points"],
+        "notes": ["tau_leak from Razavi's form (C_r = C_p = 0): the integrator is not laid out yet",
+                  "A0 at tt is the harmonic mean of the gain over the membrane swing"],
+    }
+
+
+def report(design):
+    lines = [f"ota_fc for point {design['point']}: tail {design['currents']['tail'] * 1e6:.2f} uA, "
+             f"folds {design['currents']['fold'] * 1e6:.2f} uA each, bias {design['currents']['bias'] * 1e6:.2f} uA, "
+             f"total {design['currents']['total'] * 1e6:.2f} uA"]
+    for corner, gain in design["predicted_gain_db"].items():
+        lines.append(f"  predicted least gain over {design['swing_low']:.3f} V to {design['swing_high']:.3f} V at {corner}: {gain:.1f} dB")
+    lines.append(f"  predicted A0 at tt (harmonic mean over the swing): {design['predicted_a0_tt']:.0f} "
+                 f"({db(design['predicted_a0_tt']):.1f} dB); leak tau {design['predicted_tau_leak'] * 1e3:.1f} ms "
+                 f"against the requested {design['spec']['tau_leak'] * 1e3:g} ms ({design['tau_leak_miss_pct']:+.1f} %)")
+    return lines
+
+
+def bench_context(design, netlist_path):
+    return {"model_lib": str(sky130.model_lib()), "netlist": str(netlist_path), "vcm": design["vcm"],
+            "ibias": design["ibias"], "c_load": design["c_load"], "levels": design["levels"]}

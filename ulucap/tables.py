@@ -1,0 +1,410 @@
+"""gm/ID tables of the kit's 3.3 V devices: the ngspice sweep, its parser, the .npz files and their loader.
+
+`ulucap tables` sweeps the nfet and the pfet (kit.NFET, kit.PFET) over VGS, VDS, VSB and a list of L at the
+processes of kit.TABLE_CORNERS, each at its own temperature. One ngspice run covers one device at one process:
+a nested .dc of VGS (inner) and VDS (outer), with VSB and L looped inside the .control block (alter, and
+alterparam with reset, so that the kit's L bin and its L-dependent parameters are set anew for each L).
+
+Sign convention. Both devices read the same way, with positive voltages. For the nfet VGS, VDS and VSB are
+V_GS, V_DS and V_SB. For the pfet they are V_SG, V_SD and V_BS; the deck drives the pfet with the negated
+voltages, source at 0 V. id is the drain current that flows from drain to source in the nfet and from source to
+drain in the pfet, so it is positive for both. ngspice's BSIM4 reports the pfet's id, gm, gds, gmbs, vth and
+vdsat in this frame already (positive in saturation), so they are stored as reported.
+
+Capacitances include the overlap terms. ngspice reports the intrinsic cgg and the intrinsic transcapacitances
+cgs = dQg/dVs and cgd = dQg/dVd (negative), and the overlaps cgso, cgdo, cgbo apart. The table stores
+cgg = cgg + cgso + cgdo + cgbo, cgs = cgso - cgs and cgd = cgdo - cgd, all positive.
+
+Units. id in A/um; gm, gds and gmb in S/um; cgg, cgs and cgd in F/um: per um of W, swept at the reference
+W (W_REF um, nf=1). vth and vdsat in V. Each quantity is shaped (nL, nVSB, nVGS, nVDS); axes in um and V.
+"""
+
+import datetime
+import json
+import math
+import os
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+import numpy as np
+from scipy.interpolate import RegularGridInterpolator
+
+from . import kit as kits
+from . import ngspice
+from .errors import BadInput, Infeasible, UlucapError
+
+QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "vth", "vdsat")
+UNITS = {"id": "A/um", "gm": "S/um", "gds": "S/um", "gmb": "S/um", "cgg": "F/um", "cgs": "F/um", "cgd": "F/um",
+         "vth": "V", "vdsat": "V"}
+DERIVED = ("gm_id",)  # gm/id in 1/V
+# vgs_for takes the highest-VGS crossing for these (they fall with VGS above weak inversion), the lowest for the rest.
+FALLING = ("gm_id",)
+# The operating-point values that the deck writes after v(d) and v(b), in this order.
+ASK = ("l", "id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo", "vth", "vdsat")
+DEVICES = ("nfet", "pfet")
+AXES = ("l", "vsb", "vgs", "vds")
+
+W_REF = 10.0  # um, nf=1
+GRID_TOL = 1e-6  # V: how far a swept voltage that ngspice writes may sit from its grid point
+TEMPLATES = Path(__file__).parent / "templates"
+SWEEP = "sweep.txt"
+
+
+def _steps(start, stop, step):
+    count = round((stop - start) / step) + 1
+    return tuple(round(start + k * step, 6) for k in range(count))
+
+
+@dataclass(frozen=True)
+class Grid:
+    """The sweep grid: VGS and VDS evenly spaced (the .dc needs it), VSB and L increasing lists; V and um."""
+    vgs: tuple
+    vds: tuple
+    vsb: tuple
+    l: tuple
+    processes: tuple
+
+    def points(self):
+        return len(self.vgs) * len(self.vds) * len(self.vsb) * len(self.l)
+
+    def shape(self):
+        return (len(self.l), len(self.vsb), len(self.vgs), len(self.vds))
+
+
+# Full grid: 0.05 V steps in VGS and VDS. Reduced grid: the committed test table (tests/cases/tables).
+FULL = Grid(vgs=_steps(0.0, 3.6, 0.05), vds=_steps(0.05, 3.6, 0.05), vsb=(0.0, 0.3, 0.6, 0.9, 1.2),
+            l=(0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0), processes=("tt", "ss", "ff"))
+REDUCED = Grid(vgs=_steps(0.0, 3.6, 0.3), vds=_steps(0.3, 3.3, 0.6), vsb=(0.0, 0.3, 0.9), l=(0.5, 1.0, 2.0),
+               processes=("tt", "ss", "ff"))
+
+
+def _even(values, axis):
+    steps = np.diff(values)
+    if len(values) < 2 or np.any(steps <= 0) or np.ptp(steps) > GRID_TOL:
+        raise BadInput(f"the {axis} grid must rise in even steps for the nested .dc; it is {values}")
+    return float(steps[0])
+
+
+def _num(value):
+    return f"{value + 0.0:.6g}"
+
+
+def cell(kit, device):
+    """The kit's device name of DEVICE ("nfet" or "pfet")."""
+    if device not in DEVICES:
+        raise BadInput(f"device {device!r} is not known; the devices are {', '.join(DEVICES)}")
+    return kit.NFET if device == "nfet" else kit.PFET
+
+
+def _sign(device):
+    return 1.0 if device == "nfet" else -1.0
+
+
+def vectors(kit, device):
+    """The vectors that the deck writes after the sweep scale (the gate voltage)."""
+    return ["v(d)", "v(b)"] + [f"@m.xm1.m{cell(kit, device)}[{name}]" for name in ASK]
+
+
+def deck(kit, device, process, grid):
+    """The ngspice deck (text) that sweeps DEVICE at PROCESS over GRID."""
+    if process not in kit.TABLE_CORNERS:
+        raise BadInput(f"process {process!r} has no table temperature in kit {kit.NAME}; "
+                       f"it has {', '.join(kit.TABLE_CORNERS)}")
+    sign = _sign(device)
+    step_gs, step_ds = _even(grid.vgs, "VGS"), _even(grid.vds, "VDS")
+    convention = ("nfet: VGS, VDS, VSB are V_GS, V_DS, V_SB." if device == "nfet" else
+                  "pfet driven with negated voltages: VGS = V_SG, VDS = V_SD, VSB = V_BS.")
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                             keep_trailing_newline=True)
+    return env.get_template("tables/sweep.sp.j2").render(
+        device=device, cell=cell(kit, device), process=process, temp=kit.TABLE_CORNERS[process],
+        model_lib=kit.model_lib(), w_ref=_num(W_REF), convention=convention, l=[_num(x) for x in grid.l],
+        vgs=[_num(sign * grid.vgs[0]), _num(sign * grid.vgs[-1]), _num(sign * step_gs)],
+        vds=[_num(sign * grid.vds[0]), _num(sign * grid.vds[-1]), _num(sign * step_ds)],
+        vb=[_num(-sign * v) for v in grid.vsb], vectors=vectors(kit, device))
+
+
+def parse_sweep(text, grid, kit, device, where):
+    """{quantity: array shaped grid.shape()} from the file that the deck's wrdata wrote for DEVICE.
+
+    The file holds one block for each L (outer) and VSB (inner): a header line naming the columns, then
+    nVGS x nVDS rows with VGS running fastest. A block too many or too few, a missing or extra column, a row
+    count that is not nVGS x nVDS, a value that is not a finite number, or a swept voltage or L off its grid
+    point raises UlucapError naming WHERE and the line."""
+    want = ["v-sweep"] + [name.lower() for name in vectors(kit, device)]
+    blocks = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == "v-sweep" or not blocks:
+            head = [name.lower() for name in fields]
+            if head != want:
+                missing = [name for name in want if name not in head]
+                raise UlucapError(f"{where} line {number}: columns {' '.join(fields)} are not {' '.join(want)}"
+                                  + (f"; missing {', '.join(missing)}" if missing else ""))
+            blocks.append((number, []))
+        elif len(fields) != len(want):
+            raise UlucapError(f"{where} line {number}: {len(fields)} fields, not {len(want)}")
+        else:
+            blocks[-1][1].append((number, fields))
+    nl, nv = len(grid.l), len(grid.vsb)
+    if len(blocks) != nl * nv:
+        raise UlucapError(f"{where}: {len(blocks)} sweep blocks, the grid has {nl} L x {nv} VSB = {nl * nv}")
+    rows = len(grid.vgs) * len(grid.vds)
+    for number, block in blocks:
+        if len(block) != rows:
+            raise UlucapError(f"{where} line {number}: the block has {len(block)} rows, the grid has "
+                              f"{len(grid.vgs)} VGS x {len(grid.vds)} VDS = {rows}")
+    lines = [number for _, block in blocks for number, _ in block]
+    try:
+        data = np.array([fields for _, block in blocks for _, fields in block], dtype=float)
+    except ValueError as error:
+        raise UlucapError(f"{where}: a value is not a number ({error})") from None
+    bad = ~np.isfinite(data)
+    if bad.any():
+        raise UlucapError(f"{where} line {lines[np.argwhere(bad)[0][0]]}: a value is not finite (NaN or inf)")
+    sign = _sign(device)
+    shape = (nl, nv, len(grid.vds), len(grid.vgs), len(want))
+    cube = data.reshape(shape).transpose(0, 1, 3, 2, 4)  # -> (L, VSB, VGS, VDS, column)
+    column = {name: cube[..., k] for k, name in enumerate(["vg", "vd", "vb"] + list(ASK))}
+    line = np.array(lines).reshape(shape[:4]).transpose(0, 1, 3, 2)
+    expect = {"vg": sign * np.array(grid.vgs)[None, None, :, None],
+              "vd": sign * np.array(grid.vds)[None, None, None, :],
+              "vb": -sign * np.array(grid.vsb)[None, :, None, None],
+              "l": 1e-6 * np.array(grid.l)[:, None, None, None]}
+    for name, value in expect.items():
+        tol = GRID_TOL if name != "l" else 1e-6 * GRID_TOL
+        value = np.broadcast_to(value, column[name].shape)
+        off = np.abs(column[name] - value)
+        if off.max() > tol:
+            at = np.unravel_index(np.argmax(off), off.shape)
+            raise UlucapError(f"{where} line {line[at]}: {name} = {column[name][at]:.6g}, the grid point is "
+                              f"{value[at]:.6g}; the rows are not in grid order")
+    return {
+        "id": column["id"] / W_REF, "gm": column["gm"] / W_REF, "gds": column["gds"] / W_REF,
+        "gmb": column["gmbs"] / W_REF,
+        "cgg": (column["cgg"] + column["cgso"] + column["cgdo"] + column["cgbo"]) / W_REF,
+        "cgs": (column["cgso"] - column["cgs"]) / W_REF, "cgd": (column["cgdo"] - column["cgd"]) / W_REF,
+        "vth": column["vth"].copy(), "vdsat": column["vdsat"].copy(),
+    }
+
+
+def sweep(kit, device, process, grid, folder):
+    """Run the sweep of DEVICE at PROCESS in FOLDER; {quantity: array shaped grid.shape()}.
+
+    The sweep output is removed once it has been read; deck.sp and deck.log stay. On a failure all stay."""
+    folder = Path(folder)
+    output = folder / SWEEP
+    output.unlink(missing_ok=True)  # wrdata appends, and an old file must never be read as new
+    ngspice.run(deck(kit, device, process, grid), folder, kit.spiceinit_lines())
+    if not output.is_file():
+        raise UlucapError(f"ngspice wrote no {output}; see {folder / 'deck.log'}")
+    found = parse_sweep(output.read_text(), grid, kit, device, str(output))
+    if np.any(found["id"] <= 0):
+        at = tuple(np.argwhere(found["id"] <= 0)[0])
+        raise UlucapError(f"{device} {process}: id = {found['id'][at]:.3g} A/um is not positive at "
+                          f"L={grid.l[at[0]]}, VSB={grid.vsb[at[1]]}, VGS={grid.vgs[at[2]]}, "
+                          f"VDS={grid.vds[at[3]]}; a sign or a terminal is wrong; see {output}")
+    output.unlink()
+    return found
+
+
+def _write_atomic(path, write):
+    path = Path(path)
+    temporary = path.with_name(path.name + ".tmp")
+    write(temporary)
+    os.replace(temporary, path)
+
+
+def save(out, kit, grid, results):
+    """Write {device}_{process}.npz for each result, then index.json, into OUT, each through a temporary name."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    files = {}
+    for (device, process), found in sorted(results.items()):
+        name = f"{device}_{process}.npz"
+        arrays = {axis: np.array(getattr(grid, axis)) for axis in AXES}
+        arrays.update(found)
+        arrays.update(kit=np.array(kit.NAME), cell=np.array(cell(kit, device)), device=np.array(device),
+                      process=np.array(process), temp_c=np.array(float(kit.TABLE_CORNERS[process])),
+                      w_ref_um=np.array(W_REF))
+
+        def write(path, arrays=arrays):
+            with open(path, "wb") as handle:
+                np.savez_compressed(handle, **arrays)
+        _write_atomic(out / name, write)
+        files[f"{device}_{process}"] = name
+    index = {
+        "generated_by": "ulucap tables" + (" --reduced" if grid == REDUCED else ""),
+        "date": datetime.date.today().isoformat(),
+        "kit": kit.NAME,
+        "devices": {device: cell(kit, device) for device in DEVICES},
+        "w_ref_um": W_REF, "nf": 1,
+        "corners": {process: {"temp_c": kit.TABLE_CORNERS[process]} for process in grid.processes},
+        "axes": list(AXES),
+        "grids": {"l": list(grid.l), "vsb": list(grid.vsb), "vgs": list(grid.vgs), "vds": list(grid.vds)},
+        "grid_units": {"l": "um", "vsb": "V", "vgs": "V", "vds": "V"},
+        "quantities": {q: UNITS[q] for q in QUANTITIES},
+        "sign_convention": "pfet: VGS = V_SG, VDS = V_SD, VSB = V_BS; id, gm, gds, gmb, vth, vdsat positive in "
+                           "saturation for both devices",
+        "capacitances": "cgg = cgg + cgso + cgdo + cgbo; cgs = cgso - dQg/dVs; cgd = cgdo - dQg/dVd",
+        "files": files,
+    }
+    _write_atomic(out / "index.json", lambda path: path.write_text(json.dumps(index, indent=1) + "\n"))
+    return index
+
+
+def _timed(kit, device, process, grid, folder):
+    start = time.monotonic()
+    found = sweep(kit, device, process, grid, folder)
+    return found, time.monotonic() - start
+
+
+def main(args):
+    kit = kits.get(args.kit)
+    grid = REDUCED if args.reduced else FULL
+    jobs = args.jobs if args.jobs is not None else min(3, os.cpu_count() or 1)
+    if jobs < 1:
+        raise BadInput(f"--jobs must be 1 or more, not {jobs}")
+    out = Path(args.out)
+    ngspice.executable()
+    kit.model_lib()
+    runs = [(device, process) for process in grid.processes for device in DEVICES]
+    start = time.monotonic()
+    results, errors = {}, []
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {run: pool.submit(_timed, kit, *run, grid, out / "runs" / f"{run[0]}_{run[1]}") for run in runs}
+        for run, future in futures.items():
+            try:
+                results[run], seconds = future.result()
+                print(f"ulucap tables: {run[0]} {run[1]}: {grid.points()} points in {seconds:.1f} s")
+            except UlucapError as error:
+                errors.append(error)
+    if errors:
+        raise UlucapError(f"{len(errors)} of {len(runs)} sweeps failed; the first: {errors[0]}")
+    save(out, kit, grid, results)
+    print(f"ulucap tables: {len(runs)} runs, {jobs} at once, {time.monotonic() - start:.1f} s; wrote {out}")
+
+
+class OutsideTable(UlucapError):
+    """A look-up at a point outside the table's grid."""
+
+
+class Table:
+    """One device at one process, read from FOLDER/{device}_{process}.npz, interpolated linearly."""
+
+    def __init__(self, arrays, device, process, where):
+        self.device, self.process, self.where = device, process, where
+        self.grid = {axis: np.asarray(arrays[axis], dtype=float) for axis in AXES}
+        self.data = {q: np.asarray(arrays[q], dtype=float) for q in QUANTITIES}
+        self.temp_c = float(arrays["temp_c"])
+        self.w_ref_um = float(arrays["w_ref_um"])
+        self._axes = tuple(self.grid[axis] for axis in AXES)
+        self._low = np.array([axis[0] for axis in self._axes])
+        self._high = np.array([axis[-1] for axis in self._axes])
+        self._interp = {}
+
+    @classmethod
+    def load(cls, folder, device, process):
+        """The table of DEVICE ("nfet" or "pfet") at PROCESS; a missing, garbled or incomplete file raises."""
+        if device not in DEVICES:
+            raise BadInput(f"device {device!r} is not known; the devices are {', '.join(DEVICES)}")
+        path = Path(folder) / f"{device}_{process}.npz"
+        if not path.is_file():
+            raise BadInput(f"no table {path}; `ulucap tables --out {folder}` writes it")
+        try:
+            with np.load(path, allow_pickle=False) as npz:
+                arrays = {name: npz[name] for name in npz.files}
+        except Exception as error:  # zip, pickle and format errors all mean an unreadable table
+            raise BadInput(f"table {path} cannot be read: {type(error).__name__}: {error}") from None
+        meta = ("device", "process", "temp_c", "w_ref_um")
+        missing = [name for name in AXES + QUANTITIES + meta if name not in arrays]
+        if missing:
+            raise BadInput(f"table {path} lacks {', '.join(missing)}")
+        if str(arrays["device"]) != device or str(arrays["process"]) != process:
+            raise BadInput(f"table {path} holds {arrays['device']} at {arrays['process']}, not {device} at {process}")
+        shape = tuple(len(arrays[axis]) for axis in AXES)
+        for axis in AXES:
+            values = arrays[axis]
+            if values.ndim != 1 or len(values) < 2 or not np.all(np.diff(values) > 0):
+                raise BadInput(f"table {path}: the {axis} grid is not an increasing list of two or more")
+        for q in QUANTITIES:
+            if arrays[q].shape != shape:
+                raise BadInput(f"table {path}: {q} is shaped {arrays[q].shape}, the grids make {shape}")
+            if not np.all(np.isfinite(arrays[q])):
+                raise BadInput(f"table {path}: {q} holds a value that is not finite")
+        return cls(arrays, device, process, str(path))
+
+    def _interpolator(self, name):
+        found = self._interp.get(name)
+        if found is None:
+            found = self._interp[name] = RegularGridInterpolator(self._axes, self.data[name], method="linear",
+                                                                 bounds_error=True)
+        return found
+
+    def lookup(self, name, l, vgs, vds, vsb):
+        """NAME (one of QUANTITIES, or gm_id) at L (um), VGS, VDS, VSB (V); scalars give a float, arrays
+        broadcast to an array. A point outside the grid raises OutsideTable naming the axis."""
+        if name == "gm_id":
+            return self.gm_id(l, vgs, vds, vsb)
+        if name not in QUANTITIES:
+            raise BadInput(f"table quantity {name!r} is not known; the quantities are "
+                           f"{', '.join(QUANTITIES + DERIVED)}")
+        if all(np.ndim(x) == 0 for x in (l, vsb, vgs, vds)):
+            point = np.array((l, vsb, vgs, vds), dtype=float)
+        else:
+            point = np.stack(np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (l, vsb, vgs, vds))), -1)
+        outside = (point < self._low) | (point > self._high)
+        if outside.any():
+            k = int(np.argwhere(outside)[0][-1])
+            values = point[..., k]
+            raise OutsideTable(f"{self.where}: {AXES[k]} = {values.min():g} to {values.max():g} lies outside the "
+                               f"table's {self._low[k]:g} to {self._high[k]:g}")
+        value = self._interpolator(name)(point).reshape(point.shape[:-1])
+        return float(value) if value.ndim == 0 else value
+
+    def gm_id(self, l, vgs, vds, vsb):
+        """gm/id in 1/V at the point(s)."""
+        return self.lookup("gm", l, vgs, vds, vsb) / self.lookup("id", l, vgs, vds, vsb)
+
+    def vgs_for(self, name, target, l, vds, vsb, tol=1e-6):
+        """The VGS (V) at which NAME equals TARGET at scalar L, VDS and VSB, by bisection along the VGS axis.
+
+        For gm_id (which falls with VGS above weak inversion) the highest-VGS crossing of the target is taken;
+        for every other quantity the lowest. A target that NAME does not reach within the VGS grid raises
+        Infeasible naming the range it spans. The bisection runs a fixed count of halvings, down to TOL volts.
+        It works on the values at the VGS grid points: with the other coordinates fixed the linear interpolation
+        is linear in VGS between them, so this is the same function that lookup gives, at a fraction of the cost."""
+        vgs = self.grid["vgs"]
+        if name == "gm_id":
+            top, bottom = self.lookup("gm", l, vgs, vds, vsb), self.lookup("id", l, vgs, vds, vsb)
+        else:
+            top, bottom = self.lookup(name, l, vgs, vds, vsb), np.ones_like(vgs)
+        values = top / bottom - target
+        cross = np.flatnonzero(np.sign(values[:-1]) * np.sign(values[1:]) <= 0)
+        if not len(cross):
+            span = values + target
+            raise Infeasible(f"{self.device} {self.process}: {name} = {target:g} is out of reach at L={l:g}, "
+                             f"VDS={vds:g}, VSB={vsb:g}; over VGS {vgs[0]:g} to {vgs[-1]:g} V it spans "
+                             f"{span.min():g} to {span.max():g}")
+        k = cross[-1] if name in FALLING else cross[0]
+        low, high = float(vgs[k]), float(vgs[k + 1])
+        f_low, f_high = values[k], values[k + 1]
+        if f_low == 0 or f_high == 0:
+            return low if f_low == 0 else high
+        for _ in range(max(1, math.ceil(math.log2((high - low) / tol)))):
+            middle = 0.5 * (low + high)
+            share = (middle - vgs[k]) / (vgs[k + 1] - vgs[k])
+            f_middle = ((1 - share) * top[k] + share * top[k + 1]) / ((1 - share) * bottom[k] + share * bottom[k + 1])
+            f_middle -= target
+            if f_middle == 0:
+                return middle
+            if (f_middle < 0) == (f_low < 0):
+                low, f_low = middle, f_middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
