@@ -40,10 +40,11 @@ pytest: $(BIN)/ulucap
 
 signoff:
 	signoff run signoff/lif_neuron.toml
+	signoff run signoff/sc_synapse.toml
 
 pending:
 	@echo "signoff/pending: what is not met or not built yet"
-	@grep -v '^#' signoff/pending | sed '/^$$/d'
+	@cat signoff/pending
 
 # What CI runs: tables, the default point, the tests, the sign-off, the open list.
 test: tables build pytest signoff pending

@@ -23,8 +23,8 @@ def _write(path, text):
 
 def size(spec, args):
     """Size the OTA, print the predictions and write build/POINT/design.json. Returns the design."""
-    design = ota.size(spec, Path(args.tables))
     folder = Path(args.out) / spec.name
+    design = ota.size(spec, Path(args.tables), run_folder=folder / "sizing")
     _write(folder / "design.json", json.dumps(design, indent=1) + "\n")
     for line in ota.report(design):
         print(line)

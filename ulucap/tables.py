@@ -75,7 +75,7 @@ class Grid:
 
 
 # Full grid: 0.05 V steps in VGS and VDS. Reduced grid: the committed test table (tests/cases/tables).
-FULL = Grid(vgs=_steps(0.0, 3.6, 0.05), vds=_steps(0.05, 3.6, 0.05), vsb=(0.0, 0.3, 0.6, 0.9, 1.2),
+FULL = Grid(vgs=_steps(0.0, 3.6, 0.05), vds=_steps(0.05, 3.6, 0.05), vsb=(0.0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8),
             l=(0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0), processes=("tt", "ss", "ff"))
 REDUCED = Grid(vgs=_steps(0.0, 3.6, 0.3), vds=_steps(0.3, 3.3, 0.6), vsb=(0.0, 0.3, 0.9), l=(0.5, 1.0, 2.0),
                processes=("tt", "ss", "ff"))

@@ -40,6 +40,11 @@ def interdigitate(a, b, count):
     return order
 
 
+def _named(design, name):
+    """The device NAME, or the devices NAME_1, NAME_2, ... of a series stack."""
+    return [d for d in design["devices"] if d["name"] == name or d["name"].startswith(name + "_")]
+
+
 def units(design):
     """The row as [(device, unit index)], p-channel part and n-channel part."""
     by_name = {d["name"]: d for d in design["devices"]}
@@ -51,8 +56,8 @@ def units(design):
                 raise ValueError("the input pair needs as many units of M1 as of M2")
             p += [(by_name[x], i) for i, x in enumerate(interdigitate("M1", "M2", count))]
         else:
-            p += [(by_name[name], i) for i in range(by_name[name]["m"])]
-    n = [(by_name[name], i) for name in N_ORDER for i in range(by_name[name]["m"])]
+            p += [(device, i) for device in _named(design, name) for i in range(device["m"])]
+    n = [(device, i) for name in N_ORDER for device in _named(design, name) for i in range(device["m"])]
     placed = {d["name"] for d, _ in p + n}
     if missing := set(by_name) - placed:
         raise ValueError(f"devices with no place in the row: {sorted(missing)}")

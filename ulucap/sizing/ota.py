@@ -25,6 +25,7 @@ Method (architecture section 3, Flow):
 
 import itertools
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -47,6 +48,8 @@ L_CASCODE = (0.8, 1.0, 1.5, 2.0, 3.0)
 L_SOURCE = (1.0, 2.0, 3.0)
 FOLD_UNITS = (1, 2, 3)    # folded-branch current in units of IBIAS/2
 TAIL_UNITS = 8            # tail current in units of IBIAS/2
+SHORTLIST = 12            # candidates nearest the leak at tt, judged at every corner
+SIMULATED = 3             # of those, simulated at tt
 PAIR_UNITS = 2            # units of each input device (ABBA)
 
 
@@ -73,7 +76,7 @@ def _w_for(table, gm_id, current, l, vds, vsb=0.0):
 
 
 def _vgs(table, current, w, l, vds, vsb=0.0):
-    return table.vgs_for("id", current / w, l, vds, vsb)
+    return table.vgs_for("id", current / w, l, vds, vsb, tol=1e-4)
 
 
 def _diode(table, current, w, l):
@@ -82,6 +85,29 @@ def _diode(table, current, w, l):
     for _ in range(6):
         v = _vgs(table, current, w, l, v)
     return v
+
+
+def _stack(table, current, vgs):
+    """The count K of W_MIN/L_WEAK devices in series whose stack, as one device of W_MIN/K at L_WEAK, has VGS at CURRENT."""
+    w_eq = current / table.lookup("id", L_WEAK, vgs, vgs, 0.0)
+    return max(1, min(8, round(W_MIN / w_eq)))
+
+
+def _series(name, kind, count, rail, top, gate):
+    """COUNT devices in series from RAIL to TOP, all gates on GATE: one weak diode of L = COUNT * L_WEAK."""
+    nets = [rail] + [f"{top}_s{i}" for i in range(1, count)] + [top]
+    bulk = "VDD" if kind == "pfet" else "VSS"
+    found = []
+    for i in range(count):
+        low, high = nets[i], nets[i + 1]
+        d, s = (high, low) if kind == "nfet" else (high, low)
+        found.append(dict(name=f"{name}_{i + 1}" if count > 1 else name, kind=kind, w=W_MIN, l=L_WEAK, m=1,
+                          d=d, g=gate, s=s, b=bulk))
+    return found
+
+
+def _stack_count(devices, name):
+    return sum(1 for d in devices if d["name"] == name or d["name"].startswith(name + "_"))
 
 
 def candidate_devices(spec, tables, l_cascode_n, l_cascode_p, l_source, fold_units):
@@ -102,12 +128,12 @@ def candidate_devices(spec, tables, l_cascode_n, l_cascode_p, l_source, fold_uni
     vdsat_src = n.lookup("vdsat", l_source, vgs_src, 0.5, 0.0)
     f_target = vdsat_src + SAT_MARGIN
     vgs_nc = _vgs(n, i_fold, w_nc, l_cascode_n, 1.0, f_target)
-    w_b7 = _round_w(unit / n.lookup("id", L_WEAK, f_target + vgs_nc, f_target + vgs_nc, 0.0))
+    stack7 = _stack(n, unit, f_target + vgs_nc)
     vsg_top = _vgs(p, i_fold, w_top, l_source, 0.4)
     vdsat_top = p.lookup("vdsat", l_source, vsg_top, 0.4, 0.0)
     sd_top = vdsat_top + SAT_MARGIN
     vsg_pc = _vgs(p, i_fold, w_pc, l_cascode_p, 0.6, sd_top)
-    w_b5 = _round_w(unit / p.lookup("id", L_WEAK, sd_top + vsg_pc, sd_top + vsg_pc, 0.0))
+    stack5 = _stack(p, unit, sd_top + vsg_pc)
     D = lambda name, kind, w, l, m, d, g, s: dict(name=name, kind=kind, w=w, l=l, m=m, d=d, g=g, s=s,
                                                   b="VDD" if kind == "pfet" else "VSS")
     return [
@@ -115,9 +141,9 @@ def candidate_devices(spec, tables, l_cascode_n, l_cascode_p, l_source, fold_uni
         D("MB2", "nfet", w_ns, l_source, 1, "pb", "IBIAS", "VSS"),
         D("MB3", "pfet", w_ps, l_source, 1, "pb", "pb", "VDD"),
         D("MB4", "nfet", w_ns, l_source, 1, "cp", "IBIAS", "VSS"),
-        D("MB5", "pfet", w_b5, L_WEAK, 1, "cp", "cp", "VDD"),
+        *_series("MB5", "pfet", stack5, "VDD", "cp", "cp"),
         D("MB6", "pfet", w_ps, l_source, 1, "cn", "pb", "VDD"),
-        D("MB7", "nfet", w_b7, L_WEAK, 1, "cn", "cn", "VSS"),
+        *_series("MB7", "nfet", stack7, "VSS", "cn", "cn"),
         D("MT", "pfet", w_ps, l_source, TAIL_UNITS, "tail", "pb", "VDD"),
         D("M1", "pfet", w_pair, L_PAIR, PAIR_UNITS, "f1", "INP", "tail"),
         D("M2", "pfet", w_pair, L_PAIR, PAIR_UNITS, "f2", "INN", "tail"),
@@ -149,14 +175,16 @@ def predict_gain(spec, tables, devices, corner):
     vdd, process = facts["vdd"], facts["process"]
     n, p = tables("nfet", process), tables("pfet", process)
     d = {x["name"]: x for x in devices}
+    for name in ("MB5", "MB7"):
+        d.setdefault(name, d.get(f"{name}_1"))
     W = lambda name: d[name]["w"] * d[name]["m"]
     L = lambda name: d[name]["l"]
     unit = spec.ibias / 2
     i_fold = currents(spec, _fold_units(d))["fold"]
     i_half = TAIL_UNITS * unit / 2
     vbn = _diode(n, unit * d["MB1"]["m"], W("MB1"), L("MB1"))
-    cn = _diode(n, unit, W("MB7"), L("MB7"))
-    cp = vdd - _diode(p, unit, W("MB5"), L("MB5"))
+    cn = _diode(n, unit, W_MIN / _stack_count(devices, "MB7"), L_WEAK)
+    cp = vdd - _diode(p, unit, W_MIN / _stack_count(devices, "MB5"), L_WEAK)
     vsg_tail_bias = _diode(p, unit, W("MB3"), L("MB3"))
     # Folded node f: M5 carries i_fold with its gate at cn.
     f, m, p1 = 0.3, vdd - 1.2, vdd - 0.4
@@ -213,22 +241,30 @@ def a0_for(spec, tau):
     return tau * spec.weight * spec.fclk - 1
 
 
-def evaluate(spec, tables, choice):
+def evaluate(spec, tables, choice, corners=tuple(sky130.CORNERS)):
+    """The candidate CHOICE at CORNERS: devices, gains per level, least gain (dB), A0 and tau at tt."""
     devices = candidate_devices(spec, tables, *choice)
     per_corner, points = {}, {}
-    for corner in sky130.CORNERS:
-        gains, point = predict_gain(spec, tables, devices, corner)
-        per_corner[corner] = gains
-        points[corner] = point
-    tt = per_corner["tt"]
-    a0 = len(tt) / sum(1 / g for g in tt)   # harmonic mean: the leak adds 1/(A0+1) per cycle
+    for corner in corners:
+        per_corner[corner], points[corner] = predict_gain(spec, tables, devices, corner)
     least = {corner: db(min(g)) for corner, g in per_corner.items()}
-    return {"choice": choice, "devices": devices, "gains": per_corner, "least_db": least, "a0_tt": a0,
-            "tau": tau_for(spec, a0), "points": points}
+    result = {"choice": choice, "devices": devices, "gains": per_corner, "least_db": least, "points": points}
+    if "tt" in per_corner:
+        result["a0_tt"] = harmonic(per_corner["tt"])
+        result["tau"] = tau_for(spec, result["a0_tt"])
+    return result
 
 
-def size(spec, folder):
-    """The sized OTA of SPEC as a design dict (design.json); Infeasible names the binding constraint."""
+def harmonic(gains):
+    """The harmonic mean of the gain over the swing: the leak adds 1/(A0 + 1) of the membrane per cycle."""
+    return len(gains) / sum(1 / g for g in gains)
+
+
+def size(spec, folder, run_folder=None):
+    """The sized OTA of SPEC as a design dict (design.json); Infeasible names the binding constraint.
+
+    The tables rank the candidates; the nearest few are then simulated (ota_dc on the schematic at tt) and the
+    simulated A0 sets the predicted leak time constant. RUN_FOLDER holds those runs (None: no simulation)."""
     tables = Tables(folder)
     need_a0 = a0_for(spec, spec.tau_leak)
     floor = 10 ** (GAIN_FLOOR_DB / 20)
@@ -242,31 +278,74 @@ def size(spec, folder):
         raise Infeasible(f"current budget: the OTA and its bias need at least {least * 1e6:.2f} uA "
                          f"(tail {TAIL_UNITS} and folds {FOLD_UNITS[0]} units of IBIAS/2); "
                          f"budget.ota_current gives {spec.ota_current * 1e6:.2f} uA")
-    results = []
+    at_tt = []
     for choice in itertools.product(L_CASCODE, L_CASCODE, L_SOURCE, fitting):
         try:
-            results.append(evaluate(spec, tables, choice))
+            at_tt.append(evaluate(spec, tables, choice, ("tt",)))
         except Infeasible:
             continue  # a candidate whose operating point leaves the tables
-    if not results:
-        raise Infeasible("no candidate OTA has an operating point inside the tables at every corner")
+    if not at_tt:
+        raise Infeasible("no candidate OTA has an operating point inside the tables at tt")
+    at_tt.sort(key=lambda r: abs(math.log(r["tau"] / spec.tau_leak)))
+    results = []
+    for r in at_tt[:SHORTLIST]:
+        try:
+            results.append(evaluate(spec, tables, r["choice"]))
+        except Infeasible:
+            continue
     holding = [r for r in results if min(r["least_db"].values()) >= GAIN_FLOOR_DB + MODEL_MARGIN_DB]
     if not holding:
-        best = max(results, key=lambda r: min(r["least_db"].values()))
+        pool = results or at_tt
+        best = max(pool, key=lambda r: min(r["least_db"].values()))
         corner = min(best["least_db"], key=best["least_db"].get)
-        raise Infeasible(f"ota_gain: the best candidate keeps only {best['least_db'][corner]:.1f} dB at {corner} "
-                         f"over the swing, short of {GAIN_FLOOR_DB + MODEL_MARGIN_DB:g} dB "
+        raise Infeasible(f"ota_gain: of the candidates nearest the leak, the best keeps only {best['least_db'][corner]:.1f} dB "
+                         f"at {corner} over the swing, short of {GAIN_FLOOR_DB + MODEL_MARGIN_DB:g} dB "
                          f"(the {GAIN_FLOOR_DB:g} dB floor and a {MODEL_MARGIN_DB:g} dB model margin) "
                          f"within budget.ota_current = {spec.ota_current * 1e6:.2f} uA")
-    best = min(holding, key=lambda r: (abs(math.log(r["tau"] / spec.tau_leak)), currents(spec, r["choice"][3])["total"]))
-    miss = best["tau"] / spec.tau_leak - 1
+    key = "tau"
+    if run_folder is not None:
+        # The tables rank; ngspice decides. The first candidates' simulated A0 calibrates the tables' A0, the
+        # candidates are ranked again with that factor, and the best of the new ranking are simulated too.
+        simulated = []
+        for r in holding[:SIMULATED]:
+            simulated.append(_simulated(spec, r, run_folder, len(simulated)))
+        factor = math.exp(sum(math.log(r["a0_tt_sim"] / r["a0_tt"]) for r in simulated) / len(simulated))
+        ranked = sorted(holding, key=lambda r: abs(math.log(tau_for(spec, r["a0_tt"] * factor) / spec.tau_leak)))
+        for r in [r for r in ranked if r not in simulated][:SIMULATED]:
+            simulated.append(_simulated(spec, r, run_folder, len(simulated)))
+        holding, key = simulated, "tau_sim"
+    best = min(holding, key=lambda r: (abs(math.log(r[key] / spec.tau_leak)), currents(spec, r["choice"][3])["total"]))
+    miss = best[key] / spec.tau_leak - 1
     if abs(miss) > TAU_TOLERANCE:
-        low = min(holding, key=lambda r: r["tau"])
-        high = max(holding, key=lambda r: r["tau"])
+        low, high = min(r[key] for r in holding), max(r[key] for r in holding)
         raise Infeasible(f"integrator.tau_leak = {spec.tau_leak * 1e3:g} ms needs A0 = {need_a0:.0f} at tt; "
-                         f"the candidates that hold {GAIN_FLOOR_DB + MODEL_MARGIN_DB:g} dB at every corner give "
-                         f"{low['tau'] * 1e3:.1f} ms to {high['tau'] * 1e3:.1f} ms; the nearest misses by {100 * miss:+.0f} %")
+                         f"the candidates nearest it that hold {GAIN_FLOOR_DB + MODEL_MARGIN_DB:g} dB at every corner give "
+                         f"{low * 1e3:.1f} ms to {high * 1e3:.1f} ms; the nearest misses by {100 * miss:+.0f} %")
     return design(spec, best, miss)
+
+
+def _simulated(spec, result, run_folder, index):
+    result["simulated_db"] = simulate_tt(spec, result, Path(run_folder) / f"candidate{index + 1}")
+    result["a0_tt_sim"] = harmonic([10 ** (g / 20) for g in result["simulated_db"]])
+    result["tau_sim"] = tau_for(spec, result["a0_tt_sim"])
+    return result
+
+
+def simulate_tt(spec, result, folder):
+    """The ota_dc bench on the candidate's schematic at tt: the gain at each level, dB."""
+    from .. import benches, netlist, ngspice
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    draft = design(spec, result, 0.0)
+    cell = folder / "ota_fc.spice"
+    cell.write_text(netlist.ota_fc(draft))
+    deck = benches.render("ota_dc", bench_context(draft, cell.resolve()))
+    values = ngspice.values(ngspice.run(deck, folder, sky130.spiceinit_lines()))
+    gains = [values.get(f"gain_db_{k}") for k in range(1, len(draft["levels"]) + 1)]
+    if any(g is None or g < 0 for g in gains):
+        raise UlucapError(f"the ota_dc bench on a candidate held no level over the swing; see {folder}")
+    return gains
 
 
 def design(spec, best, miss):
@@ -282,11 +361,16 @@ def design(spec, best, miss):
         "predicted_gain_db": {c: round(v, 2) for c, v in best["least_db"].items()},
         "predicted_gain_db_levels": {c: [round(db(g), 2) for g in gains] for c, gains in best["gains"].items()},
         "predicted_a0_tt": best["a0_tt"],
-        "predicted_tau_leak": best["tau"],
+        "table_tau_leak": best["tau"],
+        "simulated_gain_db_tt": best.get("simulated_db"),
+        "simulated_a0_tt": best.get("a0_tt_sim"),
+        "predicted_tau_leak": best.get("tau_sim", best["tau"]),
         "tau_leak_miss_pct": 100 * miss,
         "operating_points": best["points"],
         "notes": ["tau_leak from Razavi's form (C_r = C_p = 0): the integrator is not laid out yet",
-                  "A0 at tt is the harmonic mean of the gain over the membrane swing"],
+                  "A0 at tt is the harmonic mean of the gain over the membrane swing",
+                  "predicted_tau_leak takes A0 from the ota_dc bench on the schematic at tt where it was run "
+                  "(simulated_a0_tt), else from the tables (predicted_a0_tt)"],
     }
 
 
@@ -296,9 +380,13 @@ def report(design):
              f"total {design['currents']['total'] * 1e6:.2f} uA"]
     for corner, gain in design["predicted_gain_db"].items():
         lines.append(f"  predicted least gain over {design['swing_low']:.3f} V to {design['swing_high']:.3f} V at {corner}: {gain:.1f} dB")
-    lines.append(f"  predicted A0 at tt (harmonic mean over the swing): {design['predicted_a0_tt']:.0f} "
-                 f"({db(design['predicted_a0_tt']):.1f} dB); leak tau {design['predicted_tau_leak'] * 1e3:.1f} ms "
-                 f"against the requested {design['spec']['tau_leak'] * 1e3:g} ms ({design['tau_leak_miss_pct']:+.1f} %)")
+    lines.append(f"  predicted A0 at tt from the tables (harmonic mean over the swing): {design['predicted_a0_tt']:.0f} "
+                 f"({db(design['predicted_a0_tt']):.1f} dB)")
+    if design.get("simulated_a0_tt"):
+        lines.append(f"  A0 at tt from ota_dc on the schematic: {design['simulated_a0_tt']:.0f} "
+                     f"({db(design['simulated_a0_tt']):.1f} dB); least {min(design['simulated_gain_db_tt']):.1f} dB")
+    lines.append(f"  leak tau {design['predicted_tau_leak'] * 1e3:.1f} ms against the requested "
+                 f"{design['spec']['tau_leak'] * 1e3:g} ms ({design['tau_leak_miss_pct']:+.1f} %)")
     return lines
 
 
