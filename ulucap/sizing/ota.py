@@ -43,6 +43,7 @@ L_PAIR = 1.0
 L_WEAK = 4.0              # the weak diodes MB5 and MB7
 W_MAX = 20.0              # um of one unit
 W_MIN = 0.6               # um; below the layout's smallest drawn unit
+W_TABLE = 10.0            # um; the widest width of the tables
 SAT_MARGIN = 0.20         # V above vdsat for the current sources under the cascodes
 L_CASCODE = (0.8, 1.0, 1.5, 2.0, 3.0)
 L_SOURCE = (1.0, 2.0, 3.0)
@@ -69,27 +70,36 @@ def _round_w(w):
     return round(max(W_MIN, w) * 20) / 20  # 0.05 um
 
 
+def _tw(w):
+    """The width at which the tables are read: their narrow-width terms end at 10 um."""
+    return min(max(w, W_MIN), W_TABLE)
+
+
 def _w_for(table, gm_id, current, l, vds, vsb=0.0):
-    """W (um) that carries CURRENT at the VGS where gm/ID = GM_ID."""
-    vgs = table.vgs_for("gm_id", gm_id, l, vds, vsb)
-    return current / table.lookup("id", l, vgs, vds, vsb)
+    """W (um) of a unit that carries CURRENT at the VGS where gm/ID = GM_ID, its narrow-width terms read at that W."""
+    w = W_TABLE
+    for _ in range(3):
+        vgs = table.vgs_for("gm_id", gm_id, l, vds, vsb, w=_tw(w))
+        w = current / table.lookup("id", l, vgs, vds, vsb, w=_tw(w))
+    return w
 
 
-def _vgs(table, current, w, l, vds, vsb=0.0):
-    return table.vgs_for("id", current / w, l, vds, vsb, tol=1e-4)
+def _vgs(table, current, w, l, vds, vsb=0.0, m=1):
+    """VGS of M units of W x L that carry CURRENT together."""
+    return table.vgs_for("id", current / (w * m), l, vds, vsb, tol=1e-4, w=_tw(w))
 
 
-def _diode(table, current, w, l):
+def _diode(table, current, w, l, m=1):
     """VGS of a diode at CURRENT (VDS = VGS)."""
     v = 1.0
     for _ in range(6):
-        v = _vgs(table, current, w, l, v)
+        v = _vgs(table, current, w, l, v, 0.0, m)
     return v
 
 
 def _stack(table, current, vgs):
     """The count K of W_MIN/L_WEAK devices in series whose stack, as one device of W_MIN/K at L_WEAK, has VGS at CURRENT."""
-    w_eq = current / table.lookup("id", L_WEAK, vgs, vgs, 0.0)
+    w_eq = current / table.lookup("id", L_WEAK, vgs, vgs, 0.0, w=W_MIN)
     return max(1, min(8, round(W_MIN / w_eq)))
 
 
@@ -104,6 +114,13 @@ def _series(name, kind, count, rail, top, gate):
         found.append(dict(name=f"{name}_{i + 1}" if count > 1 else name, kind=kind, w=W_MIN, l=L_WEAK, m=1,
                           d=d, g=gate, s=s, b=bulk))
     return found
+
+
+def _weak_diode(table, current, count):
+    v = 1.0
+    for _ in range(6):
+        v = table.vgs_for("id", current * count / W_MIN, L_WEAK, v, 0.0, tol=1e-4, w=W_MIN)
+    return v
 
 
 def _stack_count(devices, name):
@@ -125,12 +142,12 @@ def candidate_devices(spec, tables, l_cascode_n, l_cascode_p, l_source, fold_uni
     # cn: the cascode's VGS above the source's vdsat plus margin; cp: the mirror's vdsat plus margin below VDD
     # beside the p-cascode's VSG.
     vgs_src = _diode(n, unit, w_ns, l_source)
-    vdsat_src = n.lookup("vdsat", l_source, vgs_src, 0.5, 0.0)
+    vdsat_src = n.lookup("vdsat", l_source, vgs_src, 0.5, 0.0, w=_tw(w_ns))
     f_target = vdsat_src + SAT_MARGIN
     vgs_nc = _vgs(n, i_fold, w_nc, l_cascode_n, 1.0, f_target)
     stack7 = _stack(n, unit, f_target + vgs_nc)
     vsg_top = _vgs(p, i_fold, w_top, l_source, 0.4)
-    vdsat_top = p.lookup("vdsat", l_source, vsg_top, 0.4, 0.0)
+    vdsat_top = p.lookup("vdsat", l_source, vsg_top, 0.4, 0.0, w=_tw(w_top))
     sd_top = vdsat_top + SAT_MARGIN
     vsg_pc = _vgs(p, i_fold, w_pc, l_cascode_p, 0.6, sd_top)
     stack5 = _stack(p, unit, sd_top + vsg_pc)
@@ -177,45 +194,49 @@ def predict_gain(spec, tables, devices, corner):
     d = {x["name"]: x for x in devices}
     for name in ("MB5", "MB7"):
         d.setdefault(name, d.get(f"{name}_1"))
-    W = lambda name: d[name]["w"] * d[name]["m"]
-    L = lambda name: d[name]["l"]
     unit = spec.ibias / 2
     i_fold = currents(spec, _fold_units(d))["fold"]
     i_half = TAIL_UNITS * unit / 2
-    vbn = _diode(n, unit * d["MB1"]["m"], W("MB1"), L("MB1"))
-    cn = _diode(n, unit, W_MIN / _stack_count(devices, "MB7"), L_WEAK)
-    cp = vdd - _diode(p, unit, W_MIN / _stack_count(devices, "MB5"), L_WEAK)
-    vsg_tail_bias = _diode(p, unit, W("MB3"), L("MB3"))
-    # Folded node f: M5 carries i_fold with its gate at cn.
+
+    def vgs(table, name, current, vds, vsb=0.0):
+        return _vgs(table, current, d[name]["w"], d[name]["l"], vds, vsb, d[name]["m"])
+
+    def small(table, quantity, name, vgs_, vds, vsb):
+        """A small-signal value of all M units of NAME."""
+        x = d[name]
+        return table.lookup(quantity, x["l"], vgs_, vds, vsb, w=_tw(x["w"])) * x["w"] * x["m"]
+
+    vbn = _diode(n, unit * d["MB1"]["m"], d["MB1"]["w"], d["MB1"]["l"], d["MB1"]["m"])
+    # The weak diodes: K units in series, read as one unit of W_MIN/K (narrow-width terms at W_MIN).
+    cn = _weak_diode(n, unit, _stack_count(devices, "MB7"))
+    cp = vdd - _weak_diode(p, unit, _stack_count(devices, "MB5"))
+    vsg_tail_bias = _diode(p, unit, d["MB3"]["w"], d["MB3"]["l"], d["MB3"]["m"])
+    # Folded node f: M5 carries i_fold with its gate at cn; p1 and m: the mirror and its cascode.
     f, m, p1 = 0.3, vdd - 1.2, vdd - 0.4
     for _ in range(8):
-        f = cn - _vgs(n, i_fold, W("M5"), L("M5"), max(0.05, m - f), min(1.2, f))
-        p1 = cp + _vgs(p, i_fold, W("M7"), L("M7"), max(0.05, p1 - m), min(1.2, vdd - p1))
-        m = vdd - _vgs(p, i_fold, W("M9"), L("M9"), max(0.05, vdd - p1))
+        f = cn - vgs(n, "M5", i_fold, max(0.05, m - f), min(1.8, f))
+        p1 = cp + vgs(p, "M7", i_fold, max(0.05, p1 - m), min(1.8, vdd - p1))
+        m = vdd - vgs(p, "M9", i_fold, max(0.05, vdd - p1))
     tail = spec.vcm + 1.0
     for _ in range(8):
-        tail = spec.vcm + _vgs(p, i_half, W("M1"), L("M1"), max(0.05, tail - f), min(1.8, vdd - tail))
+        tail = spec.vcm + vgs(p, "M1", i_half, max(0.05, tail - f), min(1.8, vdd - tail))
     # Small-signal values at each output level.
     gains = []
     vsb_pair = min(1.8, vdd - tail)
     vsg_pair = tail - spec.vcm
-    gm1 = p.lookup("gm", L("M1"), vsg_pair, tail - f, vsb_pair) * W("M1")
-    gds2 = p.lookup("gds", L("M2"), vsg_pair, tail - f, vsb_pair) * W("M2")
-    gds4 = n.lookup("gds", L("M4"), vbn, f, 0.0) * W("M4")
+    gm1 = small(p, "gm", "M1", vsg_pair, tail - f, vsb_pair)
+    gds2 = small(p, "gds", "M2", vsg_pair, tail - f, vsb_pair)
+    gds4 = small(n, "gds", "M4", vbn, f, 0.0)
     vsg10 = vdd - m
     for vo in levels(spec):
         vgs6, vds6 = cn - f, vo - f
-        gm6 = n.lookup("gm", L("M6"), vgs6, vds6, f) * W("M6")
-        gmb6 = n.lookup("gmb", L("M6"), vgs6, vds6, f) * W("M6")
-        gds6 = n.lookup("gds", L("M6"), vgs6, vds6, f) * W("M6")
         vsg8, vsd8 = p1 - cp, p1 - vo
         if vsd8 < 0.05 or vds6 < 0.05:
             gains.append(1.0)  # the output has left the range where both cascodes conduct
             continue
-        gm8 = p.lookup("gm", L("M8"), vsg8, vsd8, vdd - p1) * W("M8")
-        gmb8 = p.lookup("gmb", L("M8"), vsg8, vsd8, vdd - p1) * W("M8")
-        gds8 = p.lookup("gds", L("M8"), vsg8, vsd8, vdd - p1) * W("M8")
-        gds10 = p.lookup("gds", L("M10"), vsg10, vdd - p1, 0.0) * W("M10")
+        gm6, gmb6, gds6 = (small(n, q, "M6", vgs6, vds6, f) for q in ("gm", "gmb", "gds"))
+        gm8, gmb8, gds8 = (small(p, q, "M8", vsg8, vsd8, vdd - p1) for q in ("gm", "gmb", "gds"))
+        gds10 = small(p, "gds", "M10", vsg10, vdd - p1, 0.0)
         ro6, ro8, r_low, ro10 = 1 / gds6, 1 / gds8, 1 / (gds4 + gds2), 1 / gds10
         down = ro6 + (1 + (gm6 + gmb6) * ro6) * r_low
         up = ro8 + (1 + (gm8 + gmb8) * ro8) * ro10

@@ -1,0 +1,88 @@
+"""Sizing of ota_fc: the tables' prediction against the ota_dc bench on the schematic, and refused specs."""
+
+import dataclasses
+import math
+from pathlib import Path
+
+import pytest
+
+from ulucap import spec as specs
+from ulucap.errors import Infeasible
+from ulucap.sizing import ota
+
+ROOT = Path(__file__).resolve().parents[1]
+# The tables' gain at tt against ngspice on the schematic. Both read the same models; the tables' operating
+# point is an estimate (currents set by the mirror ratios, the folded and mirror nodes solved one at a time), and
+# the first runs here read 0.1 to 3 dB apart. A factor of 2 is 6 dB.
+TOLERANCE_DB = 3.0
+
+
+@pytest.fixture(scope="module")
+def default():
+    return specs.load(ROOT / "specs/neuron.toml")
+
+
+def with_(point, **changes):
+    return dataclasses.replace(point, **changes)
+
+
+@pytest.mark.parametrize("choice", [(1.0, 1.0, 2.0, 1), (0.8, 0.8, 1.0, 3)])
+def test_predicted_gain_against_bench(default, full_tables, tmp_path, choice):
+    """The least gain over the swing and A0 (harmonic mean) at tt, from the tables and from the bench."""
+    tables = ota.Tables(full_tables)
+    result = ota.evaluate(default, tables, choice, ("tt",))
+    bench = ota.simulate_tt(default, result, tmp_path)
+    least_pred, least_bench = result["least_db"]["tt"], min(bench)
+    a0_bench = ota.harmonic([10 ** (g / 20) for g in bench])
+    print(f"{choice}: least {least_pred:.2f} dB predicted, {least_bench:.2f} dB by the bench; "
+          f"A0 {result['a0_tt']:.0f} predicted, {a0_bench:.0f} by the bench")
+    assert abs(least_pred - least_bench) <= TOLERANCE_DB
+    assert abs(ota.db(result["a0_tt"]) - ota.db(a0_bench)) <= TOLERANCE_DB
+
+
+def test_default_point_meets_its_leak(default, full_tables, tmp_path):
+    design = ota.size(default, full_tables, run_folder=tmp_path)
+    assert abs(design["tau_leak_miss_pct"]) <= 100 * ota.TAU_TOLERANCE
+    assert min(design["predicted_gain_db"].values()) >= ota.GAIN_FLOOR_DB + ota.MODEL_MARGIN_DB
+    assert design["currents"]["total"] <= default.ota_current
+    assert set(design["predicted_gain_db"]) == {"tt", "ss_lv", "ss_hv", "ff_lv", "ff_hv"}
+
+
+def test_budget_too_small_is_refused(default, full_tables):
+    """7.0 uA is the least the OTA and its bias take; 6.9 uA is refused naming the budget."""
+    with pytest.raises(Infeasible, match=r"current budget.*7\.00 uA.*budget\.ota_current gives 6\.90 uA"):
+        ota.size(with_(default, ota_current=6.9e-6), full_tables)
+
+
+def test_budget_just_enough_is_sized(default, full_tables):
+    design = ota.size(with_(default, ota_current=7.0e-6), full_tables)
+    assert design["currents"]["total"] == pytest.approx(7.0e-6)
+
+
+def test_leak_below_the_gain_floor_is_refused(default, full_tables):
+    """A leak of 5 ms at w = 0.1 and 1 MHz needs A0 = 499, below 60 dB (design review case 1)."""
+    with pytest.raises(Infeasible, match=r"tau_leak = 5 ms needs A0 = 499 .*below the 60 dB floor"):
+        ota.size(with_(default, tau_leak=5e-3), full_tables)
+
+
+def test_leak_just_above_the_floor_fails_on_reach(default, full_tables):
+    """10.01 ms needs A0 = 1000: at the floor, but no candidate's gain is that low, so the miss is named."""
+    with pytest.raises(Infeasible, match=r"the nearest misses by \+\d+ %"):
+        ota.size(with_(default, tau_leak=10.01e-3), full_tables)
+
+
+def test_leak_out_of_the_candidates_reach_is_refused(default, full_tables):
+    with pytest.raises(Infeasible, match=r"tau_leak = 3000 ms needs A0 = 299999 at tt.*misses by -\d+ %"):
+        ota.size(with_(default, tau_leak=3.0), full_tables)
+
+
+def test_tau_and_a0_are_inverse(default):
+    assert ota.tau_for(default, ota.a0_for(default, 0.1)) == pytest.approx(0.1)
+    # tau = (A0 + 1)(C_f / C_s) T_ck: A0 = 9999 at w = 0.1 and 1 MHz gives 100 ms.
+    assert ota.tau_for(default, 9999) == pytest.approx(0.1)
+
+
+def test_harmonic_mean_weighs_the_low_gain():
+    assert ota.harmonic([1000, 1000]) == pytest.approx(1000)
+    assert ota.harmonic([1000, 3000]) == pytest.approx(1500)
+    assert ota.harmonic([3000, 1000]) == pytest.approx(1500)
