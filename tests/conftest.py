@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 @pytest.fixture(scope="session")
 def full_tables(tmp_path_factory):
-    """build/tables as `ulucap tables` writes it, swept here (about 40 s on 6 cores)."""
+    """build/tables as `ulucap tables` writes it, swept here (about 90 s with 6 runs at once)."""
     folder = tmp_path_factory.mktemp("tables")
     jobs = str(max(1, min(6, os.cpu_count() or 1)))
     done = subprocess.run([sys.executable, "-m", "ulucap", "tables", "--out", str(folder), "--jobs", jobs],

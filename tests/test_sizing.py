@@ -49,14 +49,15 @@ def test_default_point_meets_its_leak(default, full_tables, tmp_path):
 
 
 def test_budget_too_small_is_refused(default, full_tables):
-    """7.0 uA is the least the OTA and its bias take; 6.9 uA is refused naming the budget."""
-    with pytest.raises(Infeasible, match=r"current budget.*7\.00 uA.*budget\.ota_current gives 6\.90 uA"):
-        ota.size(with_(default, ota_current=6.9e-6), full_tables)
+    """7.5 uA is the least the OTA and its bias take (bias 2.5, tail 4, folds 2 x 0.5); 7.49 uA is refused
+    naming the budget."""
+    with pytest.raises(Infeasible, match=r"current budget.*7\.50 uA.*budget\.ota_current gives 7\.49 uA"):
+        ota.size(with_(default, ota_current=7.49e-6), full_tables)
 
 
 def test_budget_just_enough_is_sized(default, full_tables):
-    design = ota.size(with_(default, ota_current=7.0e-6), full_tables)
-    assert design["currents"]["total"] == pytest.approx(7.0e-6)
+    design = ota.size(with_(default, ota_current=7.5e-6), full_tables)
+    assert design["currents"]["total"] == pytest.approx(7.5e-6)
 
 
 def test_leak_below_the_gain_floor_is_refused(default, full_tables):
@@ -66,9 +67,9 @@ def test_leak_below_the_gain_floor_is_refused(default, full_tables):
 
 
 def test_leak_just_above_the_floor_fails_on_reach(default, full_tables):
-    """10.01 ms needs A0 = 1000: at the floor, but no candidate's gain is that low, so the miss is named."""
-    with pytest.raises(Infeasible, match=r"the nearest misses by \+\d+ %"):
-        ota.size(with_(default, tau_leak=10.01e-3), full_tables)
+    """10.1 ms needs A0 = 1009, just above the floor, but no candidate's gain is that low, so the miss is named."""
+    with pytest.raises(Infeasible, match=r"tau_leak = 10.1 ms needs A0 = 1009 at tt.*the nearest misses by \+\d+ %"):
+        ota.size(with_(default, tau_leak=10.1e-3), full_tables)
 
 
 def test_leak_out_of_the_candidates_reach_is_refused(default, full_tables):

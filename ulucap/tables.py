@@ -1,9 +1,10 @@
 """gm/ID tables of the kit's 3.3 V devices: the ngspice sweep, its parser, the .npz files and their loader.
 
-`ulucap tables` sweeps the nfet and the pfet (kit.NFET, kit.PFET) over VGS, VDS, VSB and a list of L at the
-processes of kit.TABLE_CORNERS, each at its own temperature. One ngspice run covers one device at one process:
-a nested .dc of VGS (inner) and VDS (outer), with VSB and L looped inside the .control block (alter, and
-alterparam with reset, so that the kit's L bin and its L-dependent parameters are set anew for each L).
+`ulucap tables` sweeps the nfet and the pfet (kit.NFET, kit.PFET) over VGS, VDS, VSB, a list of L and a list
+of W at the processes of kit.TABLE_CORNERS, each at its own temperature. One ngspice run covers one device at one
+process and one W: a nested .dc of VGS (inner) and VDS (outer), with VSB and L looped inside the .control block
+(alter, and alterparam with reset, so that the kit's L bin and its L-dependent parameters are set anew for each
+L). The runs go in parallel, one thread each, one run folder each.
 
 Sign convention. Both devices read the same way, with positive voltages. For the nfet VGS, VDS and VSB are
 V_GS, V_DS and V_SB. For the pfet they are V_SG, V_SD and V_BS; the deck drives the pfet with the negated
@@ -11,12 +12,26 @@ voltages, source at 0 V. id is the drain current that flows from drain to source
 drain in the pfet, so it is positive for both. ngspice's BSIM4 reports the pfet's id, gm, gds, gmbs, vth and
 vdsat in this frame already (positive in saturation), so they are stored as reported.
 
+isub is the impact-ionisation current from drain to bulk, per um of W. Its slope in VDS is a conductance at
+the drain that gds leaves out; at a few volts across a cascode it can set the output resistance.
+
 Capacitances include the overlap terms. ngspice reports the intrinsic cgg and the intrinsic transcapacitances
 cgs = dQg/dVs and cgd = dQg/dVd (negative), and the overlaps cgso, cgdo, cgbo apart. The table stores
 cgg = cgg + cgso + cgdo + cgbo, cgs = cgso - cgs and cgd = cgdo - cgd, all positive.
 
-Units. id in A/um; gm, gds and gmb in S/um; cgg, cgs and cgd in F/um: per um of W, swept at the reference
-W (W_REF um, nf=1). vth and vdsat in V. Each quantity is shaped (nL, nVSB, nVGS, nVDS); axes in um and V.
+Units. id in A/um; gm, gds and gmb in S/um; cgg, cgs and cgd in F/um: per um of W, the swept device's value
+divided by its W (nf=1). vth and vdsat in V. Each quantity is shaped (nW, nL, nVSB, nVGS, nVDS), in the order of
+AXES; axes in um and V.
+
+Width. The kit's models carry narrow-width terms (the subcircuit's delvto scales with (0.045*7/w + 0.955)) and
+are binned by W (the nfet's bins split at 0.75, 1, 3, 5, 7, 15 and 20 um, the pfet's at the same less 5 um), so a
+value per um of W still depends on W. The tables hold WIDTHS; w=None in a look-up means the widest of them.
+
+Interpolation. Linear in each axis between grid points, and along W linear in 1/W (the narrow-width terms go as
+1/W): the interpolator's first axis is 1/W, reversed so that it increases. A point outside the grid on any axis,
+W included, raises OutsideTable. Between grid widths the interpolation does not follow the bins: at W = 1 um (a bin
+edge, between 0.6 and 1.5) and L = 1 um, VGS = 1.2 V, it is off by up to 11 % in id and 15 % in gds
+(tests/test_tables.py); at a grid width it is exact.
 """
 
 import datetime
@@ -36,18 +51,18 @@ from . import kit as kits
 from . import ngspice
 from .errors import BadInput, Infeasible, UlucapError
 
-QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "vth", "vdsat")
-UNITS = {"id": "A/um", "gm": "S/um", "gds": "S/um", "gmb": "S/um", "cgg": "F/um", "cgs": "F/um", "cgd": "F/um",
+QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "vth", "vdsat", "isub")
+UNITS = {"isub": "A/um", "id": "A/um", "gm": "S/um", "gds": "S/um", "gmb": "S/um", "cgg": "F/um", "cgs": "F/um", "cgd": "F/um",
          "vth": "V", "vdsat": "V"}
 DERIVED = ("gm_id",)  # gm/id in 1/V
 # vgs_for takes the highest-VGS crossing for these (they fall with VGS above weak inversion), the lowest for the rest.
 FALLING = ("gm_id",)
 # The operating-point values that the deck writes after v(d) and v(b), in this order.
-ASK = ("l", "id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo", "vth", "vdsat")
+ASK = ("l", "w", "id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo", "vth", "vdsat", "isub")
 DEVICES = ("nfet", "pfet")
-AXES = ("l", "vsb", "vgs", "vds")
+AXES = ("w", "l", "vsb", "vgs", "vds")
 
-W_REF = 10.0  # um, nf=1
+WIDTHS = (0.6, 1.5, 4.0, 10.0)  # um, nf=1
 GRID_TOL = 1e-6  # V: how far a swept voltage that ngspice writes may sit from its grid point
 TEMPLATES = Path(__file__).parent / "templates"
 SWEEP = "sweep.txt"
@@ -60,25 +75,27 @@ def _steps(start, stop, step):
 
 @dataclass(frozen=True)
 class Grid:
-    """The sweep grid: VGS and VDS evenly spaced (the .dc needs it), VSB and L increasing lists; V and um."""
+    """The sweep grid: VGS and VDS evenly spaced (the .dc needs it), VSB, L and W increasing lists; V and um."""
     vgs: tuple
     vds: tuple
     vsb: tuple
     l: tuple
+    w: tuple
     processes: tuple
 
     def points(self):
+        """The points of one run (one W)."""
         return len(self.vgs) * len(self.vds) * len(self.vsb) * len(self.l)
 
     def shape(self):
-        return (len(self.l), len(self.vsb), len(self.vgs), len(self.vds))
+        return (len(self.w), len(self.l), len(self.vsb), len(self.vgs), len(self.vds))
 
 
-# Full grid: 0.05 V steps in VGS and VDS. Reduced grid: the committed test table (tests/cases/tables).
-FULL = Grid(vgs=_steps(0.0, 3.6, 0.05), vds=_steps(0.05, 3.6, 0.05), vsb=(0.0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8),
-            l=(0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0), processes=("tt", "ss", "ff"))
+# Full grid: 0.05 V steps in VGS, 0.1 V in VDS. Reduced grid: the committed test table (tests/cases/tables).
+FULL = Grid(vgs=_steps(0.0, 3.6, 0.05), vds=_steps(0.05, 3.65, 0.1), vsb=(0.0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8),
+            l=(0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0), w=WIDTHS, processes=("tt", "ss", "ff"))
 REDUCED = Grid(vgs=_steps(0.0, 3.6, 0.3), vds=_steps(0.3, 3.3, 0.6), vsb=(0.0, 0.3, 0.9), l=(0.5, 1.0, 2.0),
-               processes=("tt", "ss", "ff"))
+               w=(0.6, 10.0), processes=("tt", "ss", "ff"))
 
 
 def _even(values, axis):
@@ -108,11 +125,13 @@ def vectors(kit, device):
     return ["v(d)", "v(b)"] + [f"@m.xm1.m{cell(kit, device)}[{name}]" for name in ASK]
 
 
-def deck(kit, device, process, grid):
-    """The ngspice deck (text) that sweeps DEVICE at PROCESS over GRID."""
+def deck(kit, device, process, w, grid):
+    """The ngspice deck (text) that sweeps DEVICE at PROCESS, W um wide, over GRID's L, VSB, VGS and VDS."""
     if process not in kit.TABLE_CORNERS:
         raise BadInput(f"process {process!r} has no table temperature in kit {kit.NAME}; "
                        f"it has {', '.join(kit.TABLE_CORNERS)}")
+    if not w >= kit.W_MIN:
+        raise BadInput(f"W = {w:g} um is below the kit's smallest W, {kit.W_MIN:g} um")
     sign = _sign(device)
     step_gs, step_ds = _even(grid.vgs, "VGS"), _even(grid.vds, "VDS")
     convention = ("nfet: VGS, VDS, VSB are V_GS, V_DS, V_SB." if device == "nfet" else
@@ -121,18 +140,18 @@ def deck(kit, device, process, grid):
                              keep_trailing_newline=True)
     return env.get_template("tables/sweep.sp.j2").render(
         device=device, cell=cell(kit, device), process=process, temp=kit.TABLE_CORNERS[process],
-        model_lib=kit.model_lib(), w_ref=_num(W_REF), convention=convention, l=[_num(x) for x in grid.l],
+        model_lib=kit.model_lib(), w=_num(w), convention=convention, l=[_num(x) for x in grid.l],
         vgs=[_num(sign * grid.vgs[0]), _num(sign * grid.vgs[-1]), _num(sign * step_gs)],
         vds=[_num(sign * grid.vds[0]), _num(sign * grid.vds[-1]), _num(sign * step_ds)],
         vb=[_num(-sign * v) for v in grid.vsb], vectors=vectors(kit, device))
 
 
-def parse_sweep(text, grid, kit, device, where):
-    """{quantity: array shaped grid.shape()} from the file that the deck's wrdata wrote for DEVICE.
+def parse_sweep(text, grid, kit, device, w, where):
+    """{quantity: array shaped grid.shape()[1:]} from the file that the deck's wrdata wrote for DEVICE, W um wide.
 
     The file holds one block for each L (outer) and VSB (inner): a header line naming the columns, then
     nVGS x nVDS rows with VGS running fastest. A block too many or too few, a missing or extra column, a row
-    count that is not nVGS x nVDS, a value that is not a finite number, or a swept voltage or L off its grid
+    count that is not nVGS x nVDS, a value that is not a finite number, or a swept voltage, L or W off its grid
     point raises UlucapError naming WHERE and the line."""
     want = ["v-sweep"] + [name.lower() for name in vectors(kit, device)]
     blocks = []
@@ -175,9 +194,10 @@ def parse_sweep(text, grid, kit, device, where):
     expect = {"vg": sign * np.array(grid.vgs)[None, None, :, None],
               "vd": sign * np.array(grid.vds)[None, None, None, :],
               "vb": -sign * np.array(grid.vsb)[None, :, None, None],
-              "l": 1e-6 * np.array(grid.l)[:, None, None, None]}
+              "l": 1e-6 * np.array(grid.l)[:, None, None, None],
+              "w": np.array(1e-6 * w)}
     for name, value in expect.items():
-        tol = GRID_TOL if name != "l" else 1e-6 * GRID_TOL
+        tol = GRID_TOL if name not in ("l", "w") else 1e-6 * GRID_TOL
         value = np.broadcast_to(value, column[name].shape)
         off = np.abs(column[name] - value)
         if off.max() > tol:
@@ -185,28 +205,27 @@ def parse_sweep(text, grid, kit, device, where):
             raise UlucapError(f"{where} line {line[at]}: {name} = {column[name][at]:.6g}, the grid point is "
                               f"{value[at]:.6g}; the rows are not in grid order")
     return {
-        "id": column["id"] / W_REF, "gm": column["gm"] / W_REF, "gds": column["gds"] / W_REF,
-        "gmb": column["gmbs"] / W_REF,
-        "cgg": (column["cgg"] + column["cgso"] + column["cgdo"] + column["cgbo"]) / W_REF,
-        "cgs": (column["cgso"] - column["cgs"]) / W_REF, "cgd": (column["cgdo"] - column["cgd"]) / W_REF,
-        "vth": column["vth"].copy(), "vdsat": column["vdsat"].copy(),
+        "id": column["id"] / w, "gm": column["gm"] / w, "gds": column["gds"] / w, "gmb": column["gmbs"] / w,
+        "cgg": (column["cgg"] + column["cgso"] + column["cgdo"] + column["cgbo"]) / w,
+        "cgs": (column["cgso"] - column["cgs"]) / w, "cgd": (column["cgdo"] - column["cgd"]) / w,
+        "vth": column["vth"].copy(), "vdsat": column["vdsat"].copy(), "isub": column["isub"] / w,
     }
 
 
-def sweep(kit, device, process, grid, folder):
-    """Run the sweep of DEVICE at PROCESS in FOLDER; {quantity: array shaped grid.shape()}.
+def sweep(kit, device, process, w, grid, folder):
+    """Run the sweep of DEVICE at PROCESS, W um wide, in FOLDER; {quantity: array shaped grid.shape()[1:]}.
 
     The sweep output is removed once it has been read; deck.sp and deck.log stay. On a failure all stay."""
     folder = Path(folder)
     output = folder / SWEEP
     output.unlink(missing_ok=True)  # wrdata appends, and an old file must never be read as new
-    ngspice.run(deck(kit, device, process, grid), folder, kit.spiceinit_lines())
+    ngspice.run(deck(kit, device, process, w, grid), folder, kit.spiceinit_lines())
     if not output.is_file():
         raise UlucapError(f"ngspice wrote no {output}; see {folder / 'deck.log'}")
-    found = parse_sweep(output.read_text(), grid, kit, device, str(output))
+    found = parse_sweep(output.read_text(), grid, kit, device, w, str(output))
     if np.any(found["id"] <= 0):
         at = tuple(np.argwhere(found["id"] <= 0)[0])
-        raise UlucapError(f"{device} {process}: id = {found['id'][at]:.3g} A/um is not positive at "
+        raise UlucapError(f"{device} {process}: id = {found['id'][at]:.3g} A/um is not positive at W={w:g}, "
                           f"L={grid.l[at[0]]}, VSB={grid.vsb[at[1]]}, VGS={grid.vgs[at[2]]}, "
                           f"VDS={grid.vds[at[3]]}; a sign or a terminal is wrong; see {output}")
     output.unlink()
@@ -221,7 +240,8 @@ def _write_atomic(path, write):
 
 
 def save(out, kit, grid, results):
-    """Write {device}_{process}.npz for each result, then index.json, into OUT, each through a temporary name."""
+    """Write {device}_{process}.npz for each result ({quantity: array shaped grid.shape()}), then index.json,
+    into OUT, each through a temporary name."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     files = {}
@@ -230,8 +250,7 @@ def save(out, kit, grid, results):
         arrays = {axis: np.array(getattr(grid, axis)) for axis in AXES}
         arrays.update(found)
         arrays.update(kit=np.array(kit.NAME), cell=np.array(cell(kit, device)), device=np.array(device),
-                      process=np.array(process), temp_c=np.array(float(kit.TABLE_CORNERS[process])),
-                      w_ref_um=np.array(W_REF))
+                      process=np.array(process), temp_c=np.array(float(kit.TABLE_CORNERS[process])))
 
         def write(path, arrays=arrays):
             with open(path, "wb") as handle:
@@ -243,12 +262,14 @@ def save(out, kit, grid, results):
         "date": datetime.date.today().isoformat(),
         "kit": kit.NAME,
         "devices": {device: cell(kit, device) for device in DEVICES},
-        "w_ref_um": W_REF, "nf": 1,
+        "widths_um": list(grid.w), "nf": 1,
         "corners": {process: {"temp_c": kit.TABLE_CORNERS[process]} for process in grid.processes},
         "axes": list(AXES),
-        "grids": {"l": list(grid.l), "vsb": list(grid.vsb), "vgs": list(grid.vgs), "vds": list(grid.vds)},
-        "grid_units": {"l": "um", "vsb": "V", "vgs": "V", "vds": "V"},
+        "grids": {axis: list(getattr(grid, axis)) for axis in AXES},
+        "grid_units": {"w": "um", "l": "um", "vsb": "V", "vgs": "V", "vds": "V"},
+        "interpolation": "linear in 1/W, L, VSB, VGS and VDS; w=None in a look-up means the widest W",
         "quantities": {q: UNITS[q] for q in QUANTITIES},
+        "per_um_of_w": "id, gm, gds, gmb, cgg, cgs, cgd are the device's value divided by its W",
         "sign_convention": "pfet: VGS = V_SG, VDS = V_SD, VSB = V_BS; id, gm, gds, gmb, vth, vdsat positive in "
                            "saturation for both devices",
         "capacitances": "cgg = cgg + cgso + cgdo + cgbo; cgs = cgso - dQg/dVs; cgd = cgdo - dQg/dVd",
@@ -258,10 +279,41 @@ def save(out, kit, grid, results):
     return index
 
 
-def _timed(kit, device, process, grid, folder):
+def _timed(kit, device, process, w, grid, folder):
     start = time.monotonic()
-    found = sweep(kit, device, process, grid, folder)
+    found = sweep(kit, device, process, w, grid, folder)
     return found, time.monotonic() - start
+
+
+def run_folder(out, device, process, w):
+    """The run folder of one sweep under OUT: runs/{device}_{process}_w{W}."""
+    return Path(out) / "runs" / f"{device}_{process}_w{_num(w)}"
+
+
+def build(kit, grid, out, jobs):
+    """Sweep each device, process and W of GRID, JOBS runs at once, and save the tables into OUT; the index.
+
+    Every run has its own folder (run_folder) and one ngspice thread. A failed run fails the build, and no
+    table is written then."""
+    runs = [(device, process, w) for process in grid.processes for device in DEVICES for w in grid.w]
+    start = time.monotonic()
+    found, errors = {}, []
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {run: pool.submit(_timed, kit, *run, grid, run_folder(out, *run)) for run in runs}
+        for run, future in futures.items():
+            try:
+                found[run], seconds = future.result()
+                print(f"ulucap tables: {run[0]} {run[1]} W={run[2]:g} um: {grid.points()} points in {seconds:.1f} s")
+            except UlucapError as error:
+                errors.append(error)
+    if errors:
+        raise UlucapError(f"{len(errors)} of {len(runs)} sweeps failed; the first: {errors[0]}")
+    results = {(device, process): {q: np.stack([found[device, process, w][q] for w in grid.w])
+                                   for q in QUANTITIES}
+               for process in grid.processes for device in DEVICES}
+    index = save(out, kit, grid, results)
+    print(f"ulucap tables: {len(runs)} runs, {jobs} at once, {time.monotonic() - start:.1f} s; wrote {out}")
+    return index
 
 
 def main(args):
@@ -270,24 +322,9 @@ def main(args):
     jobs = args.jobs if args.jobs is not None else min(3, os.cpu_count() or 1)
     if jobs < 1:
         raise BadInput(f"--jobs must be 1 or more, not {jobs}")
-    out = Path(args.out)
     ngspice.executable()
     kit.model_lib()
-    runs = [(device, process) for process in grid.processes for device in DEVICES]
-    start = time.monotonic()
-    results, errors = {}, []
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {run: pool.submit(_timed, kit, *run, grid, out / "runs" / f"{run[0]}_{run[1]}") for run in runs}
-        for run, future in futures.items():
-            try:
-                results[run], seconds = future.result()
-                print(f"ulucap tables: {run[0]} {run[1]}: {grid.points()} points in {seconds:.1f} s")
-            except UlucapError as error:
-                errors.append(error)
-    if errors:
-        raise UlucapError(f"{len(errors)} of {len(runs)} sweeps failed; the first: {errors[0]}")
-    save(out, kit, grid, results)
-    print(f"ulucap tables: {len(runs)} runs, {jobs} at once, {time.monotonic() - start:.1f} s; wrote {out}")
+    build(kit, grid, Path(args.out), jobs)
 
 
 class OutsideTable(UlucapError):
@@ -295,17 +332,18 @@ class OutsideTable(UlucapError):
 
 
 class Table:
-    """One device at one process, read from FOLDER/{device}_{process}.npz, interpolated linearly."""
+    """One device at one process, read from FOLDER/{device}_{process}.npz; linear in 1/W, L, VSB, VGS, VDS."""
 
     def __init__(self, arrays, device, process, where):
         self.device, self.process, self.where = device, process, where
         self.grid = {axis: np.asarray(arrays[axis], dtype=float) for axis in AXES}
         self.data = {q: np.asarray(arrays[q], dtype=float) for q in QUANTITIES}
         self.temp_c = float(arrays["temp_c"])
-        self.w_ref_um = float(arrays["w_ref_um"])
-        self._axes = tuple(self.grid[axis] for axis in AXES)
-        self._low = np.array([axis[0] for axis in self._axes])
-        self._high = np.array([axis[-1] for axis in self._axes])
+        self.widths = tuple(float(w) for w in self.grid["w"])
+        # The interpolator's axes: 1/W (reversed, so that it increases), then L, VSB, VGS, VDS.
+        self._axes = (1.0 / self.grid["w"][::-1],) + tuple(self.grid[axis] for axis in AXES[1:])
+        self._low = np.array([self.grid[axis][0] for axis in AXES])
+        self._high = np.array([self.grid[axis][-1] for axis in AXES])
         self._interp = {}
 
     @classmethod
@@ -321,10 +359,10 @@ class Table:
                 arrays = {name: npz[name] for name in npz.files}
         except Exception as error:  # zip, pickle and format errors all mean an unreadable table
             raise BadInput(f"table {path} cannot be read: {type(error).__name__}: {error}") from None
-        meta = ("device", "process", "temp_c", "w_ref_um")
+        meta = ("device", "process", "temp_c")
         missing = [name for name in AXES + QUANTITIES + meta if name not in arrays]
         if missing:
-            raise BadInput(f"table {path} lacks {', '.join(missing)}")
+            raise BadInput(f"table {path} lacks {', '.join(missing)}; `ulucap tables --out {folder}` writes it anew")
         if str(arrays["device"]) != device or str(arrays["process"]) != process:
             raise BadInput(f"table {path} holds {arrays['device']} at {arrays['process']}, not {device} at {process}")
         shape = tuple(len(arrays[axis]) for axis in AXES)
@@ -332,6 +370,8 @@ class Table:
             values = arrays[axis]
             if values.ndim != 1 or len(values) < 2 or not np.all(np.diff(values) > 0):
                 raise BadInput(f"table {path}: the {axis} grid is not an increasing list of two or more")
+        if not arrays["w"][0] > 0:
+            raise BadInput(f"table {path}: the w grid starts at {arrays['w'][0]:g} um, not above 0")
         for q in QUANTITIES:
             if arrays[q].shape != shape:
                 raise BadInput(f"table {path}: {q} is shaped {arrays[q].shape}, the grids make {shape}")
@@ -342,37 +382,41 @@ class Table:
     def _interpolator(self, name):
         found = self._interp.get(name)
         if found is None:
-            found = self._interp[name] = RegularGridInterpolator(self._axes, self.data[name], method="linear",
-                                                                 bounds_error=True)
+            found = self._interp[name] = RegularGridInterpolator(self._axes, self.data[name][::-1],
+                                                                 method="linear", bounds_error=True)
         return found
 
-    def lookup(self, name, l, vgs, vds, vsb):
-        """NAME (one of QUANTITIES, or gm_id) at L (um), VGS, VDS, VSB (V); scalars give a float, arrays
-        broadcast to an array. A point outside the grid raises OutsideTable naming the axis."""
+    def lookup(self, name, l, vgs, vds, vsb, w=None):
+        """NAME (one of QUANTITIES, or gm_id) at L (um), VGS, VDS, VSB (V) and W (um; None: the widest table
+        width); scalars give a float, arrays broadcast to an array. A point outside the grid raises OutsideTable
+        naming the axis."""
         if name == "gm_id":
-            return self.gm_id(l, vgs, vds, vsb)
+            return self.gm_id(l, vgs, vds, vsb, w)
         if name not in QUANTITIES:
             raise BadInput(f"table quantity {name!r} is not known; the quantities are "
                            f"{', '.join(QUANTITIES + DERIVED)}")
-        if all(np.ndim(x) == 0 for x in (l, vsb, vgs, vds)):
-            point = np.array((l, vsb, vgs, vds), dtype=float)
+        coords = (self.widths[-1] if w is None else w, l, vsb, vgs, vds)  # the order of AXES
+        if all(np.ndim(x) == 0 for x in coords):
+            point = np.array(coords, dtype=float)
         else:
-            point = np.stack(np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (l, vsb, vgs, vds))), -1)
-        outside = (point < self._low) | (point > self._high)
+            point = np.stack(np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in coords)), -1)
+        outside = ~((point >= self._low) & (point <= self._high))  # NaN is outside too
         if outside.any():
             k = int(np.argwhere(outside)[0][-1])
             values = point[..., k]
             raise OutsideTable(f"{self.where}: {AXES[k]} = {values.min():g} to {values.max():g} lies outside the "
                                f"table's {self._low[k]:g} to {self._high[k]:g}")
+        point[..., 0] = 1.0 / point[..., 0]
         value = self._interpolator(name)(point).reshape(point.shape[:-1])
         return float(value) if value.ndim == 0 else value
 
-    def gm_id(self, l, vgs, vds, vsb):
+    def gm_id(self, l, vgs, vds, vsb, w=None):
         """gm/id in 1/V at the point(s)."""
-        return self.lookup("gm", l, vgs, vds, vsb) / self.lookup("id", l, vgs, vds, vsb)
+        return self.lookup("gm", l, vgs, vds, vsb, w) / self.lookup("id", l, vgs, vds, vsb, w)
 
-    def vgs_for(self, name, target, l, vds, vsb, tol=1e-6):
-        """The VGS (V) at which NAME equals TARGET at scalar L, VDS and VSB, by bisection along the VGS axis.
+    def vgs_for(self, name, target, l, vds, vsb, tol=1e-6, w=None):
+        """The VGS (V) at which NAME equals TARGET at scalar L, VDS, VSB and W (None: the widest table width),
+        by bisection along the VGS axis.
 
         For gm_id (which falls with VGS above weak inversion) the highest-VGS crossing of the target is taken;
         for every other quantity the lowest. A target that NAME does not reach within the VGS grid raises
@@ -381,15 +425,16 @@ class Table:
         is linear in VGS between them, so this is the same function that lookup gives, at a fraction of the cost."""
         vgs = self.grid["vgs"]
         if name == "gm_id":
-            top, bottom = self.lookup("gm", l, vgs, vds, vsb), self.lookup("id", l, vgs, vds, vsb)
+            top, bottom = self.lookup("gm", l, vgs, vds, vsb, w), self.lookup("id", l, vgs, vds, vsb, w)
         else:
-            top, bottom = self.lookup(name, l, vgs, vds, vsb), np.ones_like(vgs)
+            top, bottom = self.lookup(name, l, vgs, vds, vsb, w), np.ones_like(vgs)
         values = top / bottom - target
         cross = np.flatnonzero(np.sign(values[:-1]) * np.sign(values[1:]) <= 0)
         if not len(cross):
             span = values + target
-            raise Infeasible(f"{self.device} {self.process}: {name} = {target:g} is out of reach at L={l:g}, "
-                             f"VDS={vds:g}, VSB={vsb:g}; over VGS {vgs[0]:g} to {vgs[-1]:g} V it spans "
+            width = self.widths[-1] if w is None else w
+            raise Infeasible(f"{self.device} {self.process}: {name} = {target:g} is out of reach at W={width:g}, "
+                             f"L={l:g}, VDS={vds:g}, VSB={vsb:g}; over VGS {vgs[0]:g} to {vgs[-1]:g} V it spans "
                              f"{span.min():g} to {span.max():g}")
         k = cross[-1] if name in FALLING else cross[0]
         low, high = float(vgs[k]), float(vgs[k + 1])

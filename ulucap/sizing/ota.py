@@ -14,8 +14,9 @@ Method (architecture section 3, Flow):
   their saturation voltage.
 - At each corner the operating point is estimated from the tables (the diodes, then the folded node, the
   mirror node and the tail), and at each output level over the membrane's swing the gain is
-  gm1 * (Rup || Rdown), with Rdown = ro6 + (1 + (gm6 + gmb6) ro6)(ro4 || ro2) and
-  Rup = ro8 + (1 + (gm8 + gmb8) ro8) ro10.
+  gm1 * (Rup || Rdown || 1/g_sub), with Rdown = ro6 + (1 + (gm6 + gmb6) ro6)(ro4 || ro2),
+  Rup = ro8 + (1 + (gm8 + gmb8) ro8) ro10, and g_sub the slope in VDS of the cascodes' impact-ionisation
+  current from drain to bulk, which sets the gain at the low end of the swing.
 - L of the cascodes and of the current sources, and the folded-branch current, are chosen among a list of
   candidates: the least gain over the swing holds the floor (60 dB, plus a model margin) at every corner, and
   the leak time constant tau = (A0 + 1)(C_f/C_s) T_ck at tt, with A0 the harmonic mean of the gain over the
@@ -25,13 +26,14 @@ Method (architecture section 3, Flow):
 
 import itertools
 import math
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from ..errors import Infeasible, UlucapError
 from ..kit import sky130
-from ..tables import Table
+from ..tables import WIDTHS, Table
 
 GAIN_FLOOR_DB = 60.0      # ota_gain of the specification
 MODEL_MARGIN_DB = 3.0     # the tables' prediction must clear the floor by this much
@@ -44,14 +46,15 @@ L_WEAK = 4.0              # the weak diodes MB5 and MB7
 W_MAX = 20.0              # um of one unit
 W_MIN = 0.6               # um; below the layout's smallest drawn unit
 W_TABLE = 10.0            # um; the widest width of the tables
+UNIT_ERROR = 0.15         # the whole units may miss the width that gm/ID asks by this much (log), fewest units first
 SAT_MARGIN = 0.20         # V above vdsat for the current sources under the cascodes
 L_CASCODE = (0.8, 1.0, 1.5, 2.0, 3.0)
 L_SOURCE = (1.0, 2.0, 3.0)
 FOLD_UNITS = (1, 2, 3)    # folded-branch current in units of IBIAS/2
 TAIL_UNITS = 8            # tail current in units of IBIAS/2
-SHORTLIST = 12            # candidates nearest the leak at tt, judged at every corner
-SIMULATED = 3             # of those, simulated at tt
-PAIR_UNITS = 2            # units of each input device (ABBA)
+SHORTLIST = 40            # candidates nearest the leak at tt, judged at every corner
+SIMULATED = 3             # of those, simulated at tt in each round, one ngspice run each at once
+ROUNDS = 3
 
 
 class Tables:
@@ -64,10 +67,6 @@ class Tables:
         if key not in self.cache:
             self.cache[key] = Table.load(self.folder, kind, process)
         return self.cache[key]
-
-
-def _round_w(w):
-    return round(max(W_MIN, w) * 20) / 20  # 0.05 um
 
 
 def _tw(w):
@@ -116,40 +115,93 @@ def _series(name, kind, count, rail, top, gate):
     return found
 
 
+_STACKS = {}
+
+
 def _weak_diode(table, current, count):
-    v = 1.0
-    for _ in range(6):
-        v = table.vgs_for("id", current * count / W_MIN, L_WEAK, v, 0.0, tol=1e-4, w=W_MIN)
-    return v
+    """VGS of the weak diode: COUNT units of W_MIN x L_WEAK in series, all gates on the top node.
+
+    Each unit carries CURRENT at its own VGS, VDS and VSB (the upper ones with body effect); the top node
+    is found by bisection so that it equals the common gate. Cached: it depends on the table, current and count."""
+    key = (id(table), current, count)
+    if key not in _STACKS:
+        density = current / W_MIN
+
+        def top(gate):
+            node = 0.0
+            for _ in range(count):
+                vgs = gate - node
+                low, high = 0.05, 3.6 - node
+                if table.lookup("id", L_WEAK, vgs, low, min(1.8, node), w=W_MIN) >= density:
+                    node += low  # deeper in triode than the tables reach: take their least VDS
+                    continue
+                if table.lookup("id", L_WEAK, vgs, high, min(1.8, node), w=W_MIN) < density:
+                    return math.inf
+                for _ in range(30):
+                    middle = 0.5 * (low + high)
+                    if table.lookup("id", L_WEAK, vgs, middle, min(1.8, node), w=W_MIN) < density:
+                        low = middle
+                    else:
+                        high = middle
+                node += 0.5 * (low + high)
+            return node
+
+        low, high = 0.3, 3.5
+        for _ in range(30):
+            middle = 0.5 * (low + high)
+            if top(middle) > middle:
+                low = middle
+            else:
+                high = middle
+        _STACKS[key] = 0.5 * (low + high)
+    return _STACKS[key]
 
 
 def _stack_count(devices, name):
     return sum(1 for d in devices if d["name"] == name or d["name"].startswith(name + "_"))
 
 
+def _units(w_total, even=False):
+    """(W, m): a whole number of units, of one of the tables' widths, nearest W_TOTAL; m even for the pair."""
+    step = 2 if even else 1
+    found = []
+    for w in WIDTHS:
+        m = max(step, step * round(w_total / w / step))
+        found.append((abs(math.log(m * w / w_total)), m, w))
+    close = [(m, error, w) for error, m, w in found if error <= UNIT_ERROR]
+    m, _, w = min(close) if close else min((m, e, w) for e, m, w in [min(found)])
+    return w, m
+
+
+def _unit_width(w):
+    """The tables' width nearest W, for the units that the mirrors share."""
+    return min(WIDTHS, key=lambda x: abs(math.log(x / w)))
+
+
 def candidate_devices(spec, tables, l_cascode_n, l_cascode_p, l_source, fold_units):
-    """The device list of one candidate, sized at tt and nominal supply."""
+    """The device list of one candidate, sized at tt and nominal supply. Every unit has one of the tables'
+    widths, so that the predictions read the tables at their own widths."""
     n, p = tables("nfet", "tt"), tables("pfet", "tt")
     unit = spec.ibias / 2
     i_tail, i_fold = TAIL_UNITS * unit, fold_units * unit
     source_units = TAIL_UNITS // 2 + fold_units
-    w_ns = _round_w(_w_for(n, GM_ID["source"], unit, l_source, 0.5))
-    w_ps = _round_w(_w_for(p, GM_ID["source"], unit, l_source, 0.6))
-    w_pair = _round_w(_w_for(p, GM_ID["pair"], i_tail / 2 / PAIR_UNITS, L_PAIR, 1.5, 0.8))
-    w_nc = _round_w(_w_for(n, GM_ID["cascode"], i_fold, l_cascode_n, 1.0, 0.4))
-    w_pc = _round_w(_w_for(p, GM_ID["cascode"], i_fold, l_cascode_p, 0.6, 0.4))
-    w_top = _round_w(_w_for(p, GM_ID["top"], i_fold, l_source, 0.4))
+    w_ns = _unit_width(_w_for(n, GM_ID["source"], unit, l_source, 0.5))
+    w_ps = _unit_width(_w_for(p, GM_ID["source"], unit, l_source, 0.6))
+    w_pair, m_pair = _units(_w_for(p, GM_ID["pair"], i_tail / 2, L_PAIR, 1.5, 0.8), even=True)
+    w_nc, m_nc = _units(_w_for(n, GM_ID["cascode"], i_fold, l_cascode_n, 1.0, 0.4))
+    w_pc, m_pc = _units(_w_for(p, GM_ID["cascode"], i_fold, l_cascode_p, 0.6, 0.4))
+    w_top, m_top = _units(_w_for(p, GM_ID["top"], i_fold, l_source, 0.4))
     # cn: the cascode's VGS above the source's vdsat plus margin; cp: the mirror's vdsat plus margin below VDD
     # beside the p-cascode's VSG.
     vgs_src = _diode(n, unit, w_ns, l_source)
-    vdsat_src = n.lookup("vdsat", l_source, vgs_src, 0.5, 0.0, w=_tw(w_ns))
+    vdsat_src = n.lookup("vdsat", l_source, vgs_src, 0.5, 0.0, w=w_ns)
     f_target = vdsat_src + SAT_MARGIN
-    vgs_nc = _vgs(n, i_fold, w_nc, l_cascode_n, 1.0, f_target)
+    vgs_nc = _vgs(n, i_fold, w_nc, l_cascode_n, 1.0, f_target, m_nc)
     stack7 = _stack(n, unit, f_target + vgs_nc)
-    vsg_top = _vgs(p, i_fold, w_top, l_source, 0.4)
-    vdsat_top = p.lookup("vdsat", l_source, vsg_top, 0.4, 0.0, w=_tw(w_top))
+    vsg_top = _vgs(p, i_fold, w_top, l_source, 0.4, 0.0, m_top)
+    vdsat_top = p.lookup("vdsat", l_source, vsg_top, 0.4, 0.0, w=w_top)
     sd_top = vdsat_top + SAT_MARGIN
-    vsg_pc = _vgs(p, i_fold, w_pc, l_cascode_p, 0.6, sd_top)
+    vsg_pc = _vgs(p, i_fold, w_pc, l_cascode_p, 0.6, sd_top, m_pc)
     stack5 = _stack(p, unit, sd_top + vsg_pc)
     D = lambda name, kind, w, l, m, d, g, s: dict(name=name, kind=kind, w=w, l=l, m=m, d=d, g=g, s=s,
                                                   b="VDD" if kind == "pfet" else "VSS")
@@ -162,16 +214,16 @@ def candidate_devices(spec, tables, l_cascode_n, l_cascode_p, l_source, fold_uni
         D("MB6", "pfet", w_ps, l_source, 1, "cn", "pb", "VDD"),
         *_series("MB7", "nfet", stack7, "VSS", "cn", "cn"),
         D("MT", "pfet", w_ps, l_source, TAIL_UNITS, "tail", "pb", "VDD"),
-        D("M1", "pfet", w_pair, L_PAIR, PAIR_UNITS, "f1", "INP", "tail"),
-        D("M2", "pfet", w_pair, L_PAIR, PAIR_UNITS, "f2", "INN", "tail"),
+        D("M1", "pfet", w_pair, L_PAIR, m_pair, "f1", "INP", "tail"),
+        D("M2", "pfet", w_pair, L_PAIR, m_pair, "f2", "INN", "tail"),
         D("M3", "nfet", w_ns, l_source, source_units, "f1", "IBIAS", "VSS"),
         D("M4", "nfet", w_ns, l_source, source_units, "f2", "IBIAS", "VSS"),
-        D("M5", "nfet", w_nc, l_cascode_n, 1, "m", "cn", "f1"),
-        D("M6", "nfet", w_nc, l_cascode_n, 1, "OUT", "cn", "f2"),
-        D("M7", "pfet", w_pc, l_cascode_p, 1, "m", "cp", "p1"),
-        D("M8", "pfet", w_pc, l_cascode_p, 1, "OUT", "cp", "p2"),
-        D("M9", "pfet", w_top, l_source, 1, "p1", "m", "VDD"),
-        D("M10", "pfet", w_top, l_source, 1, "p2", "m", "VDD"),
+        D("M5", "nfet", w_nc, l_cascode_n, m_nc, "m", "cn", "f1"),
+        D("M6", "nfet", w_nc, l_cascode_n, m_nc, "OUT", "cn", "f2"),
+        D("M7", "pfet", w_pc, l_cascode_p, m_pc, "m", "cp", "p1"),
+        D("M8", "pfet", w_pc, l_cascode_p, m_pc, "OUT", "cp", "p2"),
+        D("M9", "pfet", w_top, l_source, m_top, "p1", "m", "VDD"),
+        D("M10", "pfet", w_top, l_source, m_top, "p2", "m", "VDD"),
     ]
 
 
@@ -205,6 +257,11 @@ def predict_gain(spec, tables, devices, corner):
         """A small-signal value of all M units of NAME."""
         x = d[name]
         return table.lookup(quantity, x["l"], vgs_, vds, vsb, w=_tw(x["w"])) * x["w"] * x["m"]
+
+    def slope(table, name, vgs_, vds, vsb, h=0.05):
+        """d(isub)/d(VDS) of all units of NAME, by a central difference of the tables' isub."""
+        low, high = max(0.05, vds - h), vds + h
+        return (small(table, "isub", name, vgs_, high, vsb) - small(table, "isub", name, vgs_, low, vsb)) / (high - low)
 
     vbn = _diode(n, unit * d["MB1"]["m"], d["MB1"]["w"], d["MB1"]["l"], d["MB1"]["m"])
     # The weak diodes: K units in series, read as one unit of W_MIN/K (narrow-width terms at W_MIN).
@@ -240,7 +297,9 @@ def predict_gain(spec, tables, devices, corner):
         ro6, ro8, r_low, ro10 = 1 / gds6, 1 / gds8, 1 / (gds4 + gds2), 1 / gds10
         down = ro6 + (1 + (gm6 + gmb6) * ro6) * r_low
         up = ro8 + (1 + (gm8 + gmb8) * ro8) * ro10
-        gains.append(gm1 * up * down / (up + down))
+        # Impact ionisation: the cascodes' drain-to-bulk current grows with their VDS; its slope loads OUT.
+        g_sub = slope(n, "M6", vgs6, vds6, f) + slope(p, "M8", vsg8, vsd8, vdd - p1)
+        gains.append(gm1 / (1 / up + 1 / down + g_sub))
     point = {"vbn": vbn, "cn": cn, "cp": cp, "pb": vdd - vsg_tail_bias, "f": f, "m": m, "p1": p1, "tail": tail}
     return gains, point
 
@@ -325,15 +384,18 @@ def size(spec, folder, run_folder=None):
                          f"within budget.ota_current = {spec.ota_current * 1e6:.2f} uA")
     key = "tau"
     if run_folder is not None:
-        # The tables rank; ngspice decides. The first candidates' simulated A0 calibrates the tables' A0, the
-        # candidates are ranked again with that factor, and the best of the new ranking are simulated too.
-        simulated = []
-        for r in holding[:SIMULATED]:
-            simulated.append(_simulated(spec, r, run_folder, len(simulated)))
-        factor = math.exp(sum(math.log(r["a0_tt_sim"] / r["a0_tt"]) for r in simulated) / len(simulated))
-        ranked = sorted(holding, key=lambda r: abs(math.log(tau_for(spec, r["a0_tt"] * factor) / spec.tau_leak)))
-        for r in [r for r in ranked if r not in simulated][:SIMULATED]:
-            simulated.append(_simulated(spec, r, run_folder, len(simulated)))
+        # The tables rank; ngspice decides. Each round simulates the candidates nearest the request that are not
+        # simulated yet, ranked by the tables' A0 times the factor that the rounds before found between the
+        # simulated and the tables' A0 (1 in the first round).
+        simulated, factor = [], 1.0
+        for _ in range(ROUNDS):
+            ranked = sorted((r for r in holding if r not in simulated),
+                            key=lambda r: abs(math.log(tau_for(spec, r["a0_tt"] * factor) / spec.tau_leak)))
+            batch = ranked[:SIMULATED]
+            with ThreadPoolExecutor(max_workers=len(batch) or 1) as pool:
+                list(pool.map(lambda job: _simulated(spec, job[1], run_folder, len(simulated) + job[0]), enumerate(batch)))
+            simulated += batch
+            factor = math.exp(sum(math.log(r["a0_tt_sim"] / r["a0_tt"]) for r in simulated) / len(simulated))
         holding, key = simulated, "tau_sim"
     best = min(holding, key=lambda r: (abs(math.log(r[key] / spec.tau_leak)), currents(spec, r["choice"][3])["total"]))
     miss = best[key] / spec.tau_leak - 1
@@ -376,7 +438,7 @@ def design(spec, best, miss):
         "vdd": spec.vdd, "vcm": spec.vcm, "ibias": spec.ibias, "c_load": spec.c_load,
         "swing_low": spec.swing_low, "swing_high": spec.swing_high, "levels": levels(spec),
         "choice": {"l_cascode_n": l_nc, "l_cascode_p": l_pc, "l_source": l_src, "fold_units": fold,
-                   "tail_units": TAIL_UNITS, "pair_units": PAIR_UNITS},
+                   "tail_units": TAIL_UNITS},
         "currents": currents(spec, fold),
         "devices": best["devices"],
         "predicted_gain_db": {c: round(v, 2) for c, v in best["least_db"].items()},
