@@ -20,12 +20,14 @@ $(BIN)/ulucap: pyproject.toml
 	touch $@
 
 tables: $(BIN)/ulucap
+	@date "+== tables starts at %T"
 	$(BIN)/python -m ulucap tables --out $(TABLES) --jobs $(JOBS)
 
 size: $(BIN)/ulucap
 	$(BIN)/python -m ulucap size $(SPEC) --tables $(TABLES) --out $(BUILD)
 
 build: $(BIN)/ulucap
+	@date "+== build starts at %T"
 	$(BIN)/python -m ulucap build $(SPEC) --tables $(TABLES) --out $(BUILD)
 
 # Redraws the layout of the built point from its design.json (the faults' build step).
@@ -36,9 +38,11 @@ check-guard: $(BIN)/ulucap
 	$(BIN)/python -m ulucap check-guard $(BUILD)/$(POINT)/layout/ota_fc.gds --cell ota_fc
 
 pytest: $(BIN)/ulucap
+	@date "+== pytest starts at %T"
 	$(BIN)/pytest -q
 
 signoff:
+	@date "+== signoff starts at %T"
 	signoff run signoff/lif_neuron.toml
 	signoff run signoff/sc_synapse.toml
 
