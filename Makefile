@@ -43,7 +43,7 @@ pytest: $(BIN)/ulucap
 
 signoff:
 	@date "+== signoff starts at %T"
-	signoff run signoff/lif_neuron.toml
+	signoff run -v signoff/lif_neuron.toml
 	signoff run signoff/sc_synapse.toml
 
 pending:

@@ -11,14 +11,16 @@ Case 1. The requested leak was neither a sizing target nor checked
 
 - The leak time constant is tau = (A0 + 1)(C_f/C_s) T_ck (Razavi, "Imperfections"). The plan sized A0 only
   against the 60 dB floor at the worst corner, so nothing tied tau to the spec's request.
-- Run here: the tables' prediction of A0 at tt over the 225 candidate OTAs of the default spec (ulucap/sizing/ota.py,
-  session of 2026-12-24). The candidates' leak ranges from about 34 ms to 950 ms at w = 0.1 and 1 MHz. Without a
-  target the leak lands anywhere in that range. The case held.
+- Run here: the tables' prediction of A0 at tt over the 225 candidate OTAs of the default spec (ulucap/sizing/ota.py
+  on the tables of `ulucap tables`, 2026-12-24). Their leak ranges from 38 ms to 959 ms at w = 0.1 and 1 MHz, and
+  each of them holds the 60 dB floor at tt. Without a target the leak lands anywhere in that range. The case held.
 - Fix: the spec carries the request (integrator.tau_leak). `ulucap size` takes A0 at tt as the harmonic mean of
   the gain over the membrane swing, ranks the candidates by the tables, simulates the nearest on the schematic
   (ota_dc at tt), and picks the one whose tau is nearest the request. It refuses a request that needs A0 below
   the 60 dB floor, and one that every candidate misses by more than 10 %, naming the binding constraint.
-  tests/test_sizing.py holds both refusals and the default point.
+  tests/test_sizing.py holds both refusals and the default point. The default point (100 ms) sizes to
+  A0 = 10227 at tt on the schematic, a leak of 102.3 ms, +2.3 % (`ulucap build specs/neuron.toml`, CI run of
+  2026-12-24).
 - Still open: the measured tau against the request. The leak bench is not built yet (integrator, plan step 2);
   the rule stands in the reason of the row lif_neuron:spec:leak_agreement on signoff/pending.
 

@@ -46,6 +46,9 @@ def test_default_point_meets_its_leak(default, full_tables, tmp_path):
     assert min(design["predicted_gain_db"].values()) >= ota.GAIN_FLOOR_DB + ota.MODEL_MARGIN_DB
     assert design["currents"]["total"] <= default.ota_current
     assert set(design["predicted_gain_db"]) == {"tt", "ss_lv", "ss_hv", "ff_lv", "ff_hv"}
+    # The current by the mirror ratios (IBIAS, the bias branches, the tail and the folds) against ngspice on the
+    # schematic: within 5 %, which catches a branch left out (0.5 uA of 8.5 uA is 6 %).
+    assert design["simulated_current_tt"] == pytest.approx(design["currents"]["total"], rel=0.05)
 
 
 def test_budget_too_small_is_refused(default, full_tables):

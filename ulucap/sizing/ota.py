@@ -426,8 +426,9 @@ def simulate_tt(spec, result, folder):
     deck = benches.render("ota_dc", bench_context(draft, cell.resolve()))
     values = ngspice.values(ngspice.run(deck, folder, sky130.spiceinit_lines()))
     gains = [values.get(f"gain_db_{k}") for k in range(1, len(draft["levels"]) + 1)]
-    if any(g is None or g < 0 for g in gains):
+    if any(g is None or g < 0 for g in gains) or "ota_current_ua" not in values:
         raise UlucapError(f"the ota_dc bench on a candidate held no level over the swing; see {folder}")
+    result["current_sim"] = values["ota_current_ua"] * 1e-6
     return gains
 
 
@@ -447,6 +448,7 @@ def design(spec, best, miss):
         "table_tau_leak": best["tau"],
         "simulated_gain_db_tt": best.get("simulated_db"),
         "simulated_a0_tt": best.get("a0_tt_sim"),
+        "simulated_current_tt": best.get("current_sim"),
         "predicted_tau_leak": best.get("tau_sim", best["tau"]),
         "tau_leak_miss_pct": 100 * miss,
         "operating_points": best["points"],
@@ -468,6 +470,8 @@ def report(design):
     if design.get("simulated_a0_tt"):
         lines.append(f"  A0 at tt from ota_dc on the schematic: {design['simulated_a0_tt']:.0f} "
                      f"({db(design['simulated_a0_tt']):.1f} dB); least {min(design['simulated_gain_db_tt']):.1f} dB")
+    if design.get("simulated_current_tt"):
+        lines.append(f"  current from VDD with IBIAS at tt on the schematic: {design['simulated_current_tt'] * 1e6:.2f} uA")
     lines.append(f"  leak tau {design['predicted_tau_leak'] * 1e3:.1f} ms against the requested "
                  f"{design['spec']['tau_leak'] * 1e3:g} ms ({design['tau_leak_miss_pct']:+.1f} %)")
     return lines

@@ -2,7 +2,8 @@ ota_dc: open-loop DC gain of ota_fc over the output swing, in a DC servo loop
 * Each output level: a DC servo holds OUT at the level (op); then ac at 10 mHz, where the servo is open
 * and the OTA's gain is its DC gain, gives the gain v(out)/(v(inp) - v(inn)) at that operating point.
 * Prints, for level K: gain_db_K (dB) and out_err_mv_K (V(out) minus the level, mV);
-* then gain_db, the least gain_db_K (dB), and gain_db_min_level, the first level where it was found (V).
+* then gain_db, the least gain_db_K (dB), and gain_db_min_level, the first level where it was found (V);
+* and ota_current_ua, the current from VDD with IBIAS at the first level (uA).
 * gain_db_K = -1000 when the gain's real part is not positive (wrong input sense), or when OUT ends more
 * than 1 mV from the level (the OTA cannot reach it). The servo itself leaves (input offset + V/A)/100.
 * Context: model_lib (None for a macromodel: no .lib), netlist, vcm (V), ibias (A), c_load (F), levels (V).
@@ -47,6 +48,11 @@ foreach level {{ levels | join(' ') }}
   let k = k + 1
   alter vtgt dc = $level
   op
+  if k = 1
+    * The current from VDD, which carries IBIAS too, at the first level: the OTA with its bias, in uA.
+    let supply = -1e6 * i(vdd)
+    echo "ota_current_ua = $&supply"
+  end
   let out_err = v(out) - $level
   ac lin 1 0.01 0.01
   let ratio = v(out) / (v(inp) - v(inn))
