@@ -14,6 +14,6 @@ budget ("Ulucap: architecture", section 8) is for 2 cores and 60 minutes in all;
 | signoff sc_synapse | 0.0 | the lock and the open rows; nothing of the filter is built |
 | total | 9.3 | 555 s from the start of `.ci/run` to its end |
 
-The helper that added the W axis measured the table sweep at 136 s with 2 runs at once, on this machine. On a
+The table sweep took 136 s with 2 runs at once on this machine (`ulucap tables --jobs 2`, 2026-12-24). On a
 2-core machine the pytest stage would take about twice as long, since its sweep and its sizing runs are
 parallel. Nothing in CI stops at a time limit: every ngspice run is bounded by its own step and level counts.
