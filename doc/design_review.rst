@@ -21,7 +21,10 @@ Case 1. The requested leak was neither a sizing target nor checked
   tests/test_sizing.py holds both refusals and the default point. The default point (100 ms) sizes to
   A0 = 10227 at tt on the schematic, a leak of 102.3 ms, +2.3 % (`ulucap build specs/neuron.toml`, CI run of
   2026-12-24).
-- Still open: the measured tau against the request. The leak bench is not built yet (integrator, plan step 2);
+- Kept as a row of the project's own configuration: leak_from_gain in signoff/lif_neuron.toml judges the leak
+  that the extracted OTA's gain gives, (A0 + 1)(C_f/C_s)T_ck with A0 the harmonic mean over the swing (ota_dc
+  prints tau_req_err_pct), within 10 % of the request at tt. It reads +2.28 % (`signoff run`, 2026-12-24).
+- Still open: the integrator's measured tau against the request. The leak bench is not built yet (integrator, plan step 2);
   the rule stands in the reason of the row lif_neuron:spec:leak_agreement on signoff/pending.
 
 Case 2. Inhibitory input drives the membrane below its range, where it sticks

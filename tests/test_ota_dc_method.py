@@ -17,7 +17,7 @@ G0, G1 = 1e-9, 9e-9 / 1.1  # S and S/V, the output conductance of least_at_top a
 
 def context(netlist, **changes):
     found = {"model_lib": None, "netlist": str(netlist), "vcm": 1.2, "ibias": 5e-6, "c_load": 1e-12,
-             "levels": LEVELS}
+             "levels": LEVELS, "weight": 0.1, "fclk": 1e6, "tau_request": 0.1}
     found.update(changes)
     return found
 
@@ -108,9 +108,48 @@ def test_too_few_levels_fail(changes):
         benches.render("ota_dc", context(CASES / "gain_60db.spice", **changes))
 
 
-@pytest.mark.parametrize("key", ["model_lib", "netlist", "vcm", "ibias", "c_load", "levels"])
+@pytest.mark.parametrize("key", ["model_lib", "netlist", "vcm", "ibias", "c_load", "levels", "weight", "fclk",
+                                 "tau_request"])
 def test_missing_key_fails(key):
     found = context(CASES / "gain_60db.spice")
     del found[key]
     with pytest.raises(UlucapError, match=key):
         benches.render("ota_dc", found)
+
+
+# The leak that the gain gives: tau = (A0 + 1)(C_f/C_s) T_ck with A0 the harmonic mean of the gain over the levels.
+def known_tau(gains_db, weight=0.1, fclk=1e6):
+    a0 = len(gains_db) / sum(10 ** (-g / 20) for g in gains_db)
+    return (a0 + 1) / (weight * fclk)
+
+
+def test_leak_of_a_constant_gain(tmp_path):
+    """80 dB: A0 = 10000, so tau = 10001 us at w = 0.1 and 1 MHz; the request of 100 ms is missed by +0.01 %."""
+    figures = bench(tmp_path, "gain_80db")
+    assert figures["a0_harmonic"] == pytest.approx(10000, rel=0.01)
+    assert figures["tau_leak_ms"] == pytest.approx(100.01, rel=0.01)
+    assert figures["tau_req_err_pct"] == pytest.approx(0.01, abs=1.2)
+
+
+@pytest.mark.parametrize("case", ["least_at_top", "least_at_bottom"])
+def test_leak_weighs_every_level(tmp_path, case):
+    """The harmonic mean of a gain that varies over the swing, whichever end holds the least."""
+    figures = bench(tmp_path, case)
+    tau = known_tau(levels_db(figures))
+    assert figures["tau_leak_ms"] == pytest.approx(1000 * tau, rel=1e-3)
+    gains = [GM / (G0 + G1 * ((v - 1.2) if case == "least_at_top" else (2.3 - v))) for v in LEVELS]
+    assert figures["a0_harmonic"] == pytest.approx(len(gains) / sum(1 / g for g in gains), rel=0.01)
+
+
+@pytest.mark.parametrize("request_s, inside", [(100.01e-3 / 1.099, True), (100.01e-3 / 1.101, False),
+                                                (100.01e-3 / 0.901, True), (100.01e-3 / 0.899, False)])
+def test_leak_request_just_inside_and_past_10_pct(tmp_path, request_s, inside):
+    """The 80 dB model's 100.01 ms against requests that put it at +9.9, +10.1, -9.9 and -10.1 %."""
+    deck = benches.render("ota_dc", context(CASES / "gain_80db.spice", tau_request=request_s))
+    figures = ngspice.values(ngspice.run(deck, tmp_path, sky130.spiceinit_lines()))
+    assert (abs(figures["tau_req_err_pct"]) <= 10) == inside
+
+
+def test_leak_of_a_level_not_held_reads_1000(tmp_path):
+    figures = bench(tmp_path, "clipped_top")
+    assert figures["tau_req_err_pct"] == 1000

@@ -479,4 +479,5 @@ def report(design):
 
 def bench_context(design, netlist_path):
     return {"model_lib": str(sky130.model_lib()), "netlist": str(netlist_path), "vcm": design["vcm"],
-            "ibias": design["ibias"], "c_load": design["c_load"], "levels": design["levels"]}
+            "ibias": design["ibias"], "c_load": design["c_load"], "levels": design["levels"],
+            "weight": design["spec"]["weight"], "fclk": design["spec"]["fclk"], "tau_request": design["spec"]["tau_leak"]}

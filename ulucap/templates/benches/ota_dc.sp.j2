@@ -3,10 +3,13 @@ ota_dc: open-loop DC gain of ota_fc over the output swing, in a DC servo loop
 * and the OTA's gain is its DC gain, gives the gain v(out)/(v(inp) - v(inn)) at that operating point.
 * Prints, for level K: gain_db_K (dB) and out_err_mv_K (V(out) minus the level, mV);
 * then gain_db, the least gain_db_K (dB), and gain_db_min_level, the first level where it was found (V);
-* and ota_current_ua, the current from VDD with IBIAS at the first level (uA).
+* ota_current_ua, the current from VDD with IBIAS at the first level (uA); a0_harmonic, the harmonic mean of
+* the gain over the levels; tau_leak_ms, the finite-gain leak that it gives (ms); and tau_req_err_pct, that leak
+* against the spec's request (%).
 * gain_db_K = -1000 when the gain's real part is not positive (wrong input sense), or when OUT ends more
 * than 1 mV from the level (the OTA cannot reach it). The servo itself leaves (input offset + V/A)/100.
-* Context: model_lib (None for a macromodel: no .lib), netlist, vcm (V), ibias (A), c_load (F), levels (V).
+* Context: model_lib (None for a macromodel: no .lib), netlist, vcm (V), ibias (A), c_load (F), levels (V),
+* weight (C_s/C_f), fclk (Hz), tau_request (s).
 {% if levels | length < 2 %}
 {{ fail("bench ota_dc: levels must hold at least two output levels, swing_low to swing_high; got %r" % (levels,)) }}
 {% endif %}
@@ -44,6 +47,8 @@ let k = 0
 let out_err = 0
 let ratio = 0
 let gain = 0
+let inverse = 0
+let held = 1
 foreach level {{ levels | join(' ') }}
   let k = k + 1
   alter vtgt dc = $level
@@ -69,9 +74,28 @@ foreach level {{ levels | join(' ') }}
     let least = gain
     let least_at = $level
   end
+  if gain > 0
+    let inverse = inverse + 10 ^ (-gain / 20)
+  else
+    let held = 0
+  end
   destroy all
 end
 echo "gain_db = $&least"
 echo "gain_db_min_level = $&least_at"
+* The leak that this gain gives: A0 is the harmonic mean of the gain over the swing, and
+* tau = (A0 + 1)(C_f/C_s) T_ck with C_f/C_s = 1/w (Razavi, "Imperfections"). A level that was not held
+* makes tau_req_err_pct read 1000.
+let a0 = 0
+let tau_ms = 0
+let tau_err = 1000
+if held = 1
+  let a0 = k / inverse
+  let tau_ms = 1000 * (a0 + 1) / ({{ weight }} * {{ fclk }})
+  let tau_err = 100 * (tau_ms / (1000 * {{ tau_request }}) - 1)
+end
+echo "a0_harmonic = $&a0"
+echo "tau_leak_ms = $&tau_ms"
+echo "tau_req_err_pct = $&tau_err"
 .endc
 .end

@@ -13,7 +13,8 @@ The default point (specs/neuron.toml), in the CI run of 2026-12-24 on a clean cl
 - ota_fc passes drc, lvs and pex in `signoff run signoff/lif_neuron.toml`; its area is 3449 um2.
 - ota_gain on the extracted OTA: 70.4 dB at ss_hv, the least of the five corners (75.9 dB at tt), against 60 dB.
 - The OTA with its bias takes 8.24 uA from VDD at tt, sized to 8.5 uA of the neuron's 15 uA.
-- The leak that its gain gives, with w = 0.1 at 1 MHz: 102.3 ms against the requested 100 ms.
+- The leak that its gain gives, with w = 0.1 at 1 MHz: 102.3 ms against the requested 100 ms, +2.28 % on the
+  extracted OTA at tt (the project's row leak_from_gain).
 - The guard-ring check passes on the drawn pair, and the fault no_guard_ring is caught.
 
 ## Set-up
