@@ -85,14 +85,11 @@ class Row:
             self.tcl.place(self.variant(device).cell, geo.box[0] + dx, geo.box[1] + dy, f"{device['name']}_{index}")
             terminals = {"s": geo.source, "d": geo.drain, "g": geo.gate}
             for key, rect in terminals.items():
-                cx = (rect[0] + rect[2]) / 2 + dx
-                if key == "g":
-                    y0 = rect[1] + dy
-                    self.pad(cx, y0 + PAD / 2)
-                else:
-                    y0 = rect[1] + dy
-                    self.pad(cx, y0 + PAD / 2)
-                self.columns.append((snap(cx), snap(y0 + PAD / 2), device[key]))
+                # The via sits at the bottom of the terminal's metal1: the foot of a source or drain strip, or
+                # the lower edge of the gate contact, whose pad then reaches up, away from the diffusion.
+                cx, cy = (rect[0] + rect[2]) / 2 + dx, rect[1] + dy + PAD / 2
+                self.pad(cx, cy)
+                self.columns.append((snap(cx), snap(cy), device[key]))
             self.placed.append((device, geo.diff[0] + dx, geo.diff[2] + dx, geo.diff[1] + dy))
             x = geo.diff[2] + dx + UNIT_GAP
         return x - UNIT_GAP
@@ -135,7 +132,6 @@ class Row:
         tcl = self.tcl
         tcl.comment("p-channel units in one n-well")
         x = 0.0
-        p_end = None
         pair = [i for i, (d, _) in enumerate(p_units) if d["name"] in ("M1", "M2")]
         before, inside, after = p_units[:pair[0]], p_units[pair[0]:pair[-1] + 1], p_units[pair[-1] + 1:]
         x = self.place_units(before, x) + UNIT_GAP

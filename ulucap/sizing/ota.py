@@ -43,7 +43,6 @@ LEVELS = 12               # output levels over the swing, ends included
 GM_ID = {"source": 8.0, "pair": 18.0, "cascode": 12.0, "top": 8.0}   # 1/V
 L_PAIR = 1.0
 L_WEAK = 4.0              # the weak diodes MB5 and MB7
-W_MAX = 20.0              # um of one unit
 W_MIN = 0.6               # um; below the layout's smallest drawn unit
 W_TABLE = 10.0            # um; the widest width of the tables
 UNIT_ERROR = 0.15         # the whole units may miss the width that gm/ID asks by this much (log), fewest units first
@@ -108,10 +107,9 @@ def _series(name, kind, count, rail, top, gate):
     bulk = "VDD" if kind == "pfet" else "VSS"
     found = []
     for i in range(count):
-        low, high = nets[i], nets[i + 1]
-        d, s = (high, low) if kind == "nfet" else (high, low)
+        # The source is on the rail's side: the lower node of the nfet stack, the upper node of the pfet one.
         found.append(dict(name=f"{name}_{i + 1}" if count > 1 else name, kind=kind, w=W_MIN, l=L_WEAK, m=1,
-                          d=d, g=gate, s=s, b=bulk))
+                          d=nets[i + 1], g=gate, s=nets[i], b=bulk))
     return found
 
 
@@ -123,7 +121,7 @@ def _weak_diode(table, current, count):
 
     Each unit carries CURRENT at its own VGS, VDS and VSB (the upper ones with body effect); the top node
     is found by bisection so that it equals the common gate. Cached: it depends on the table, current and count."""
-    key = (id(table), current, count)
+    key = (table.where, current, count)
     if key not in _STACKS:
         density = current / W_MIN
 
