@@ -242,8 +242,6 @@ def predict_gain(spec, tables, devices, corner):
     vdd, process = facts["vdd"], facts["process"]
     n, p = tables("nfet", process), tables("pfet", process)
     d = {x["name"]: x for x in devices}
-    for name in ("MB5", "MB7"):
-        d.setdefault(name, d.get(f"{name}_1"))
     unit = spec.ibias / 2
     i_fold = currents(spec, _fold_units(d))["fold"]
     i_half = TAIL_UNITS * unit / 2
@@ -262,7 +260,7 @@ def predict_gain(spec, tables, devices, corner):
         return (small(table, "isub", name, vgs_, high, vsb) - small(table, "isub", name, vgs_, low, vsb)) / (high - low)
 
     vbn = _diode(n, unit * d["MB1"]["m"], d["MB1"]["w"], d["MB1"]["l"], d["MB1"]["m"])
-    # The weak diodes: K units in series, read as one unit of W_MIN/K (narrow-width terms at W_MIN).
+    # The weak diodes: K units in series, each at its own VGS, VDS and VSB (_weak_diode).
     cn = _weak_diode(n, unit, _stack_count(devices, "MB7"))
     cp = vdd - _weak_diode(p, unit, _stack_count(devices, "MB5"))
     vsg_tail_bias = _diode(p, unit, d["MB3"]["w"], d["MB3"]["l"], d["MB3"]["m"])
@@ -356,12 +354,12 @@ def size(spec, folder, run_folder=None):
         raise Infeasible(f"current budget: the OTA and its bias need at least {least * 1e6:.2f} uA "
                          f"(tail {TAIL_UNITS} and folds {FOLD_UNITS[0]} units of IBIAS/2); "
                          f"budget.ota_current gives {spec.ota_current * 1e6:.2f} uA")
-    at_tt = []
+    at_tt, left_out = [], []
     for choice in itertools.product(L_CASCODE, L_CASCODE, L_SOURCE, fitting):
         try:
             at_tt.append(evaluate(spec, tables, choice, ("tt",)))
-        except Infeasible:
-            continue  # a candidate whose operating point leaves the tables
+        except Infeasible as error:
+            left_out.append(f"{choice} at tt: {error}")  # its operating point leaves the tables' reach
     if not at_tt:
         raise Infeasible("no candidate OTA has an operating point inside the tables at tt")
     at_tt.sort(key=lambda r: abs(math.log(r["tau"] / spec.tau_leak)))
@@ -369,8 +367,8 @@ def size(spec, folder, run_folder=None):
     for r in at_tt[:SHORTLIST]:
         try:
             results.append(evaluate(spec, tables, r["choice"]))
-        except Infeasible:
-            continue
+        except Infeasible as error:
+            left_out.append(f"{r['choice']} at a corner: {error}")
     holding = [r for r in results if min(r["least_db"].values()) >= GAIN_FLOOR_DB + MODEL_MARGIN_DB]
     if not holding:
         pool = results or at_tt
@@ -402,7 +400,9 @@ def size(spec, folder, run_folder=None):
         raise Infeasible(f"integrator.tau_leak = {spec.tau_leak * 1e3:g} ms needs A0 = {need_a0:.0f} at tt; "
                          f"the candidates nearest it that hold {GAIN_FLOOR_DB + MODEL_MARGIN_DB:g} dB at every corner give "
                          f"{low * 1e3:.1f} ms to {high * 1e3:.1f} ms; the nearest misses by {100 * miss:+.0f} %")
-    return design(spec, best, miss)
+    found = design(spec, best, miss)
+    found["candidates_left_out"] = left_out
+    return found
 
 
 def _simulated(spec, result, run_folder, index):
@@ -461,6 +461,9 @@ def report(design):
     lines = [f"ota_fc for point {design['point']}: tail {design['currents']['tail'] * 1e6:.2f} uA, "
              f"folds {design['currents']['fold'] * 1e6:.2f} uA each, bias {design['currents']['bias'] * 1e6:.2f} uA, "
              f"total {design['currents']['total'] * 1e6:.2f} uA"]
+    if design.get("candidates_left_out"):
+        lines.append(f"  {len(design['candidates_left_out'])} candidates left out: their operating point leaves the "
+                     f"tables (design.json, candidates_left_out)")
     for corner, gain in design["predicted_gain_db"].items():
         lines.append(f"  predicted least gain over {design['swing_low']:.3f} V to {design['swing_high']:.3f} V at {corner}: {gain:.1f} dB")
     lines.append(f"  predicted A0 at tt from the tables (harmonic mean over the swing): {design['predicted_a0_tt']:.0f} "
