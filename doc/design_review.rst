@@ -4,12 +4,12 @@ Design review: cases from the second review
 The second review of the plan ("Ulucap: architecture") and of the specification found three cases by reading;
 nothing was simulated in that review. Each case below is stated in the project's own words, with what was run
 here and where it stands. This file is the one the review asked for; the project's review table of the first
-review's findings is docs/review.md.
+review's findings is doc/review.md.
 
 Case 1. The requested leak was neither a sizing target nor checked
 ------------------------------------------------------------------
 
-- The leak time constant is tau = (A0 + 1)(C_f/C_s) T_ck (Razavi, "Imperfections"). The plan sized A0 only
+- The leak time constant is tau = (A0 + 1)(C_f/C_s) T_ck (Razavi, "A Circuit for All Seasons", section "Imperfections"). The plan sized A0 only
   against the 60 dB floor at the worst corner, so nothing tied tau to the spec's request.
 - Run here: the tables' prediction of A0 at tt over the 225 candidate OTAs of the default spec (ulucap/sizing/ota.py
   on the tables of `ulucap tables`, 2026-12-24). Their leak ranges from 38 ms to 959 ms at w = 0.1 and 1 MHz, and
@@ -49,5 +49,4 @@ Case 3. The aggressor bench is locked to the clock and has no length
 - Not simulated here: the neuron and its aggressor bench are not built yet.
 - Rule for the part that is not built: the aggressor bench runs at several fixed phases across the aggressor's
   100 ns period, with edges at the openings of S3 and S2 among them, for at least 100 clocks each, and prints
-  the worst peak. aggressor is a stretch row, which has no pending row; the rule stands in the comments of
-  signoff/pending.
+  the worst peak. The rule stands in the reason of the row ulucap:stretch:aggressor on signoff/pending.
