@@ -1,6 +1,6 @@
-"""The guard-ring check on layouts drawn at test time: tests/cases/guard_ring/draw_cases.py in KLayout, and two
-cells from the kit's Magic device generator. Each check costs one klayout start (about 2 s), so the drawn cases
-are judged together, one klayout a core, and each test reads its verdict."""
+# ------------------------------------------------------------------
+# test_guard_ring.py: guard-ring check on drawn layouts
+# ------------------------------------------------------------------
 
 import os
 import random
@@ -18,6 +18,10 @@ CASES = ["ring", "gap", "gap_narrow", "no_ring", "no_licon_side", "one_licon_sid
          "wrong_rail", "ptap", "no_labels", "third", "third_on_inp", "two_rings"]
 
 
+# ------------------------------------------------------------------
+# Drawn layouts and verdicts
+# ------------------------------------------------------------------
+
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     out = tmp_path_factory.mktemp("guard_ring")
@@ -30,6 +34,8 @@ def drawn(tmp_path_factory):
     return out
 
 
+# Each check starts klayout (about 2 s), so the drawn cases are judged together in one fixture, one klayout a
+# core, and each test reads its verdict.
 @pytest.fixture(scope="module")
 def verdicts(drawn):
     jobs = {case: (drawn / f"{case}.gds", "ota_fc") for case in CASES}
@@ -54,7 +60,9 @@ def passed(verdict):
     assert verdict.lines[-1] == "guard ring: PASS"
 
 
-# The command line: exit codes and where the lines go.
+# ------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------
 
 def test_cli_ring_passes_exit_0(drawn, capsys):
     assert cli.main(["check-guard", str(drawn / "ring.gds"), "--cell", "ota_fc"]) == 0
@@ -83,7 +91,11 @@ def test_cli_missing_klayout_exit_2(tmp_path, monkeypatch, capsys):
     assert "klayout" in capsys.readouterr().err
 
 
-# Closed.
+# ------------------------------------------------------------------
+# Drawn cases
+# ------------------------------------------------------------------
+
+# closed ring
 
 def test_ring_passes(verdicts):
     passed(verdicts["ring"])
@@ -102,7 +114,7 @@ def test_no_ring_fails(verdicts):
     failed(verdicts["no_ring"], "no closed ring of tap")
 
 
-# Contacted: at least one licon1, mcon and met1 on each side.
+# contacted on each side
 
 def test_side_without_licon_fails(verdicts):
     failed(verdicts["no_licon_side"], "left side: no licon1 on the tap")
@@ -117,7 +129,7 @@ def test_side_without_mcon_fails(verdicts):
     failed(verdicts["no_mcon_side"], "top side: no mcon")
 
 
-# Tied: VDD for an n-tap ring, VSS for a p-tap ring.
+# tied to its rail
 
 def test_ring_not_tied_to_vdd_fails(verdicts):
     failed(verdicts["untied"], "no net labelled VDD")
@@ -132,7 +144,7 @@ def test_p_tap_ring_on_vss_passes(verdicts):
     assert any("p-tap" in line for line in verdicts["ptap"].lines)
 
 
-# Which devices are judged.
+# devices judged
 
 def test_no_pair_labels_fails(verdicts):
     failed(verdicts["no_labels"], "no INP label")
@@ -153,7 +165,7 @@ def test_each_device_in_its_own_ring_passes(verdicts):
     assert any(line.startswith("guard ring: INN gate") and "inside ring 2" in line for line in lines)
 
 
-# Inputs that cannot be judged.
+# unreadable input
 
 def test_garbled_gds_fails(verdicts):
     failed(verdicts["garbled_random"], "not a GDSII stream")
@@ -167,10 +179,13 @@ def test_missing_cell_fails(verdicts):
     failed(verdicts["missing_cell"], "no cell nosuch", "ota_fc")
 
 
-# The kit's Magic device generator: two pfet_g5v0d10v5, each with its guard ring, gates and rings labelled on
-# met1 pads in the top cell. With via coverage on the ring (viag* 100) the ring has mcon and met1 and passes;
-# the generator's default ring stops at li1 and fails.
+# ------------------------------------------------------------------
+# Kit's Magic device generator
+# ------------------------------------------------------------------
 
+# Two pfet_g5v0d10v5, each with its guard ring, with gates and rings labelled on met1 pads in the top cell.
+# With via coverage on the ring (viag* 100) the ring has mcon and met1 and passes. The generator's default
+# ring stops at li1 and fails.
 KIT_TCL = """load ota_fc
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__pfet_g5v0d10v5 p1 w 4 l 1 nf 1 guard 1 {vias}
@@ -182,7 +197,12 @@ writeall force
 gds write ota_fc.gds
 quit -noprompt
 """
-KIT_LABELS = (("INP", 1.315, 5.33), ("INN", 11.315, 5.33), ("VDD", 0.0, 3.0), ("VDD", 10.0, 3.0))
+KIT_LABELS = (
+    ("INP", 1.315,  5.33),
+    ("INN", 11.315, 5.33),
+    ("VDD", 0.0,    3.0),
+    ("VDD", 10.0,   3.0),
+)
 
 
 def kit_gds(folder, vias):

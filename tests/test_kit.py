@@ -1,4 +1,6 @@
-"""A kit the tool does not know is refused with exit 2, naming the kits it knows."""
+# ------------------------------------------------------------------
+# test_kit.py: refusal of an unknown kit
+# ------------------------------------------------------------------
 
 import subprocess
 import sys

@@ -1,4 +1,6 @@
-"""The layout writer of ota_fc: the order of the row, and a drawing of a sized design in Magic."""
+# ------------------------------------------------------------------
+# test_layout.py: ota_fc row order and Magic drawing
+# ------------------------------------------------------------------
 
 import json
 import re

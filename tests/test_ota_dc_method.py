@@ -1,4 +1,6 @@
-"""Method tests of the ota_dc bench: its template on ota_fc macromodels of known gain (tests/cases/ota_dc)."""
+# ------------------------------------------------------------------
+# test_ota_dc_method.py: ota_dc bench on macromodels of known gain
+# ------------------------------------------------------------------
 
 import math
 from pathlib import Path
@@ -10,9 +12,9 @@ from ulucap.errors import UlucapError
 from ulucap.kit import sky130
 
 CASES = Path(__file__).parent / "cases" / "ota_dc"
-LEVELS = [round(1.2 + 0.1 * k, 3) for k in range(12)]  # VCM = 1.2 V to VTH + one step = 2.3 V, ends included
-GM = 100e-6  # S, the macromodels' transconductance
-G0, G1 = 1e-9, 9e-9 / 1.1  # S and S/V, the output conductance of least_at_top and least_at_bottom
+LEVELS = [round(1.2 + 0.1 * k, 3) for k in range(12)]  # V, VCM to VTH plus one step
+GM     = 100e-6                                         # S, macromodels' gm
+G0, G1 = 1e-9, 9e-9 / 1.1                               # S and S/V, gout of least_at_*
 
 
 def context(netlist, **changes):
@@ -59,14 +61,14 @@ def test_constant_gain(tmp_path, case, known):
 
 
 def test_swapped_sense_reads_minus_1000(tmp_path):
-    """The 80 dB model with INP inverting: its gain is -10000, whose real part is not positive."""
+    # With INP inverting the 80 dB model's gain is -10000, and its real part is not positive.
     figures = bench(tmp_path, "swapped_sense")
     assert levels_db(figures) == [-1000.0] * len(LEVELS)
     assert figures["gain_db"] == -1000.0
 
 
 def test_level_out_of_reach_reads_minus_1000(tmp_path):
-    """The 80 dB model whose output stops near 2.278 V: 2.2 V is held, 2.3 V is not."""
+    # The model's output stops near 2.278 V, so the level 2.2 V is held and 2.3 V is not.
     figures = bench(tmp_path, "clipped_top")
     assert levels_db(figures)[:-1] == pytest.approx([80.0] * (len(LEVELS) - 1), abs=0.1)
     assert figures[f"gain_db_{len(LEVELS)}"] == -1000.0
@@ -76,7 +78,8 @@ def test_level_out_of_reach_reads_minus_1000(tmp_path):
 
 @pytest.mark.parametrize("case, held", [("offset_095mv", True), ("offset_105mv", False)])
 def test_hold_limit(tmp_path, case, held):
-    """An input offset of 95 mV leaves OUT 0.95 mV from each level (inside the 1 mV limit), 105 mV 1.05 mV."""
+    # Input offsets of 95 mV and 105 mV leave OUT 0.95 mV and 1.05 mV from each level, either side of the
+    # bench's 1 mV hold limit.
     figures = bench(tmp_path, case)
     errors = [figures[f"out_err_mv_{k}"] for k in range(1, len(LEVELS) + 1)]
     assert all(0.9 < abs(error) < 1.1 for error in errors)
@@ -85,7 +88,6 @@ def test_hold_limit(tmp_path, case, held):
 
 @pytest.mark.parametrize("case", ["missing", "garbled"])
 def test_bad_netlist_fails(tmp_path, case):
-    """A netlist that is not there, or one cut off before .ends, fails the run; it never reads as a number."""
     assert (CASES / f"{case}.spice").exists() == (case == "garbled")
     with pytest.raises(UlucapError):
         bench(tmp_path, case)
@@ -117,14 +119,14 @@ def test_missing_key_fails(key):
         benches.render("ota_dc", found)
 
 
-# The leak that the gain gives: tau = (A0 + 1)(C_f/C_s) T_ck with A0 the harmonic mean of the gain over the levels.
+# tau = (A0 + 1)(C_f/C_s) T_ck, with A0 the harmonic mean of the gain over the levels
 def known_tau(gains_db, weight=0.1, fclk=1e6):
     a0 = len(gains_db) / sum(10 ** (-g / 20) for g in gains_db)
     return (a0 + 1) / (weight * fclk)
 
 
 def test_leak_of_a_constant_gain(tmp_path):
-    """80 dB: A0 = 10000, so tau = 10001 us at w = 0.1 and 1 MHz; the request of 100 ms is missed by +0.01 %."""
+    # At 80 dB A0 is 10000 and tau is 100.01 ms at w = 0.1 and 1 MHz, 0.01 % past the request of 100 ms.
     figures = bench(tmp_path, "gain_80db")
     assert figures["a0_harmonic"] == pytest.approx(10000, rel=0.01)
     assert figures["tau_leak_ms"] == pytest.approx(100.01, rel=0.01)
@@ -133,7 +135,6 @@ def test_leak_of_a_constant_gain(tmp_path):
 
 @pytest.mark.parametrize("case", ["least_at_top", "least_at_bottom"])
 def test_leak_weighs_every_level(tmp_path, case):
-    """The harmonic mean of a gain that varies over the swing, whichever end holds the least."""
     figures = bench(tmp_path, case)
     tau = known_tau(levels_db(figures))
     assert figures["tau_leak_ms"] == pytest.approx(1000 * tau, rel=1e-3)
@@ -141,10 +142,14 @@ def test_leak_weighs_every_level(tmp_path, case):
     assert figures["a0_harmonic"] == pytest.approx(len(gains) / sum(1 / g for g in gains), rel=0.01)
 
 
-@pytest.mark.parametrize("request_s, inside", [(100.01e-3 / 1.099, True), (100.01e-3 / 1.101, False),
-                                                (100.01e-3 / 0.901, True), (100.01e-3 / 0.899, False)])
+# requests that the 80 dB model's 100.01 ms misses by +9.9, +10.1, -9.9 and -10.1 %
+@pytest.mark.parametrize("request_s, inside", [
+    (100.01e-3 / 1.099, True),
+    (100.01e-3 / 1.101, False),
+    (100.01e-3 / 0.901, True),
+    (100.01e-3 / 0.899, False),
+])
 def test_leak_request_just_inside_and_past_10_pct(tmp_path, request_s, inside):
-    """The 80 dB model's 100.01 ms against requests that put it at +9.9, +10.1, -9.9 and -10.1 %."""
     deck = benches.render("ota_dc", context(CASES / "gain_80db.spice", tau_request=request_s))
     figures = ngspice.values(ngspice.run(deck, tmp_path, sky130.spiceinit_lines()))
     assert (abs(figures["tau_req_err_pct"]) <= 10) == inside

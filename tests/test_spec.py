@@ -1,4 +1,6 @@
-"""The spec reader: the default point, each kind of bad input, and the CLI's exit 2."""
+# ------------------------------------------------------------------
+# test_spec.py: spec reader, default point and bad input
+# ------------------------------------------------------------------
 
 import json
 import subprocess
@@ -13,23 +15,25 @@ from ulucap.errors import BadInput
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/specs"
 
-# case file: what the one-line message must hold (the key, and its range where it has one)
+# parts of each one-line refusal
 BAD = {
-    "unknown_top": ["colour", "is not a spec key", "kit, supply"],
-    "unknown_key": ["supply.vdda", "is not a spec key", "vdd, vdd_min, vddd"],
-    "missing_key": ["membrane.vth", "is missing", "1.5 V to 2.37 V"],
-    "vdd_low": ["supply.vdd = 2.99 V", "out of range: 3.0 V to 3.6 V"],
-    "vdd_high": ["supply.vdd = 3.61 V", "out of range: 3.0 V to 3.6 V"],
-    "ibias_low": ["budget.ibias = 99 nA", "out of range: 0.1 uA to 10 uA"],
-    "ibias_high": ["budget.ibias = 10.1 uA", "out of range: 0.1 uA to 10 uA"],
-    "vth_low": ["membrane.vth = 1.49 V", "out of range: 1.5 V to 2.37 V", "membrane.vcm + 0.3 V", "supply.vdd_min - 0.6 V"],
-    "vth_high": ["membrane.vth = 2.38 V", "out of range: 1.5 V to 2.37 V", "membrane.vcm + 0.3 V", "supply.vdd_min - 0.6 V"],
-    "wrong_unit": ["supply.vdd", "is in A, not V", "3.0 V to 3.6 V"],
+    "unknown_top":  ["colour", "is not a spec key", "kit, supply"],
+    "unknown_key":  ["supply.vdda", "is not a spec key", "vdd, vdd_min, vddd"],
+    "missing_key":  ["membrane.vth", "is missing", "1.5 V to 2.37 V"],
+    "vdd_low":      ["supply.vdd = 2.99 V", "out of range: 3.0 V to 3.6 V"],
+    "vdd_high":     ["supply.vdd = 3.61 V", "out of range: 3.0 V to 3.6 V"],
+    "ibias_low":    ["budget.ibias = 99 nA", "out of range: 0.1 uA to 10 uA"],
+    "ibias_high":   ["budget.ibias = 10.1 uA", "out of range: 0.1 uA to 10 uA"],
+    "vth_low":      ["membrane.vth = 1.49 V", "out of range: 1.5 V to 2.37 V",
+                     "membrane.vcm + 0.3 V", "supply.vdd_min - 0.6 V"],
+    "vth_high":     ["membrane.vth = 2.38 V", "out of range: 1.5 V to 2.37 V",
+                     "membrane.vcm + 0.3 V", "supply.vdd_min - 0.6 V"],
+    "wrong_unit":   ["supply.vdd", "is in A, not V", "3.0 V to 3.6 V"],
     "garbage_unit": ["load.c_load", "does not parse", "0 pF to 5 pF"],
     "missing_unit": ["clock.fclk", "does not parse", "100 kHz to 10 MHz"],
-    "wrong_type": ["integrator.weight", "is not a plain number", "0.01 to 0.5"],
-    "not_toml": ["not_toml.toml is not TOML"],
-    "absent": ["absent.toml does not exist"],
+    "wrong_type":   ["integrator.weight", "is not a plain number", "0.01 to 0.5"],
+    "not_toml":     ["not_toml.toml is not TOML"],
+    "absent":       ["absent.toml does not exist"],
 }
 
 

@@ -1,5 +1,6 @@
-"""The gm/ID tables: table points against a direct .op at grid widths and between them, the loader, the sweep
-parser, bad input."""
+# ------------------------------------------------------------------
+# test_tables.py: gm/ID tables against a direct .op
+# ------------------------------------------------------------------
 
 import types
 from pathlib import Path
@@ -12,24 +13,30 @@ from ulucap.errors import BadInput, Infeasible, UlucapError
 from ulucap.kit import sky130
 
 CASES = Path(__file__).parent / "cases" / "tables"
-# The widths of the committed reduced table and of the full table, um, written out so that a wrong grid shows.
+
+# widths in um, written out so that a wrong grid shows
 CASE_WIDTHS = (0.6, 10.0)
 FULL_WIDTHS = (0.6, 1.5, 4.0, 10.0)
-BETWEEN = 1.0  # um: between the grid widths 0.6 and 1.5, on the kit's bin edge at 1 um
-# Between grid widths the table is linear in 1/W and the kit's bins are not: at POINT and W = 1 um the tables are
+BETWEEN     = 1.0                       # between 0.6 and 1.5, on the kit's bin edge
+
+# Between grid widths the table is linear in 1/W and the kit's bins are not. At POINT and W = 1 um the tables are
 # off by +4.8 % (id), +3.1 % (gm), +6.6 % (gds) for the nfet and -10.8 %, -6.2 %, -15.2 % for the pfet. 20 % holds
 # those and still fails a value off by a factor of 2 (-50 % or +100 %).
 BETWEEN_REL = 0.20
 
-# One bias point off the grid's corners (and at an L reached by alterparam): L um, VGS, VDS, VSB in V.
-POINT = dict(l=1.0, vgs=1.2, vds=1.5, vsb=0.3)
-OP_WIDTHS = (0.6, BETWEEN, 1.5, 10.0)
+# bias point off the grid's corners, at an L reached by alterparam (um and V)
+POINT         = dict(l=1.0, vgs=1.2, vds=1.5, vsb=0.3)
+OP_WIDTHS     = (0.6, BETWEEN, 1.5, 10.0)
 OP_QUANTITIES = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgso", "cgdo", "cgbo")
 
 
+# ------------------------------------------------------------------
+# Table points against a direct .op
+# ------------------------------------------------------------------
+
+# The sources sit at 0.5 V (nfet) and 3.3 V (pfet), as in a circuit. Each device has its own drain source, so
+# that its terminal current can be read.
 def _op_deck(widths):
-    """One .op of each device at each of WIDTHS at POINT, biased as they sit in a circuit: nfet source at 0.5 V,
-    pfet source at 3.3 V. Each device has its own drain source, so that its terminal current can be read."""
     p = POINT
     lines = ["* test_tables: one .op of each device at each W at the table point", f".lib {sky130.model_lib()} tt",
              ".temp 27",
@@ -46,26 +53,25 @@ def _op_deck(widths):
     return "\n".join(lines + [".control", "op"] + lets + prints + [".endc", ".end"]) + "\n"
 
 
+# {(device, W): {quantity: value}} in A, S, F, V and m
 @pytest.fixture(scope="module")
 def op(tmp_path_factory):
-    """{(device, W): {quantity: value}} of the direct .op, in the deck's units (A, S, F, V, m)."""
     found = ngspice.values(ngspice.run(_op_deck(OP_WIDTHS), tmp_path_factory.mktemp("op"), sky130.spiceinit_lines()))
     return {(device, w): {q: found[f"{device[0]}{k}_{q}"] for q in OP_QUANTITIES + ("w", "term")}
             for device in tables.DEVICES for k, w in enumerate(OP_WIDTHS)}
 
 
+# .op values per um of W
 def _direct(op, device, w):
-    """The .op values of DEVICE, W um wide, in the table's units (per um of W)."""
     o = op[device, w]
     assert o["w"] == pytest.approx(1e-6 * w, rel=1e-9)
     return {"id": o["id"] / w, "gm": o["gm"] / w, "gds": o["gds"] / w, "gmb": o["gmbs"] / w, "vth": o["vth"],
             "cgg": (o["cgg"] + o["cgso"] + o["cgdo"] + o["cgbo"]) / w, "term": o["term"] / w}
 
 
+# full grid's widths, a few points around POINT
 @pytest.fixture(scope="module")
 def widths_table(tmp_path_factory):
-    """Tables at the full grid's widths (tables.WIDTHS) on a few L, VSB, VGS and VDS around POINT, swept and saved
-    by tables.build as `ulucap tables` does it; the folder."""
     grid = tables.Grid(vgs=(0.9, 1.2, 1.5), vds=(0.9, 1.5), vsb=(0.0, 0.3), l=(1.0, 2.0), w=tables.WIDTHS,
                        processes=("tt",))
     folder = tmp_path_factory.mktemp("widths")
@@ -83,7 +89,7 @@ def test_table_point_matches_op(op, device, w):
     for q in ("id", "gm", "gds", "gmb", "vth", "cgg"):
         assert direct[q] > 0, (device, q, direct[q])
         assert look[q] == pytest.approx(direct[q], rel=0.01), (device, q)
-    # The terminal current, not the model's own id: catches a swapped drain and source or a sign.
+    # The terminal current, not the model's own id, catches a swapped drain and source or a sign.
     assert look["id"] == pytest.approx(direct["term"], rel=0.01)
 
 
@@ -110,9 +116,13 @@ def test_between_widths_matches_op(op, widths_table, device):
     direct = _direct(op, device, BETWEEN)
     for q in ("id", "gm", "gds"):
         assert table.lookup(q, **POINT, w=BETWEEN) == pytest.approx(direct[q], rel=BETWEEN_REL), (device, q)
-    # The W axis is worth having: the widest table is further off than the interpolation.
+    # The widest table alone is further off than the interpolation along W.
     assert abs(table.lookup("id", **POINT, w=BETWEEN) - direct["id"]) < abs(table.lookup("id", **POINT) - direct["id"])
 
+
+# ------------------------------------------------------------------
+# Look-up
+# ------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
 def nfet():
@@ -143,7 +153,7 @@ def test_lookup_interpolates_between_grid_points(nfet):
     assert nfet.lookup("id", **dict(POINT, vgs=1.35)) == pytest.approx(0.5 * (low + high), rel=1e-12)
     values = nfet.lookup("id", 1.0, np.array([1.2, 1.5]), 1.5, 0.3)
     assert values.shape == (2,) and values[0] == low and values[1] == high
-    # Along W the interpolation is linear in 1/W: halfway in 1/W between 0.6 and 10 um is the mean.
+    # halfway in 1/W gives the mean
     narrow, wide = (nfet.lookup("id", **POINT, w=w) for w in (0.6, 10.0))
     halfway = 1.0 / (0.5 * (1.0 / 0.6 + 1.0 / 10.0))
     assert nfet.lookup("id", **POINT, w=halfway) == pytest.approx(0.5 * (narrow + wide), rel=1e-12)
@@ -164,7 +174,7 @@ def test_vgs_for_inverts_lookup(device, name, target, w):
 
 
 def test_vgs_for_reads_the_width():
-    # 1 uA/um at L = 1 um: the narrow pfet reaches it at a lower VSG than the 10 um one (the narrow-width terms).
+    # At 1 uA/um and L = 1 um the narrow pfet needs a lower VSG than the 10 um one, from the narrow-width terms.
     table = tables.Table.load(CASES, "pfet", "tt")
     narrow, wide = (table.vgs_for("id", 1e-6, l=1.0, vds=1.5, vsb=0.3, w=w) for w in (0.6, None))
     assert wide - narrow > 0.02
@@ -177,12 +187,15 @@ def test_vgs_for_out_of_reach(nfet):
         nfet.vgs_for("gm_id", 60.0, l=1.0, vds=1.5, vsb=0.3)  # past the weak-inversion limit
 
 
-SHAPE = (3, 2, 2, 7, 2)  # the synthetic table's W, L, VSB, VGS, VDS
+# ------------------------------------------------------------------
+# Synthetic tables and the loader
+# ------------------------------------------------------------------
+
+SHAPE = (3, 2, 2, 7, 2)  # W, L, VSB, VGS, VDS
 
 
+# every quantity 1 + VGS + 1/W, saved as the tool saves it
 def _synthetic(folder, name="nfet_tt", **change):
-    """A small table whose quantities are known functions of the grid, written as the tool writes it:
-    1 + VGS + 1/W for each quantity."""
     axes = {"w": np.array([1.0, 2.0, 10.0]), "l": np.array([0.5, 1.0]), "vsb": np.array([0.0, 0.5]),
             "vgs": np.linspace(0, 3, 7), "vds": np.array([1.0, 2.0])}
     shape = tuple(len(axes[a]) for a in tables.AXES)
@@ -200,8 +213,8 @@ def _synthetic(folder, name="nfet_tt", **change):
     ((3.0, 2.0, 1.0, 2.0, 3.0, 3.0, 3.0), 0.75, 1.25),   # falls, then rises
 ])
 def test_vgs_for_picks_the_crossing(tmp_path, bump, lowest, highest):
-    # VGS runs 0 to 3 V in 0.5 V steps; the target 1.5 is crossed twice. gm_id takes the highest-VGS crossing,
-    # every other quantity (gm here) the lowest.
+    # VGS runs 0 to 3 V in 0.5 V steps and the target 1.5 is crossed twice. gm_id takes the highest-VGS
+    # crossing, every other quantity (gm here) the lowest.
     gm = np.ones(SHAPE) * np.array(bump)[None, None, None, :, None]
     table = tables.Table.load(_synthetic(tmp_path, gm=gm, id=np.ones(SHAPE)), "nfet", "tt")
     assert table.vgs_for("gm_id", 1.5, l=1.0, vds=1.5, vsb=0.0) == pytest.approx(highest, abs=1e-5)
@@ -209,7 +222,7 @@ def test_vgs_for_picks_the_crossing(tmp_path, bump, lowest, highest):
 
 
 def test_interpolation_is_linear_in_one_over_w(tmp_path):
-    # The synthetic values are 1 + VGS + 1/W: linear in 1/W, so the table gives them exactly between its widths.
+    # 1 + VGS + 1/W is linear in 1/W, so the table is exact between its widths.
     table = tables.Table.load(_synthetic(tmp_path), "nfet", "tt")
     for w in (1.0, 1.25, 1.5, 4.0, 7.5, 10.0):
         assert table.lookup("gm", 0.7, 1.25, 1.5, 0.2, w=w) == pytest.approx(2.25 + 1.0 / w, rel=1e-12)
@@ -249,29 +262,32 @@ def test_load_truncated_file(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    (dict(gds=None), "lacks gds"),
-    (dict(w=None, w_ref_um=np.array(10.0)), "lacks w"),  # a table of one width, written before the W axis
-    (dict(vth=np.full(SHAPE, np.nan)), "not finite"),
-    (dict(cgd=np.ones((3, 2, 2, 7, 1))), "shaped"),
-    (dict(cgd=np.ones((2, 2, 7, 2))), "shaped"),
+    (dict(gds=None),                                          "lacks gds"),
+    (dict(w=None, w_ref_um=np.array(10.0)),                   "lacks w"),     # one width, before the W axis
+    (dict(vth=np.full(SHAPE, np.nan)),                        "not finite"),
+    (dict(cgd=np.ones((3, 2, 2, 7, 1))),                      "shaped"),
+    (dict(cgd=np.ones((2, 2, 7, 2))),                         "shaped"),
     (dict(vgs=np.array([0.0, 1.0, 0.5, 1.5, 2.0, 2.5, 3.0])), "increasing"),
-    (dict(w=np.array([10.0, 2.0, 1.0])), "increasing"),
-    (dict(w=np.array([0.0, 2.0, 10.0])), "above 0"),
-    (dict(device=np.array("pfet")), "holds pfet"),
+    (dict(w=np.array([10.0, 2.0, 1.0])),                      "increasing"),
+    (dict(w=np.array([0.0, 2.0, 10.0])),                      "above 0"),
+    (dict(device=np.array("pfet")),                           "holds pfet"),
 ])
 def test_load_incomplete_table(tmp_path, change, message):
     with pytest.raises(UlucapError, match=message):
         tables.Table.load(_synthetic(tmp_path, **change), "nfet", "tt")
 
 
-# The parser, on text in the form that the deck's wrdata writes; PW is the W of the file, um.
+# ------------------------------------------------------------------
+# Sweep parser
+# ------------------------------------------------------------------
+
 GRID = tables.Grid(vgs=(0.0, 0.5, 1.0), vds=(0.5, 1.0), vsb=(0.0, 0.3), l=(0.5, 1.0), w=(2.0,), processes=("tt",))
-PW = 2.0
+PW   = 2.0                              # um, W of the sweep file
 
 
+# Text as the deck's wrdata writes it, with id = (1 + VGS)(1 + VDS)(1 + VSB) L uA and every other value 1 + its
+# column index. The swept voltages take the device's sign unless sign is given.
 def _wrdata(device="nfet", grid=GRID, sign=None, w=PW):
-    """The sweep file of GRID at W: id = (1 + VGS) (1 + VDS) (1 + VSB) L uA, the other values 1 + the column
-    index. The swept voltages take the sign of DEVICE unless SIGN is given."""
     sign = sign or (1.0 if device == "nfet" else -1.0)
     names = ["v-sweep"] + tables.vectors(sky130, device)
     lines = []
@@ -295,7 +311,7 @@ def test_parse_sweep_in_grid_order(device):
     il, iv, ig, jd = 1, 1, 2, 0
     want = 1e-6 * (1 + GRID.vgs[ig]) * (1 + GRID.vds[jd]) * (1 + GRID.vsb[iv]) * GRID.l[il] / PW
     assert found["id"][il, iv, ig, jd] == pytest.approx(want, rel=1e-8)
-    # cgg adds the three overlaps; cgs and cgd are the overlap minus the (negative) transcapacitance.
+    # cgg adds the three overlaps. cgs and cgd are the overlap minus the negative transcapacitance.
     k = {name: 1.0 + i for i, name in enumerate(tables.ASK[2:])}
     assert found["cgg"][0, 0, 0, 0] == pytest.approx((k["cgg"] + k["cgso"] + k["cgdo"] + k["cgbo"]) / PW)
     assert found["cgs"][0, 0, 0, 0] == pytest.approx((k["cgso"] - k["cgs"]) / PW)
@@ -317,17 +333,17 @@ def _replace_field(text, line, field, value):
 
 
 @pytest.mark.parametrize("garble, message", [
-    (lambda t: _drop_line(t, 3), "rows"),                            # a row missing from the first block
-    (lambda t: _drop_line(t, len(t.splitlines()) - 1), "rows"),      # the last row missing
+    (lambda t: _drop_line(t, 3), "rows"),                                 # a row missing from the first block
+    (lambda t: _drop_line(t, len(t.splitlines()) - 1), "rows"),           # the last row missing
     (lambda t: _replace_field(t, 4, 5, "nan"), "not finite"),
     (lambda t: _replace_field(t, 9, 6, "-nan"), "not finite"),
     (lambda t: _replace_field(t, 2, 7, "inf"), "not finite"),
     (lambda t: _replace_field(t, 2, 7, "1.0e-6x"), "not a number"),
-    (lambda t: _replace_field(t, 0, 5, "@m.xm1.other[gm]"), "missing"),  # a column missing from a header
+    (lambda t: _replace_field(t, 0, 5, "@m.xm1.other[gm]"), "missing"),   # a column missing from a header
     (lambda t: "\n".join(line.rsplit(None, 1)[0] for line in t.splitlines()), "missing|fields"),
-    (lambda t: t[: t.index(" v-sweep", 10)], "blocks"),              # only the first block written
-    (lambda t: t + t.split("\n", 1)[0] + "\n", "blocks"),            # a fifth header with no rows after it
-    (lambda t: _drop_line(t, 0), "columns"),                          # the first header missing
+    (lambda t: t[: t.index(" v-sweep", 10)], "blocks"),                   # only the first block written
+    (lambda t: t + t.split("\n", 1)[0] + "\n", "blocks"),                 # a fifth header with no rows after it
+    (lambda t: _drop_line(t, 0), "columns"),                              # the first header missing
     (lambda t: "", "blocks"),
 ])
 def test_parse_sweep_rejects(garble, message):
@@ -336,7 +352,7 @@ def test_parse_sweep_rejects(garble, message):
 
 
 def test_parse_sweep_rejects_rows_out_of_grid_order():
-    # The same numbers with VDS running fastest instead of VGS: the right count, in the wrong order.
+    # VDS running fastest, the right count in the wrong order
     swapped = tables.Grid(vgs=GRID.vds, vds=GRID.vgs, vsb=GRID.vsb, l=GRID.l, w=GRID.w, processes=GRID.processes)
     with pytest.raises(UlucapError, match="grid order"):
         tables.parse_sweep(_wrdata(grid=swapped), GRID, sky130, "nfet", PW, "test")
@@ -354,10 +370,14 @@ def test_parse_sweep_rejects_a_wrong_l():
 
 
 def test_parse_sweep_rejects_a_wrong_w():
-    # A file swept at 3 um read as the 2 um run: the values per um would be off by 3/2.
+    # A file swept at 3 um and read as the 2 um run would give values per um off by 3/2.
     with pytest.raises(UlucapError, match="w = 3e-06"):
         tables.parse_sweep(_wrdata(w=3.0), GRID, sky130, "nfet", PW, "test")
 
+
+# ------------------------------------------------------------------
+# Sweep and deck
+# ------------------------------------------------------------------
 
 def test_ngspice_error_fails_the_sweep(tmp_path):
     kit = types.SimpleNamespace(**{name: getattr(sky130, name) for name in dir(sky130) if name.isupper()},
@@ -388,7 +408,7 @@ def test_deck_width():
 @pytest.mark.parametrize("w", CASE_WIDTHS)
 @pytest.mark.parametrize("device", ["nfet", "pfet"])
 def test_current_sweep_reproduces_the_fixture(tmp_path, device, w):
-    # A few points of the committed table, swept again by the code as it is now (two L, so alterparam runs).
+    # A few points of the committed table, swept again with two L so that alterparam runs.
     grid = tables.Grid(vgs=(0.9, 1.2, 1.5), vds=(0.9, 1.5), vsb=(0.3, 0.9), l=(1.0, 2.0), w=(w,), processes=("tt",))
     found = tables.sweep(sky130, device, "tt", w, grid, tmp_path / "run")
     table = tables.Table.load(CASES, device, "tt")

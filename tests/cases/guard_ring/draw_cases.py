@@ -1,27 +1,40 @@
-"""Draws the guard-ring check's test layouts, one GDS a case, into the folder given as -rd out=DIR.
-
-Run inside KLayout: klayout -zz -rx -r draw_cases.py -rd out=DIR. Coordinates are um on a 1 nm grid.
-Each layout is a top cell "ota_fc" holding a subcell "pair" (pfet-like fingers in n-well with hvi, gates
-routed through licon1/li1/mcon to met1) and, in most cases, subcells "ring*" (tap, implant, licon1, li1,
-mcon and met1 frames). Labels are texts in the top cell: INP on met1 (68/5), INN on met2 (69/20, the drawing
-datatype), the rail on met1 (68/5). These layouts exercise the check; they are not DRC-clean.
-"""
+# ------------------------------------------------------------------
+# draw_cases.py: guard-ring test layouts, drawn in KLayout
+# ------------------------------------------------------------------
 
 import os
 
 import pya
 
+# layer and datatype
 L = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon1": (66, 44),
-    "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "met1_label": (68, 5), "via": (68, 44),
-    "met2": (69, 20), "nsdm": (93, 44), "psdm": (94, 20), "hvi": (75, 20),
+    "nwell":      (64, 20),
+    "diff":       (65, 20),
+    "tap":        (65, 44),
+    "poly":       (66, 20),
+    "licon1":     (66, 44),
+    "li1":        (67, 20),
+    "mcon":       (67, 44),
+    "met1":       (68, 20),
+    "met1_label": (68, 5),
+    "via":        (68, 44),
+    "met2":       (69, 20),
+    "nsdm":       (93, 44),
+    "psdm":       (94, 20),
+    "hvi":        (75, 20),
 }
 SIDES = ("left", "right", "bottom", "top")
-CONTACT = 0.17      # licon1 and mcon squares, um
-LICON_PITCH = 0.34
-MCON_PITCH = 0.36
-VIA = 0.15
 
+# contact sizes and pitches, um
+CONTACT     = 0.17
+LICON_PITCH = 0.34
+MCON_PITCH  = 0.36
+VIA         = 0.15
+
+
+# ------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------
 
 class Drawing:
     def __init__(self):
@@ -54,8 +67,12 @@ class Drawing:
         self.layout.write(path)
 
 
-def finger(d, cell, x, head, net_bar=True):
-    """One poly finger 0.5 um wide across the diff at y 3.0..5.0, with a contacted head at the top or bottom."""
+# ------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------
+
+# poly finger with a contacted head
+def finger(d, cell, x, head):
     if head == "top":
         y1, y2, pad = 2.6, 6.2, (5.7, 6.2)
     else:
@@ -67,8 +84,8 @@ def finger(d, cell, x, head, net_bar=True):
     d.square(cell, "mcon", x + 0.25, yc, CONTACT)
 
 
+# diff with fingers (left edge, head side)
 def device(d, cell, x1, x2, fingers, well=True):
-    """Diff from x1 to x2 at y 3.0..5.0 with the given fingers (left edge, head side); S/D contacted on li1."""
     d.box(cell, "diff", x1, 3.0, x2, 5.0)
     d.box(cell, "psdm" if well else "nsdm", x1 - 0.125, 2.875, x2 + 0.125, 5.125)
     for x, head in fingers:
@@ -86,8 +103,12 @@ def well(d, cell, x1, y1, x2, y2):
     d.box(cell, "hvi", x1, y1, x2, y2)
 
 
+# ------------------------------------------------------------------
+# Rings
+# ------------------------------------------------------------------
+
+# Four abutting rectangles, the way Magic writes a ring.
 def frame(x1, y1, x2, y2, width):
-    """The four abutting rectangles of a frame, the way Magic writes a ring."""
     return [pya.DBox(x1, y1, x2, y1 + width), pya.DBox(x1, y2 - width, x2, y2),
             pya.DBox(x1, y1 + width, x1 + width, y2 - width), pya.DBox(x2 - width, y1 + width, x2, y2 - width)]
 
@@ -98,8 +119,8 @@ def centres(start, stop, pitch):
     return [offset + i * pitch for i in range(n)]
 
 
+# contact centres, corners excluded
 def side_points(x1, y1, x2, y2, width, side, pitch):
-    """Contact centres along one side of a frame, corners excluded."""
     h = width / 2
     if side in ("left", "right"):
         x = x1 + h if side == "left" else x2 - h
@@ -108,12 +129,9 @@ def side_points(x1, y1, x2, y2, width, side, pitch):
     return [(x, y) for x in centres(x1 + width + 0.2, x2 - width - 0.2, pitch)]
 
 
+# gap is (side, position, length), cut from the tap, li1 and met1 with every contact it touches. licons and
+# mcons are {side: count}, which leave that side with 0 contacts or 1 in the middle.
 def ring(d, name, x1, y1, x2, y2, width=0.5, implant="nsdm", gap=None, licons=None, mcons=None):
-    """A tap ring with implant, licon1 rows, li1, mcon rows and met1, every layer drawn as a frame.
-
-    gap: (side, position, length) cut from the tap, li1 and met1, with every contact it touches.
-    licons, mcons: {side: count} to leave a side with fewer contacts (0: none, 1: one, in the middle).
-    """
     cell = d.cell(name)
     cut = pya.Region()
     if gap:
@@ -142,8 +160,12 @@ def ring(d, name, x1, y1, x2, y2, width=0.5, implant="nsdm", gap=None, licons=No
     return cell
 
 
+# ------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------
+
+# ABBA pair, INP headed at the top
 def pair(d):
-    """The interdigitated pair, ABBA: INP fingers headed at the top, INN fingers at the bottom."""
     cell = d.cell("pair")
     well(d, cell, 0.0, -0.4, 12.0, 8.4)
     device(d, cell, 3.0, 9.0, [(3.5, "top"), (5.0, "bottom"), (6.5, "bottom"), (8.0, "top")])
@@ -171,8 +193,8 @@ def base(ring_args=None, rail="VDD", labels=True):
     return d
 
 
+# third transistor outside ring and well
 def third(d, net):
-    """A third transistor outside the ring and the n-well, its gate on met1 labelled net."""
     cell = d.cell("third")
     device(d, cell, 13.5, 15.5, [(14.25, "top")], well=False)
     d.box(cell, "met1", 14.0, 5.7, 15.0, 6.2)
@@ -196,8 +218,8 @@ def ptap():
     return d
 
 
+# one ring a device, met1 strapped
 def two_rings():
-    """INP's device in one ring, INN's in another; the rings' met1 strapped, one VDD label."""
     d = Drawing()
     cell = d.cell("pair")
     well(d, cell, 0.0, -0.4, 15.0, 8.4)
@@ -220,22 +242,24 @@ def with_third(net):
     return d
 
 
+# The layouts exercise the guard-ring check and are not DRC-clean.
 CASES = {
-    "ring": lambda: base(),
-    "gap": lambda: base({"gap": ("right", 4.0, 0.34)}),
-    "gap_narrow": lambda: base({"gap": ("right", 4.0, 0.01)}),
-    "no_ring": lambda: base(False),
-    "no_licon_side": lambda: base({"licons": {"left": 0}}),
+    "ring":           lambda: base(),
+    "gap":            lambda: base({"gap": ("right", 4.0, 0.34)}),
+    "gap_narrow":     lambda: base({"gap": ("right", 4.0, 0.01)}),
+    "no_ring":        lambda: base(False),
+    "no_licon_side":  lambda: base({"licons": {"left": 0}}),
     "one_licon_side": lambda: base({"licons": {"left": 1}}),
-    "no_mcon_side": lambda: base({"mcons": {"top": 0}}),
-    "untied": untied,
-    "wrong_rail": lambda: base(rail="VSS"),
-    "ptap": ptap,
-    "no_labels": lambda: base(labels=False),
-    "third": lambda: with_third("BIAS"),
-    "third_on_inp": lambda: with_third("INP"),
-    "two_rings": two_rings,
+    "no_mcon_side":   lambda: base({"mcons": {"top": 0}}),
+    "untied":         untied,
+    "wrong_rail":     lambda: base(rail="VSS"),
+    "ptap":           ptap,
+    "no_labels":      lambda: base(labels=False),
+    "third":          lambda: with_third("BIAS"),
+    "third_on_inp":   lambda: with_third("INP"),
+    "two_rings":      two_rings,
 }
 
+# one GDS a case
 for case, draw in CASES.items():
     draw().write(os.path.join(out, case + ".gds"))  # noqa: F821 (out is set by -rd)

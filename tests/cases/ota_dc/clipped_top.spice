@@ -1,6 +1,8 @@
-* ota_fc macromodel for the ota_dc method test: 80 dB (gm = 100 uS, Rout = 100 Mohm) for small inputs, but the
-* output current is limited to 1 uA (tanh) and an exponential clamp from 2.25 V (1 pA e^((V - 2.25 V)/2 mV))
-* takes all of it near 2.278 V, so OUT can reach 2.2 V and not 2.3 V.
+* ------------------------------------------------------------------
+* clipped_top.spice: ota_fc macromodel, 80 dB with its output clamped
+* ------------------------------------------------------------------
+* gm = 100 uS and Rout = 100 Mohm for small inputs. The output current is limited to 1 uA (tanh), and a
+* clamp of 1 pA e^((V - 2.25 V)/2 mV) takes all of it near 2.278 V, so OUT reaches 2.2 V and not 2.3 V.
 .subckt ota_fc vdd vss inp inn out ibias
 Bgm vss out i = 1e-6*tanh(100*v(inp,inn))
 Rout out vss 100e6

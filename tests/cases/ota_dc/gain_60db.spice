@@ -1,4 +1,7 @@
-* ota_fc macromodel for the ota_dc method test: constant gain gm Rout = 100 uS x 10 Mohm = 1000 (60.0 dB).
+* ------------------------------------------------------------------
+* gain_60db.spice: ota_fc macromodel of constant 60 dB gain
+* ------------------------------------------------------------------
+* gm Rout = 100 uS x 10 Mohm = 1000 (60.0 dB)
 .subckt ota_fc vdd vss inp inn out ibias
 Gm vss out inp inn 100e-6
 Rout out vss 10e6

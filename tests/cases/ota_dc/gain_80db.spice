@@ -1,4 +1,7 @@
-* ota_fc macromodel for the ota_dc method test: constant gain gm Rout = 100 uS x 100 Mohm = 10000 (80.0 dB).
+* ------------------------------------------------------------------
+* gain_80db.spice: ota_fc macromodel of constant 80 dB gain
+* ------------------------------------------------------------------
+* gm Rout = 100 uS x 100 Mohm = 10000 (80.0 dB)
 .subckt ota_fc vdd vss inp inn out ibias
 Gm vss out inp inn 100e-6
 Rout out vss 100e6
