@@ -1,3 +1,5 @@
-"""Ulucap: sizes, lays out and extracts a switched-capacitor leaky integrate-and-fire neuron."""
+# ------------------------------------------------------------------
+# __init__.py: Ulucap, the switched-capacitor neuron tool
+# ------------------------------------------------------------------
 
 __version__ = "0.1.0"

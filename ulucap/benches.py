@@ -1,4 +1,6 @@
-"""Bench decks: the Jinja2 templates under templates/benches, rendered into plain ngspice decks."""
+# ------------------------------------------------------------------
+# benches.py: bench decks rendered from Jinja2 templates
+# ------------------------------------------------------------------
 
 from pathlib import Path
 
@@ -12,19 +14,16 @@ _ENV = jinja2.Environment(loader=jinja2.FileSystemLoader(FOLDER), undefined=jinj
                           trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
 
 
+# fail("...") in a template
 def _fail(message):
-    """Called by a template, as {{ fail("...") }}, on a context that it cannot use."""
     raise UlucapError(message)
 
 
 _ENV.globals["fail"] = _fail
 
 
+# deck text of one bench
 def render(name, context):
-    """The deck text of bench NAME (templates/benches/NAME.sp.j2) from CONTEXT (a dict).
-
-    A missing template, a context without a key that the template uses, or one that the template
-    refuses (fail) raises UlucapError."""
     try:
         template = _ENV.get_template(f"{name}.sp.j2")
     except jinja2.TemplateNotFound:

@@ -1,9 +1,13 @@
-"""The command line: ulucap tables | size | build | check-guard."""
+# ------------------------------------------------------------------
+# cli.py: command line of ulucap
+# ------------------------------------------------------------------
 
 import argparse
 import sys
 
 from .errors import UlucapError
+
+DESCRIPTION = "The command line: ulucap tables | size | build | check-guard."
 
 
 def _tables(args):
@@ -31,12 +35,13 @@ def _check_guard(args):
 
 
 def parser():
-    top = argparse.ArgumentParser(prog="ulucap", description=__doc__)
+    top = argparse.ArgumentParser(prog="ulucap", description=DESCRIPTION)
     verbs = top.add_subparsers(dest="verb", required=True)
     tables = verbs.add_parser("tables", help="sweep the gm/ID tables of the kit's 3.3 V devices into build/tables")
     tables.add_argument("--kit", default="sky130")
     tables.add_argument("--out", default="build/tables")
-    tables.add_argument("--jobs", type=int, default=None, help="ngspice runs at once, one thread each (default: min(3, cores))")
+    tables.add_argument("--jobs", type=int, default=None,
+                        help="ngspice runs at once, one thread each (default: min(3, cores))")
     tables.add_argument("--reduced", action="store_true", help="the small grid of the committed test table")
     tables.set_defaults(run=_tables)
     for name, run, text in (("size", _size, "size the cells and write build/POINT/design.json"),

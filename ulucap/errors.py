@@ -1,23 +1,22 @@
-"""The errors that the command line turns into exit codes."""
+# ------------------------------------------------------------------
+# errors.py: errors and their exit codes
+# ------------------------------------------------------------------
 
 
+# failed run, exit 1 unless given
 class UlucapError(Exception):
-    """A failure with its exit code: 2 for bad input or a missing tool, 1 for a failed run."""
-
     def __init__(self, message, code=1):
         super().__init__(message)
         self.code = code
 
 
+# unusable spec, kit, file or tool
 class BadInput(UlucapError):
-    """A spec, a kit name or a file the user gave that cannot be used (exit 2)."""
-
     def __init__(self, message):
         super().__init__(message, 2)
 
 
+# spec that no design meets
 class Infeasible(UlucapError):
-    """A spec that no design within its limits can meet; the message names the binding constraint (exit 2)."""
-
     def __init__(self, message):
         super().__init__(message, 2)

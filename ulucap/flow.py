@@ -1,8 +1,9 @@
-"""ulucap size and ulucap build: from a loaded spec to build/POINT/ (design.json, netlists, benches, layout)."""
+# ------------------------------------------------------------------
+# flow.py: the verbs size and build of ulucap
+# ------------------------------------------------------------------
 
 import json
 import os
-import shutil
 import tempfile
 from pathlib import Path
 
@@ -11,8 +12,8 @@ from .layout import build as layout_build
 from .sizing import ota
 
 
+# Write through a temporary name, to keep the last good file whole if a run is interrupted.
 def _write(path, text):
-    """Write through a temporary name, so an interrupted run leaves the last good file whole."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
@@ -21,8 +22,8 @@ def _write(path, text):
     os.replace(temporary, path)
 
 
+# sizing and design.json
 def size(spec, args):
-    """Size the OTA, print the predictions and write build/POINT/design.json. Returns the design."""
     folder = Path(args.out) / spec.name
     design = ota.size(spec, Path(args.tables), run_folder=folder / "sizing")
     _write(folder / "design.json", json.dumps(design, indent=1) + "\n")
@@ -32,8 +33,8 @@ def size(spec, args):
     return design
 
 
+# netlist, benches and layout
 def build(spec, args):
-    """Size, then write the cell netlist, the benches and the layout into build/POINT."""
     design = size(spec, args)
     folder = Path(args.out) / spec.name
     cell = folder / "netlist/ota_fc.spice"

@@ -1,4 +1,6 @@
-"""The cells' SPICE netlists, rendered from Jinja2 templates in ulucap/templates/cells."""
+# ------------------------------------------------------------------
+# netlist.py: cell netlists from Jinja2 templates
+# ------------------------------------------------------------------
 
 from pathlib import Path
 
@@ -14,7 +16,7 @@ def environment():
                               keep_trailing_newline=True)
 
 
+# subcircuit ota_fc of a sized design
 def ota_fc(design):
-    """The subcircuit ota_fc of a sized design."""
     template = environment().get_template("cells/ota_fc.spice.j2")
     return template.render(**design, kit_device={"nfet": sky130.NFET, "pfet": sky130.PFET})

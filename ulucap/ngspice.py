@@ -1,4 +1,6 @@
-"""ngspice in batch mode: one run folder a deck, one thread a run, figures read as 'name = number'."""
+# ------------------------------------------------------------------
+# ngspice.py: batch runs of ngspice and their printed figures
+# ------------------------------------------------------------------
 
 import math
 import os
@@ -9,10 +11,11 @@ from pathlib import Path
 
 from .errors import BadInput, UlucapError
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-_VALUE = re.compile(rf"^\s*([A-Za-z_][\w.\[\]@]*)\s*=\s*({NUMBER})\s*$")
-_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|"
-                    r"no such command|Unable to open input file|^Undefined parameter|Too (few|many) parameters", re.M)
+# log patterns
+NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_VALUE  = re.compile(rf"^\s*([A-Za-z_][\w.\[\]@]*)\s*=\s*({NUMBER})\s*$")
+_ERROR  = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|"
+                     r"no such command|Unable to open input file|^Undefined parameter|Too (few|many) parameters", re.M)
 _FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I | re.M)
 
 
@@ -23,19 +26,21 @@ def executable():
     return found
 
 
+# one deck in its own folder
 def run(deck, folder, init_lines):
-    """Write DECK (text) as deck.sp in FOLDER with its .spiceinit, run it, and return the log's text.
-
-    Any ngspice error or failed measure raises UlucapError naming the deck and its log; the folder is kept."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(init_lines) + "\n")
     path, log = folder / "deck.sp", folder / "deck.log"
     path.write_text(deck)
+
+    # one thread, this folder's .spiceinit
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
     done = subprocess.run([executable(), "-b", path.name], cwd=folder, env=env, capture_output=True, text=True)
     text = done.stdout + done.stderr
     log.write_text(text)
+
+    # errors and failed measures
     problems = [match.group(0).strip() for match in _ERROR.finditer(text)]
     failed = [(m[1] or m[2]) for m in _FAILED.finditer(text)]
     if done.returncode != 0 or problems or failed:
@@ -44,8 +49,8 @@ def run(deck, folder, init_lines):
     return text
 
 
+# last value of each 'name = number'
 def values(text):
-    """{name in lower case: last value} of each line 'name = number'. A value that is not a number is an error."""
     found = {}
     for line in text.split("\n"):
         match = _VALUE.match(line)

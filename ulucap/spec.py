@@ -1,8 +1,6 @@
-"""The neuron spec: a TOML file read into SI floats. Every key is required and checked against RANGES.
-
-Quantities are strings with a unit and an optional SI prefix ("3.3 V", "1 MHz", "15 uA", "0.2 pF", "40 ms").
-Dimensionless ones are plain numbers. Values are checked as exact decimals and handed on as floats.
-"""
+# ------------------------------------------------------------------
+# spec.py: the neuron spec, read from TOML and checked
+# ------------------------------------------------------------------
 
 import json
 import re
@@ -15,86 +13,85 @@ from . import kit as kits
 from .errors import BadInput
 
 
+# bound set by another key, plus an offset
 @dataclass(frozen=True)
 class Ref:
-    """A bound that another key sets: that key's value plus an offset ("+0.3 V")."""
-
     key: str
     offset: str = ""
 
 
-# Each key: its unit ("" for a plain number), lowest and highest value, both ends allowed.
-# A bound is a quantity, a Ref to a key above it (a cross-key rule), or a tuple of both (the tighter holds).
+# Each key holds its unit ("" for a plain number), its lowest and its highest value, both ends allowed.
+# A bound can be a quantity, a Ref to a key above it, or a tuple of both, in which case the tighter holds.
 RANGES = {
-    "supply.vdd": ("V", "3.0 V", "3.6 V"),
-    "supply.vdd_min": ("V", "2.7 V", ("3.3 V", Ref("supply.vdd"))),
-    "supply.vddd": ("V", "1.62 V", "1.98 V"),
-    "clock.fclk": ("Hz", "100 kHz", "10 MHz"),
-    "membrane.vcm": ("V", "0.9 V", "1.5 V"),
-    "membrane.vth": ("V", Ref("membrane.vcm", "+0.3 V"), Ref("supply.vdd_min", "-0.6 V")),
-    "membrane.input_max": ("V", "0.05 V", "0.6 V"),
-    "integrator.weight": ("", "0.01", "0.5"),
-    "integrator.tau_leak": ("s", "1 ms", "10 s"),
-    "budget.supply_current": ("A", "1 uA", "100 uA"),
-    "budget.ota_current": ("A", "1 uA", Ref("budget.supply_current")),
-    "budget.ibias": ("A", "0.1 uA", "10 uA"),
-    "load.c_load": ("F", "0 pF", "5 pF"),
+    "supply.vdd":            ("V",  "3.0 V",                        "3.6 V"),
+    "supply.vdd_min":        ("V",  "2.7 V",                        ("3.3 V", Ref("supply.vdd"))),
+    "supply.vddd":           ("V",  "1.62 V",                       "1.98 V"),
+    "clock.fclk":            ("Hz", "100 kHz",                      "10 MHz"),
+    "membrane.vcm":          ("V",  "0.9 V",                        "1.5 V"),
+    "membrane.vth":          ("V",  Ref("membrane.vcm", "+0.3 V"),  Ref("supply.vdd_min", "-0.6 V")),
+    "membrane.input_max":    ("V",  "0.05 V",                       "0.6 V"),
+    "integrator.weight":     ("",   "0.01",                         "0.5"),
+    "integrator.tau_leak":   ("s",  "1 ms",                         "10 s"),
+    "budget.supply_current": ("A",  "1 uA",                         "100 uA"),
+    "budget.ota_current":    ("A",  "1 uA",                         Ref("budget.supply_current")),
+    "budget.ibias":          ("A",  "0.1 uA",                       "10 uA"),
+    "load.c_load":           ("F",  "0 pF",                         "5 pF"),
 }
 
+# sections and top-level keys
 SECTIONS = {}
 for _key in RANGES:
     _section, _name = _key.split(".")
     SECTIONS.setdefault(_section, []).append(_name)
 TOP = ["kit", *SECTIONS]
 
+# quantities ("15 uA", "0.2 pF")
 PREFIXES = {"f": -15, "p": -12, "n": -9, "u": -6, "µ": -6, "m": -3, "": 0, "k": 3, "M": 6, "G": 9}
 QUANTITY = re.compile(r"[ \t]*([+-]?)[ \t]*((?:\d+(?:\.\d*)?|\.\d+)(?:[eE][+-]?\d+)?)[ \t]*"
                       r"(f|p|n|u|µ|m|k|M|G)?(V|Hz|A|F|s)[ \t]*")
 
 
+# one spec point, SI units
 @dataclass(frozen=True)
 class Spec:
-    """One spec point in SI units (V, Hz, s, A, F); weight is C_s/C_f."""
-
-    vdd: float
-    vdd_min: float
-    vddd: float
-    fclk: float
-    vcm: float
-    vth: float
-    input_max: float
-    weight: float
-    tau_leak: float
+    vdd:            float
+    vdd_min:        float
+    vddd:           float
+    fclk:           float
+    vcm:            float
+    vth:            float
+    input_max:      float
+    weight:         float    # C_s/C_f
+    tau_leak:       float
     supply_current: float
-    ota_current: float
-    ibias: float
-    c_load: float
-    kit: str
-    name: str
+    ota_current:    float
+    ibias:          float
+    c_load:         float
+    kit:            str
+    name:           str
 
+    # membrane swing
     @property
     def swing_low(self):
-        """The bottom of the membrane swing: the reset level VCM."""
         return self.vcm
 
     @property
     def step_max(self):
-        """The largest step: weight times the largest |VIN - VCM|."""
         return self.weight * self.input_max
 
     @property
     def swing_high(self):
-        """The top of the membrane swing: the threshold plus one step."""
         return self.vth + self.step_max
 
+    # fields and swing for design.json
     def as_dict(self):
-        """The fields and the swing, for design.json."""
         return {**asdict(self), "swing_low": self.swing_low, "swing_high": self.swing_high,
                 "step_max": self.step_max}
 
 
+# Values are kept as exact decimals until the range check, to avoid a float sum refusing a value that lies on
+# a cross-key bound (3.3 V - 0.6 V is 2.6999999999999997 in floats).
 def parse_quantity(text):
-    """(value, unit) of a quantity such as "15 uA", the value an exact Decimal in SI; None if it does not parse."""
     match = QUANTITY.fullmatch(text)
     if not match:
         return None
@@ -106,8 +103,8 @@ def parse_quantity(text):
     return (-value if sign == "-" else value), unit
 
 
+# SI value with an engineering prefix
 def show(value, unit):
-    """A Decimal in SI as text with an engineering prefix: 1.5E-5, "A" -> "15 uA"."""
     if not unit:
         return f"{value.normalize():f}"
     exponent = 0 if value == 0 else min(max(value.adjusted() // 3 * 3, -15), 9)
@@ -115,24 +112,23 @@ def show(value, unit):
     return f"{value.scaleb(-exponent).normalize():f} {prefix}{unit}"
 
 
+# parsed value as written
 def _given(raw):
-    """A value that parsed, as it stood in the file: 3.4 V, 0.6."""
     return raw if isinstance(raw, str) else repr(raw)
 
 
+# unparsed value, quoted on one line
 def _toml(raw):
-    """A value that did not parse, quoted and on one line: "3.3 Q", [1, 2]."""
     return json.dumps(raw, default=str, ensure_ascii=False)
 
 
+# range checks in the order of RANGES
 class _Checker:
-    """Walks RANGES in order; each bound resolves against the keys already read."""
-
     def __init__(self):
         self.values = {}
 
+    # value, figure and rule of a bound
     def _bound(self, bound, unit):
-        """(value, shown, rule) of one bound: its value; as a figure; as the rule names it."""
         if isinstance(bound, Ref):
             value = self.values[bound.key]
             rule = bound.key
@@ -144,8 +140,8 @@ class _Checker:
         value = parse_quantity(bound)[0] if unit else Decimal(bound)
         return value, bound, bound
 
+    # bounds in force and their text
     def limits(self, key):
-        """(low, high, text): the bounds in force for key, and the range as a message gives it."""
         unit, low, high = RANGES[key]
         lows = [self._bound(b, unit) for b in _tuple(low)]
         highs = [self._bound(b, unit) for b in _tuple(high)]
@@ -157,11 +153,9 @@ class _Checker:
         return least[0], most[0], text
 
     def refuse(self, key, what):
-        """BadInput: key, what is wrong with it, and its allowed range."""
         return BadInput(f"{key} {what}; allowed range: {self.limits(key)[2]}")
 
     def check(self, key, table):
-        """The key's value as a Decimal in SI, or BadInput."""
         unit = RANGES[key][0]
         name = key.split(".")[1]
         if name not in table:
@@ -196,8 +190,8 @@ class _Checker:
         return value
 
 
+# key as a message names it
 def _bare(name):
-    """A TOML key as a message names it: bare if it can be, else quoted on one line."""
     return name if re.fullmatch(r"[A-Za-z0-9_-]+", name) else _toml(name)
 
 
@@ -205,8 +199,8 @@ def _tuple(bound):
     return bound if isinstance(bound, tuple) else (bound,)
 
 
+# cross-key bound as text
 def _rule(bounds, word):
-    """A cross-key bound as text: "supply.vdd", or "the lesser of 3.3 V and supply.vdd"."""
     texts = [rule for _, _, rule in bounds]
     return texts[0] if len(texts) == 1 else f"the {word} of {' and '.join(texts)}"
 
@@ -226,9 +220,11 @@ def _read(path):
         raise BadInput(f"spec file {path} is not TOML: {' '.join(str(error).split())}") from None
 
 
+# spec from a TOML file
 def load(path):
-    """The Spec in the TOML file at path, or BadInput naming the first key that is wrong."""
     data = _read(path)
+
+    # unknown keys
     for top in data:
         if top not in TOP:
             raise BadInput(f"{_bare(top)} is not a spec key; the top level holds: {', '.join(TOP)}")
@@ -239,12 +235,16 @@ def load(path):
         for name in table:
             if name not in names:
                 raise BadInput(f"{section}.{_bare(name)} is not a spec key; [{section}] holds: {', '.join(names)}")
+
+    # kit
     if "kit" not in data:
         raise BadInput(f"kit is missing; the kits known are: {', '.join(sorted(kits.KITS))}")
     if not isinstance(data["kit"], str):
         raise BadInput(f"kit = {_toml(data['kit'])} is not a kit name; the kits known are: "
                        f"{', '.join(sorted(kits.KITS))}")
     kits.get(data["kit"])
+
+    # values in range
     checker = _Checker()
     values = {key.split(".")[1]: float(checker.check(key, data.get(key.split(".")[0], {}))) for key in RANGES}
     return Spec(**values, kit=data["kit"], name=Path(path).stem)

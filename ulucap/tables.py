@@ -1,38 +1,6 @@
-"""gm/ID tables of the kit's 3.3 V devices: the ngspice sweep, its parser, the .npz files and their loader.
-
-`ulucap tables` sweeps the nfet and the pfet (kit.NFET, kit.PFET) over VGS, VDS, VSB, a list of L and a list
-of W at the processes of kit.TABLE_CORNERS, each at its own temperature. One ngspice run covers one device at one
-process and one W: a nested .dc of VGS (inner) and VDS (outer), with VSB and L looped inside the .control block
-(alter, and alterparam with reset, so that the kit's L bin and its L-dependent parameters are set anew for each
-L). The runs go in parallel, one thread each, one run folder each.
-
-Sign convention. Both devices read the same way, with positive voltages. For the nfet VGS, VDS and VSB are
-V_GS, V_DS and V_SB. For the pfet they are V_SG, V_SD and V_BS; the deck drives the pfet with the negated
-voltages, source at 0 V. id is the drain current that flows from drain to source in the nfet and from source to
-drain in the pfet, so it is positive for both. ngspice's BSIM4 reports the pfet's id, gm, gds, gmbs, vth and
-vdsat in this frame already (positive in saturation), so they are stored as reported.
-
-isub is the impact-ionisation current from drain to bulk, per um of W. Its slope in VDS is a conductance at
-the drain that gds leaves out; at a few volts across a cascode it can set the output resistance.
-
-Capacitances include the overlap terms. ngspice reports the intrinsic cgg and the intrinsic transcapacitances
-cgs = dQg/dVs and cgd = dQg/dVd (negative), and the overlaps cgso, cgdo, cgbo apart. The table stores
-cgg = cgg + cgso + cgdo + cgbo, cgs = cgso - cgs and cgd = cgdo - cgd, all positive.
-
-Units. id in A/um; gm, gds and gmb in S/um; cgg, cgs and cgd in F/um: per um of W, the swept device's value
-divided by its W (nf=1). vth and vdsat in V. Each quantity is shaped (nW, nL, nVSB, nVGS, nVDS), in the order of
-AXES; axes in um and V.
-
-Width. The kit's models carry narrow-width terms (the subcircuit's delvto scales with (0.045*7/w + 0.955)) and
-are binned by W (the nfet's bins split at 0.75, 1, 3, 5, 7, 15 and 20 um, the pfet's at the same less 5 um), so a
-value per um of W still depends on W. The tables hold WIDTHS; w=None in a look-up means the widest of them.
-
-Interpolation. Linear in each axis between grid points, and along W linear in 1/W (the narrow-width terms go as
-1/W): the interpolator's first axis is 1/W, reversed so that it increases. A point outside the grid on any axis,
-W included, raises OutsideTable. Between grid widths the interpolation does not follow the bins: at W = 1 um (a bin
-edge, between 0.6 and 1.5) and L = 1 um, VGS = 1.2 V, it is off by up to 11 % in id and 15 % in gds
-(tests/test_tables.py); at a grid width it is exact.
-"""
+# ------------------------------------------------------------------
+# tables.py: gm/ID tables of the 3.3 V devices
+# ------------------------------------------------------------------
 
 import datetime
 import json
@@ -51,51 +19,74 @@ from . import kit as kits
 from . import ngspice
 from .errors import BadInput, Infeasible, UlucapError
 
+# quantities and axes
 QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "vth", "vdsat", "isub")
-UNITS = {"isub": "A/um", "id": "A/um", "gm": "S/um", "gds": "S/um", "gmb": "S/um", "cgg": "F/um", "cgs": "F/um", "cgd": "F/um",
-         "vth": "V", "vdsat": "V"}
-DERIVED = ("gm_id",)  # gm/id in 1/V
-# vgs_for takes the highest-VGS crossing for these (they fall with VGS above weak inversion), the lowest for the rest.
+UNITS      = {"isub":  "A/um",
+              "id":    "A/um",
+              "gm":    "S/um",
+              "gds":   "S/um",
+              "gmb":   "S/um",
+              "cgg":   "F/um",
+              "cgs":   "F/um",
+              "cgd":   "F/um",
+              "vth":   "V",
+              "vdsat": "V"}
+DERIVED    = ("gm_id",)      # gm/id in 1/V
+DEVICES    = ("nfet", "pfet")
+AXES       = ("w", "l", "vsb", "vgs", "vds")
+
+# vgs_for takes the highest-VGS crossing of these, because they fall with VGS above weak inversion.
 FALLING = ("gm_id",)
-# The operating-point values that the deck writes after v(d) and v(b), in this order.
+
+# deck columns after v(d) and v(b)
 ASK = ("l", "w", "id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo", "vth", "vdsat", "isub")
-DEVICES = ("nfet", "pfet")
-AXES = ("w", "l", "vsb", "vgs", "vds")
 
-WIDTHS = (0.6, 1.5, 4.0, 10.0)  # um, nf=1
-GRID_TOL = 1e-6  # V: how far a swept voltage that ngspice writes may sit from its grid point
+WIDTHS    = (0.6, 1.5, 4.0, 10.0)    # um, nf=1
+GRID_TOL  = 1e-6                     # V, a written sweep voltage off its grid point
 TEMPLATES = Path(__file__).parent / "templates"
-SWEEP = "sweep.txt"
+SWEEP     = "sweep.txt"
 
+
+# ------------------------------------------------------------------
+# sweep grid
+# ------------------------------------------------------------------
 
 def _steps(start, stop, step):
     count = round((stop - start) / step) + 1
     return tuple(round(start + k * step, 6) for k in range(count))
 
 
+# sweep grid, V and um
 @dataclass(frozen=True)
 class Grid:
-    """The sweep grid: VGS and VDS evenly spaced (the .dc needs it), VSB, L and W increasing lists; V and um."""
-    vgs: tuple
-    vds: tuple
-    vsb: tuple
-    l: tuple
-    w: tuple
+    vgs:       tuple
+    vds:       tuple
+    vsb:       tuple
+    l:         tuple
+    w:         tuple
     processes: tuple
 
+    # points of one run
     def points(self):
-        """The points of one run (one W)."""
         return len(self.vgs) * len(self.vds) * len(self.vsb) * len(self.l)
 
     def shape(self):
         return (len(self.w), len(self.l), len(self.vsb), len(self.vgs), len(self.vds))
 
 
-# Full grid: 0.05 V steps in VGS, 0.1 V in VDS. Reduced grid: the committed test table (tests/cases/tables).
-FULL = Grid(vgs=_steps(0.0, 3.6, 0.05), vds=_steps(0.05, 3.65, 0.1), vsb=(0.0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8),
-            l=(0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0), w=WIDTHS, processes=("tt", "ss", "ff"))
-REDUCED = Grid(vgs=_steps(0.0, 3.6, 0.3), vds=_steps(0.3, 3.3, 0.6), vsb=(0.0, 0.3, 0.9), l=(0.5, 1.0, 2.0),
-               w=(0.6, 10.0), processes=("tt", "ss", "ff"))
+# full grid and the committed test table's grid
+FULL    = Grid(vgs       = _steps(0.0, 3.6, 0.05),
+               vds       = _steps(0.05, 3.65, 0.1),
+               vsb       = (0.0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8),
+               l         = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0),
+               w         = WIDTHS,
+               processes = ("tt", "ss", "ff"))
+REDUCED = Grid(vgs       = _steps(0.0, 3.6, 0.3),
+               vds       = _steps(0.3, 3.3, 0.6),
+               vsb       = (0.0, 0.3, 0.9),
+               l         = (0.5, 1.0, 2.0),
+               w         = (0.6, 10.0),
+               processes = ("tt", "ss", "ff"))
 
 
 def _even(values, axis):
@@ -109,8 +100,12 @@ def _num(value):
     return f"{value + 0.0:.6g}"
 
 
+# ------------------------------------------------------------------
+# sweep deck and its output
+# ------------------------------------------------------------------
+
+# kit's device name
 def cell(kit, device):
-    """The kit's device name of DEVICE ("nfet" or "pfet")."""
     if device not in DEVICES:
         raise BadInput(f"device {device!r} is not known; the devices are {', '.join(DEVICES)}")
     return kit.NFET if device == "nfet" else kit.PFET
@@ -120,13 +115,13 @@ def _sign(device):
     return 1.0 if device == "nfet" else -1.0
 
 
+# vectors after the sweep scale
 def vectors(kit, device):
-    """The vectors that the deck writes after the sweep scale (the gate voltage)."""
     return ["v(d)", "v(b)"] + [f"@m.xm1.m{cell(kit, device)}[{name}]" for name in ASK]
 
 
+# sweep deck of one device, process and W
 def deck(kit, device, process, w, grid):
-    """The ngspice deck (text) that sweeps DEVICE at PROCESS, W um wide, over GRID's L, VSB, VGS and VDS."""
     if process not in kit.TABLE_CORNERS:
         raise BadInput(f"process {process!r} has no table temperature in kit {kit.NAME}; "
                        f"it has {', '.join(kit.TABLE_CORNERS)}")
@@ -146,14 +141,11 @@ def deck(kit, device, process, w, grid):
         vb=[_num(-sign * v) for v in grid.vsb], vectors=vectors(kit, device))
 
 
+# wrdata output of one run, per um of W
 def parse_sweep(text, grid, kit, device, w, where):
-    """{quantity: array shaped grid.shape()[1:]} from the file that the deck's wrdata wrote for DEVICE, W um wide.
-
-    The file holds one block for each L (outer) and VSB (inner): a header line naming the columns, then
-    nVGS x nVDS rows with VGS running fastest. A block too many or too few, a missing or extra column, a row
-    count that is not nVGS x nVDS, a value that is not a finite number, or a swept voltage, L or W off its grid
-    point raises UlucapError naming WHERE and the line."""
     want = ["v-sweep"] + [name.lower() for name in vectors(kit, device)]
+
+    # blocks of L (outer) and VSB (inner)
     blocks = []
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
@@ -170,6 +162,8 @@ def parse_sweep(text, grid, kit, device, w, where):
             raise UlucapError(f"{where} line {number}: {len(fields)} fields, not {len(want)}")
         else:
             blocks[-1][1].append((number, fields))
+
+    # block and row counts
     nl, nv = len(grid.l), len(grid.vsb)
     if len(blocks) != nl * nv:
         raise UlucapError(f"{where}: {len(blocks)} sweep blocks, the grid has {nl} L x {nv} VSB = {nl * nv}")
@@ -178,6 +172,8 @@ def parse_sweep(text, grid, kit, device, w, where):
         if len(block) != rows:
             raise UlucapError(f"{where} line {number}: the block has {len(block)} rows, the grid has "
                               f"{len(grid.vgs)} VGS x {len(grid.vds)} VDS = {rows}")
+
+    # finite numbers
     lines = [number for _, block in blocks for number, _ in block]
     try:
         data = np.array([fields for _, block in blocks for _, fields in block], dtype=float)
@@ -186,6 +182,8 @@ def parse_sweep(text, grid, kit, device, w, where):
     bad = ~np.isfinite(data)
     if bad.any():
         raise UlucapError(f"{where} line {lines[np.argwhere(bad)[0][0]]}: a value is not finite (NaN or inf)")
+
+    # rows in grid order
     sign = _sign(device)
     shape = (nl, nv, len(grid.vds), len(grid.vgs), len(want))
     cube = data.reshape(shape).transpose(0, 1, 3, 2, 4)  # -> (L, VSB, VGS, VDS, column)
@@ -194,8 +192,8 @@ def parse_sweep(text, grid, kit, device, w, where):
     expect = {"vg": sign * np.array(grid.vgs)[None, None, :, None],
               "vd": sign * np.array(grid.vds)[None, None, None, :],
               "vb": -sign * np.array(grid.vsb)[None, :, None, None],
-              "l": 1e-6 * np.array(grid.l)[:, None, None, None],
-              "w": np.array(1e-6 * w)}
+              "l":  1e-6 * np.array(grid.l)[:, None, None, None],
+              "w":  np.array(1e-6 * w)}
     for name, value in expect.items():
         tol = GRID_TOL if name not in ("l", "w") else 1e-6 * GRID_TOL
         value = np.broadcast_to(value, column[name].shape)
@@ -204,21 +202,29 @@ def parse_sweep(text, grid, kit, device, w, where):
             at = np.unravel_index(np.argmax(off), off.shape)
             raise UlucapError(f"{where} line {line[at]}: {name} = {column[name][at]:.6g}, the grid point is "
                               f"{value[at]:.6g}; the rows are not in grid order")
+
+    # per um of W, overlaps included
     return {
-        "id": column["id"] / w, "gm": column["gm"] / w, "gds": column["gds"] / w, "gmb": column["gmbs"] / w,
-        "cgg": (column["cgg"] + column["cgso"] + column["cgdo"] + column["cgbo"]) / w,
-        "cgs": (column["cgso"] - column["cgs"]) / w, "cgd": (column["cgdo"] - column["cgd"]) / w,
-        "vth": column["vth"].copy(), "vdsat": column["vdsat"].copy(), "isub": column["isub"] / w,
+        "id":    column["id"] / w,
+        "gm":    column["gm"] / w,
+        "gds":   column["gds"] / w,
+        "gmb":   column["gmbs"] / w,
+        "cgg":   (column["cgg"] + column["cgso"] + column["cgdo"] + column["cgbo"]) / w,
+        "cgs":   (column["cgso"] - column["cgs"]) / w,
+        "cgd":   (column["cgdo"] - column["cgd"]) / w,
+        "vth":   column["vth"].copy(),
+        "vdsat": column["vdsat"].copy(),
+        "isub":  column["isub"] / w,
     }
 
 
+# one run, output removed once read
 def sweep(kit, device, process, w, grid, folder):
-    """Run the sweep of DEVICE at PROCESS, W um wide, in FOLDER; {quantity: array shaped grid.shape()[1:]}.
-
-    The sweep output is removed once it has been read; deck.sp and deck.log stay. On a failure all stay."""
     folder = Path(folder)
     output = folder / SWEEP
-    output.unlink(missing_ok=True)  # wrdata appends, and an old file must never be read as new
+
+    # Remove an old output first, because wrdata appends and an old file must never be read as new.
+    output.unlink(missing_ok=True)
     ngspice.run(deck(kit, device, process, w, grid), folder, kit.spiceinit_lines())
     if not output.is_file():
         raise UlucapError(f"ngspice wrote no {output}; see {folder / 'deck.log'}")
@@ -239,9 +245,12 @@ def _write_atomic(path, write):
     os.replace(temporary, path)
 
 
+# ------------------------------------------------------------------
+# table files
+# ------------------------------------------------------------------
+
+# npz files, then index.json
 def save(out, kit, grid, results):
-    """Write {device}_{process}.npz for each result ({quantity: array shaped grid.shape()}), then index.json,
-    into OUT, each through a temporary name."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     files = {}
@@ -257,23 +266,25 @@ def save(out, kit, grid, results):
                 np.savez_compressed(handle, **arrays)
         _write_atomic(out / name, write)
         files[f"{device}_{process}"] = name
+
     index = {
-        "generated_by": "ulucap tables" + (" --reduced" if grid == REDUCED else ""),
-        "date": datetime.date.today().isoformat(),
-        "kit": kit.NAME,
-        "devices": {device: cell(kit, device) for device in DEVICES},
-        "widths_um": list(grid.w), "nf": 1,
-        "corners": {process: {"temp_c": kit.TABLE_CORNERS[process]} for process in grid.processes},
-        "axes": list(AXES),
-        "grids": {axis: list(getattr(grid, axis)) for axis in AXES},
-        "grid_units": {"w": "um", "l": "um", "vsb": "V", "vgs": "V", "vds": "V"},
-        "interpolation": "linear in 1/W, L, VSB, VGS and VDS; w=None in a look-up means the widest W",
-        "quantities": {q: UNITS[q] for q in QUANTITIES},
-        "per_um_of_w": "id, gm, gds, gmb, cgg, cgs, cgd are the device's value divided by its W",
+        "generated_by":    "ulucap tables" + (" --reduced" if grid == REDUCED else ""),
+        "date":            datetime.date.today().isoformat(),
+        "kit":             kit.NAME,
+        "devices":         {device: cell(kit, device) for device in DEVICES},
+        "widths_um":       list(grid.w),
+        "nf":              1,
+        "corners":         {process: {"temp_c": kit.TABLE_CORNERS[process]} for process in grid.processes},
+        "axes":            list(AXES),
+        "grids":           {axis: list(getattr(grid, axis)) for axis in AXES},
+        "grid_units":      {"w": "um", "l": "um", "vsb": "V", "vgs": "V", "vds": "V"},
+        "interpolation":   "linear in 1/W, L, VSB, VGS and VDS; w=None in a look-up means the widest W",
+        "quantities":      {q: UNITS[q] for q in QUANTITIES},
+        "per_um_of_w":     "id, gm, gds, gmb, cgg, cgs, cgd are the device's value divided by its W",
         "sign_convention": "pfet: VGS = V_SG, VDS = V_SD, VSB = V_BS; id, gm, gds, gmb, vth, vdsat positive in "
                            "saturation for both devices",
-        "capacitances": "cgg = cgg + cgso + cgdo + cgbo; cgs = cgso - dQg/dVs; cgd = cgdo - dQg/dVd",
-        "files": files,
+        "capacitances":    "cgg = cgg + cgso + cgdo + cgbo; cgs = cgso - dQg/dVs; cgd = cgdo - dQg/dVd",
+        "files":           files,
     }
     _write_atomic(out / "index.json", lambda path: path.write_text(json.dumps(index, indent=1) + "\n"))
     return index
@@ -286,17 +297,15 @@ def _timed(kit, device, process, w, grid, folder):
 
 
 def run_folder(out, device, process, w):
-    """The run folder of one sweep under OUT: runs/{device}_{process}_w{W}."""
     return Path(out) / "runs" / f"{device}_{process}_w{_num(w)}"
 
 
+# every run, then the tables; one failed run writes none
 def build(kit, grid, out, jobs):
-    """Sweep each device, process and W of GRID, JOBS runs at once, and save the tables into OUT; the index.
-
-    Every run has its own folder (run_folder) and one ngspice thread. A failed run fails the build, and no
-    table is written then."""
     runs = [(device, process, w) for process in grid.processes for device in DEVICES for w in grid.w]
     start = time.monotonic()
+
+    # sweeps, JOBS at once
     found, errors = {}, []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {run: pool.submit(_timed, kit, *run, grid, run_folder(out, *run)) for run in runs}
@@ -308,6 +317,8 @@ def build(kit, grid, out, jobs):
                 errors.append(error)
     if errors:
         raise UlucapError(f"{len(errors)} of {len(runs)} sweeps failed; the first: {errors[0]}")
+
+    # widths stacked into tables
     results = {(device, process): {q: np.stack([found[device, process, w][q] for w in grid.w])
                                    for q in QUANTITIES}
                for process in grid.processes for device in DEVICES}
@@ -322,25 +333,31 @@ def main(args):
     jobs = args.jobs if args.jobs is not None else min(3, os.cpu_count() or 1)
     if jobs < 1:
         raise BadInput(f"--jobs must be 1 or more, not {jobs}")
+
+    # tools before the first run
     ngspice.executable()
     kit.model_lib()
     build(kit, grid, Path(args.out), jobs)
 
 
+# ------------------------------------------------------------------
+# look-up
+# ------------------------------------------------------------------
+
+# look-up outside the grid
 class OutsideTable(UlucapError):
-    """A look-up at a point outside the table's grid."""
+    pass
 
 
+# one device at one process
 class Table:
-    """One device at one process, read from FOLDER/{device}_{process}.npz; linear in 1/W, L, VSB, VGS, VDS."""
-
     def __init__(self, arrays, device, process, where):
         self.device, self.process, self.where = device, process, where
         self.grid = {axis: np.asarray(arrays[axis], dtype=float) for axis in AXES}
         self.data = {q: np.asarray(arrays[q], dtype=float) for q in QUANTITIES}
         self.temp_c = float(arrays["temp_c"])
         self.widths = tuple(float(w) for w in self.grid["w"])
-        # The interpolator's axes: 1/W (reversed, so that it increases), then L, VSB, VGS, VDS.
+        # interpolator axes, 1/W reversed to increase
         self._axes = (1.0 / self.grid["w"][::-1],) + tuple(self.grid[axis] for axis in AXES[1:])
         self._low = np.array([self.grid[axis][0] for axis in AXES])
         self._high = np.array([self.grid[axis][-1] for axis in AXES])
@@ -348,7 +365,7 @@ class Table:
 
     @classmethod
     def load(cls, folder, device, process):
-        """The table of DEVICE ("nfet" or "pfet") at PROCESS; a missing, garbled or incomplete file raises."""
+        # readable file
         if device not in DEVICES:
             raise BadInput(f"device {device!r} is not known; the devices are {', '.join(DEVICES)}")
         path = Path(folder) / f"{device}_{process}.npz"
@@ -359,6 +376,8 @@ class Table:
                 arrays = {name: npz[name] for name in npz.files}
         except Exception as error:  # zip, pickle and format errors all mean an unreadable table
             raise BadInput(f"table {path} cannot be read: {type(error).__name__}: {error}") from None
+
+        # grids and quantities
         meta = ("device", "process", "temp_c")
         missing = [name for name in AXES + QUANTITIES + meta if name not in arrays]
         if missing:
@@ -386,10 +405,8 @@ class Table:
                                                                  method="linear", bounds_error=True)
         return found
 
+    # one quantity at L, VGS, VDS, VSB and W; w=None is the widest
     def lookup(self, name, l, vgs, vds, vsb, w=None):
-        """NAME (one of QUANTITIES, or gm_id) at L (um), VGS, VDS, VSB (V) and W (um; None: the widest table
-        width); scalars give a float, arrays broadcast to an array. A point outside the grid raises OutsideTable
-        naming the axis."""
         if name == "gm_id":
             return self.gm_id(l, vgs, vds, vsb, w)
         if name not in QUANTITIES:
@@ -411,18 +428,10 @@ class Table:
         return float(value) if value.ndim == 0 else value
 
     def gm_id(self, l, vgs, vds, vsb, w=None):
-        """gm/id in 1/V at the point(s)."""
         return self.lookup("gm", l, vgs, vds, vsb, w) / self.lookup("id", l, vgs, vds, vsb, w)
 
+    # VGS at which NAME equals TARGET
     def vgs_for(self, name, target, l, vds, vsb, tol=1e-6, w=None):
-        """The VGS (V) at which NAME equals TARGET at scalar L, VDS, VSB and W (None: the widest table width),
-        by bisection along the VGS axis.
-
-        For gm_id (which falls with VGS above weak inversion) the highest-VGS crossing of the target is taken;
-        for every other quantity the lowest. A target that NAME does not reach within the VGS grid raises
-        Infeasible naming the range it spans. The bisection runs a fixed count of halvings, down to TOL volts.
-        It works on the values at the VGS grid points: with the other coordinates fixed the linear interpolation
-        is linear in VGS between them, so this is the same function that lookup gives, at a fraction of the cost."""
         vgs = self.grid["vgs"]
         if name == "gm_id":
             top, bottom = self.lookup("gm", l, vgs, vds, vsb, w), self.lookup("id", l, vgs, vds, vsb, w)
@@ -436,6 +445,9 @@ class Table:
             raise Infeasible(f"{self.device} {self.process}: {name} = {target:g} is out of reach at W={width:g}, "
                              f"L={l:g}, VDS={vds:g}, VSB={vsb:g}; over VGS {vgs[0]:g} to {vgs[-1]:g} V it spans "
                              f"{span.min():g} to {span.max():g}")
+
+        # Bisect on the values at the VGS grid points, a fixed count of halvings down to TOL. With the other
+        # coordinates fixed the interpolation is linear in VGS between grid points, so this matches lookup.
         k = cross[-1] if name in FALLING else cross[0]
         low, high = float(vgs[k]), float(vgs[k + 1])
         f_low, f_high = values[k], values[k + 1]

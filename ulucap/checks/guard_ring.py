@@ -1,9 +1,6 @@
-"""The input-pair guard-ring check: a closed ring of tap, contacted to metal and tied to its rail, around
-every device of the pair whose gates are on INP and INN (architecture, sections 4 and 6).
-
-The geometry is judged by guard_ring_klayout.py inside the klayout binary; its docstring states the rules.
-Only a run that exits 0 and ends with the line "guard ring: PASS" is a pass.
-"""
+# ------------------------------------------------------------------
+# guard_ring.py: input-pair guard-ring check, run in KLayout
+# ------------------------------------------------------------------
 
 import shutil
 import subprocess
@@ -13,18 +10,18 @@ from pathlib import Path
 from ..errors import BadInput, UlucapError
 
 SCRIPT = Path(__file__).with_name("guard_ring_klayout.py")
-PASS = "guard ring: PASS"
+PASS   = "guard ring: PASS"
 
 
 @dataclass
 class Verdict:
     passed: bool
-    lines: list     # the findings, the last line the verdict
-    reason: str     # the FAIL line, or PASS
+    lines:  list    # findings, the verdict last
+    reason: str     # FAIL line, or PASS
 
 
+# one cell of one GDS
 def run(gds, cell="ota_fc"):
-    """Judge one cell of one GDS; a missing klayout raises BadInput, everything else gives a Verdict."""
     klayout = shutil.which("klayout")
     if klayout is None:
         raise BadInput("klayout is not on PATH; the guard-ring check runs in it")
@@ -33,6 +30,8 @@ def run(gds, cell="ota_fc"):
         return _fail([], f"no GDS at {gds}")
     command = [klayout, "-zz", "-rx", "-r", str(SCRIPT), "-rd", f"gds={path.resolve()}", "-rd", f"cell={cell}"]
     done = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+    # Only exit 0 with a last line of PASS is a pass.
     lines = [line for line in done.stdout.splitlines() if line.strip()]
     last = lines[-1] if lines else ""
     if done.returncode == 0 and last == PASS:

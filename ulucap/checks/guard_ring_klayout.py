@@ -1,50 +1,43 @@
-"""The guard-ring check on a SKY130 GDS, run inside KLayout: klayout -zz -rx -r THIS -rd gds=PATH -rd cell=NAME.
-
-It prints one line a finding, each starting "guard ring:", and a last line "guard ring: PASS" (exit 0) or
-"guard ring: FAIL (reason)" (exit 1). The rules:
-
-- Nets. The cell is flattened. A text of the top cell on the label (x/5), pin (x/16) or drawing (x/20)
-  datatype of poly, li1 or met1..met5 names the net of that layer's shape under it. Poly, diff outside poly
-  and tap connect to licon1, licon1 to li1, and li1 - mcon - met1 - via - met2 - via2 - met3 - via3 - met4 -
-  via4 - met5 in a stack. The n-well connects nothing, so no ring is tied through the well.
-- Pair. A pair gate is poly on the net of an INP or INN label, AND diff; its device is the gate and the diff
-  it sits on. Both labels must be found, each with at least one gate.
-- Closed. A ring is a merged tap polygon with a hole. A device is inside a ring when it lies wholly in the hole.
-- Sides. The sides of a ring around a hole are the tap beside the hole's bounding box: left, right, bottom and
-  top strips between the hole's box and the ring's outer box, corners excluded.
-- Contacted. On each of the four sides: a licon1 wholly on the ring's tap, covered by li1; an mcon wholly on
-  that li1; met1 covering that mcon.
-- Tied. An n-tap ring (wholly in n-well) has on each side such an mcon whose met1 is on a net labelled VDD;
-  a p-tap ring (clear of n-well) the same with VSS. A ring that crosses the n-well edge fails.
-- Every pair device must be inside a ring that is contacted and tied.
-"""
+# ------------------------------------------------------------------
+# guard_ring_klayout.py: guard-ring check on a GDS, inside KLayout
+# ------------------------------------------------------------------
 
 import sys
 
 import pya
 
-DRAW, PIN, LABEL = 20, 16, 5
-CONDUCTORS = {"poly": 66, "li1": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71, "met5": 72}
-CUTS = {"licon1": (66, 44), "mcon": (67, 44), "via": (68, 44), "via2": (69, 44), "via3": (70, 44), "via4": (71, 44)}
-DEVICE = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44)}
-STACK = ["li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5"]
+# SKY130 GDS layers
+DRAW, PIN, LABEL = 20, 16, 5    # datatypes
+CONDUCTORS       = {"poly": 66, "li1": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71, "met5": 72}
+CUTS             = {"licon1": (66, 44), "mcon": (67, 44), "via": (68, 44), "via2": (69, 44), "via3": (70, 44),
+                    "via4": (71, 44)}
+DEVICE           = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44)}
+STACK            = ["li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5"]
+
+# nets judged
 PAIR = ("INP", "INN")
 RAIL = {"n-tap": "VDD", "p-tap": "VSS"}
+
 GDS_HEADER = b"\x00\x06\x00\x02"
 
 
+# reason of the FAIL line
 class Fail(Exception):
-    """A check that cannot go on: the message is the reason in the FAIL line."""
+    pass
 
 
 def say(text):
     print("guard ring: " + text, flush=True)
 
 
-class Layout:
-    """The flattened cell, its layers as merged regions, its nets and the texts of its top cell."""
+# ------------------------------------------------------------------
+# layout and nets
+# ------------------------------------------------------------------
 
+# flattened cell, merged layers, nets and top-cell texts
+class Layout:
     def __init__(self, path, name):
+        # GDS and cell
         try:
             with open(path, "rb") as stream:
                 head = stream.read(4)
@@ -61,10 +54,14 @@ class Layout:
         if cell is None:
             tops = ", ".join(self.layout.cell(i).name for i in self.layout.each_top_cell()) or "none"
             raise Fail(f"no cell {name} in {path} (top cells: {tops})")
+
+        # Read the texts before flattening, to keep only those of the top cell itself.
         self.dbu = self.layout.dbu
         self.texts = self._texts(cell)
         cell.flatten(-1, True)
         self.cell = cell
+
+        # layers
         self.l2n = pya.LayoutToNetlist(pya.RecursiveShapeIterator(self.layout, cell, []))
         self.layers = {}
         for name, number in CONDUCTORS.items():
@@ -73,6 +70,9 @@ class Layout:
             self.layers[name] = self._layer(name, number, datatype)
         self.layers["sd"] = self.layers["diff"] - self.layers["poly"]
         self.l2n.register(self.layers["sd"], "sd")
+
+        # Connect poly, diff and tap up through the metal stack. The n-well connects nothing, so no ring is tied
+        # through the well.
         for name in ("poly", "sd", "tap") + tuple(STACK):
             self.l2n.connect(self.layers[name])
         for name in ("poly", "sd", "tap"):
@@ -81,6 +81,7 @@ class Layout:
         for lower, upper in zip(STACK, STACK[1:]):
             self.l2n.connect(self.layers[lower], self.layers[upper])
         self.l2n.extract_netlist()
+
         self.merged = {name: region.dup().merged() for name, region in self.layers.items()}
 
     def _layer(self, name, number, datatype):
@@ -89,8 +90,8 @@ class Layout:
             index = self.layout.layer(number, datatype)
         return self.l2n.make_polygon_layer(index, name)
 
+    # string, conductor and point of each text
     def _texts(self, cell):
-        """(string, conductor, point) of every text in the top cell itself, before flattening."""
         found = []
         for conductor, number in CONDUCTORS.items():
             for datatype in (LABEL, PIN, DRAW):
@@ -109,16 +110,17 @@ class Layout:
         d = self.dbu
         return f"({box.left * d:.3f}, {box.bottom * d:.3f}; {box.right * d:.3f}, {box.top * d:.3f}) um"
 
+    # Probe the four diagonal neighbours of the point as well, to find the shape under a text that sits on
+    # its edge or corner.
     def net_at(self, layer, point):
-        """The net of the conductor under a point, or None; tries the point and its four diagonal neighbours."""
         for dx, dy in ((0, 0), (1, 1), (-1, 1), (1, -1), (-1, -1)):
             net = self.l2n.probe_net(self.layers[layer], pya.Point(point.x + dx, point.y + dy))
             if net is not None:
                 return net
         return None
 
+    # nets under one label, by cluster id
     def label_nets(self, string):
-        """The nets under the texts of one string, by cluster id; a text on no shape is a finding."""
         nets = {}
         for text, conductor, point in self.texts:
             if text != string:
@@ -134,9 +136,12 @@ class Layout:
         return self.l2n.shapes_of_net(net, self.layers["poly"], True)
 
 
-class Ring:
-    """One hole of a merged tap polygon: the ring around it, its sides, its contacts and its rail."""
+# ------------------------------------------------------------------
+# rings
+# ------------------------------------------------------------------
 
+# one hole of a merged tap polygon
+class Ring:
     def __init__(self, number, polygon, hole, lay, rails):
         self.number = number
         self.lay = lay
@@ -145,6 +150,8 @@ class Ring:
         self.outer = polygon.bbox()
         self.inner = hole.bbox()
         self.problems = []
+
+        # n-tap or p-tap
         well = lay.merged["nwell"]
         if not self.tap.inside(well).is_empty():
             self.kind = "n-tap"
@@ -153,6 +160,7 @@ class Ring:
         else:
             self.kind = "tap across the n-well edge"
             self.problems.append("its tap crosses the n-well edge, neither n-tap in the well nor p-tap outside it")
+
         self.rail = RAIL.get(self.kind)
         self.rail_nets = rails.get(self.rail, {})
         self.sides = {side: self._side(side) for side in ("left", "right", "bottom", "top")}
@@ -160,16 +168,17 @@ class Ring:
     def name(self):
         return f"ring {self.number} ({self.kind}, hole {self.lay.box_um(self.inner)})"
 
+    # tap strip beside the hole, corners excluded
     def _strip(self, side):
         o, i = self.outer, self.inner
-        box = {"left": pya.Box(o.left, i.bottom, i.left, i.top),
-               "right": pya.Box(i.right, i.bottom, o.right, i.top),
-               "bottom": pya.Box(i.left, o.bottom, i.right, i.bottom),
-               "top": pya.Box(i.left, i.top, i.right, o.top)}[side]
+        box = {"left":   pya.Box(o.left,  i.bottom, i.left,  i.top),
+               "right":  pya.Box(i.right, i.bottom, o.right, i.top),
+               "bottom": pya.Box(i.left,  o.bottom, i.right, i.bottom),
+               "top":    pya.Box(i.left,  i.top,    i.right, o.top)}[side]
         return pya.Region(box)
 
+    # contacts of one side and those on the rail
     def _side(self, side):
-        """Counts along one side: licon1 on tap, under li1; mcon on that li1, under met1; those on the rail."""
         m = self.lay.merged
         strip = self._strip(side)
         tap = (self.tap & strip).interacting(self.hole)
@@ -185,6 +194,8 @@ class Ring:
                 tied += 1
         counts = {"licon1": licon.count(), "li1": covered.count(), "mcon": mcon.count(),
                   "met1": landed.count(), "tied": tied}
+
+        # first missing step
         if tap.is_empty():
             self.problems.append(f"{side} side: no tap beside the hole")
         elif counts["licon1"] == 0:
@@ -221,8 +232,12 @@ def rings_of(lay, rails):
     return rings
 
 
+# ------------------------------------------------------------------
+# judgement
+# ------------------------------------------------------------------
+
+# gates on INP and INN, with their diffusion
 def pair_devices(lay):
-    """(net name, gate polygon, device region) for every gate on the INP and INN nets."""
     devices = []
     for string in PAIR:
         nets = lay.label_nets(string)
@@ -279,11 +294,11 @@ def main(path, name):
     except Fail as reason:
         say(f"FAIL ({reason})")
         return 1
-    except Exception as error:  # a crash of the check is a failure, never a pass
+    except Exception as error:    # a crash is a failure
         say(f"FAIL (the check crashed: {type(error).__name__}: {error})")
         return 1
     say("PASS")
     return 0
 
 
-sys.exit(main(gds, cell))  # noqa: F821 (gds and cell are set by -rd)
+sys.exit(main(gds, cell))    # noqa: F821 (gds and cell are set by -rd)

@@ -1,4 +1,6 @@
-"""Process kits that Ulucap knows. An unknown name is refused with exit 2."""
+# ------------------------------------------------------------------
+# __init__.py: process kits known to Ulucap
+# ------------------------------------------------------------------
 
 from ..errors import BadInput
 from . import sky130
@@ -7,7 +9,6 @@ KITS = {"sky130": sky130}
 
 
 def get(name):
-    """The kit module of this name."""
     try:
         return KITS[name]
     except KeyError:

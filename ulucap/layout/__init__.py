@@ -1,1 +1,3 @@
-"""Python that writes the Magic Tcl of each cell, and runs it."""
+# ------------------------------------------------------------------
+# __init__.py: Magic Tcl writers of the cells
+# ------------------------------------------------------------------

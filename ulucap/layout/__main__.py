@@ -1,4 +1,6 @@
-"""python -m ulucap.layout build/POINT: redraw the layout of a built point from its design.json."""
+# ------------------------------------------------------------------
+# __main__.py: layout of a built point, redrawn
+# ------------------------------------------------------------------
 
 import json
 import sys

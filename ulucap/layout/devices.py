@@ -1,18 +1,18 @@
-"""The kit's device generators: one Magic cell a device variant, and the places of its terminals.
-
-A variant is drawn once by magic::gencell (nf = 1, gate contact on top, no guard ring, metal1 on every contact),
-renamed to a stable name, and read back, so that placement and wiring use the generator's own geometry."""
+# ------------------------------------------------------------------
+# devices.py: device variants from the kit's generators
+# ------------------------------------------------------------------
 
 import dataclasses
 
 from . import magic
 
 
+# one drawn size of a device
 @dataclasses.dataclass(frozen=True)
 class Variant:
-    kind: str  # "nfet" or "pfet"
-    w: float
-    l: float
+    kind: str      # "nfet" or "pfet"
+    w:    float
+    l:    float
 
     @property
     def cell(self):
@@ -25,15 +25,14 @@ class Variant:
         return sky130.NFET if self.kind == "nfet" else sky130.PFET
 
 
+# box and terminals in the variant's own coordinates, um
 @dataclasses.dataclass(frozen=True)
 class Geometry:
-    """In the variant's own coordinates, um: its box, and the metal1 of source, drain and gate."""
-
-    box: tuple
-    source: tuple
-    drain: tuple
-    gate: tuple
-    diff: tuple
+    box:    tuple
+    source: tuple    # metal1
+    drain:  tuple    # metal1
+    gate:   tuple    # metal1
+    diff:   tuple
 
     @property
     def width(self):
@@ -44,8 +43,9 @@ class Geometry:
         return self.box[3] - self.box[1]
 
 
+# Draw each variant once with magic::gencell, rename it to a stable name and read it back, so that placement
+# and wiring use the generator's own geometry.
 def generate_tcl(variants):
-    """Tcl that draws each variant in a scratch cell and saves it under its stable name."""
     lines = ["drc off", "snap internal"]
     for variant in variants:
         scratch = f"scratch_{variant.cell}"
@@ -58,8 +58,8 @@ def generate_tcl(variants):
     return "\n".join(lines)
 
 
+# touching rectangles as bounding boxes
 def _groups(rects):
-    """Rectangles that touch, merged into bounding boxes."""
     groups = []
     for rect in rects:
         touching = [g for g in groups if any(_touch(rect, other) for other in g)]
@@ -72,6 +72,7 @@ def _touch(a, b):
     return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
 
 
+# terminals of a drawn variant
 def geometry(mag_path):
     layers = magic.read_mag(mag_path)
     every = [rect for rects in layers.values() for rect in rects]

@@ -1,4 +1,6 @@
-"""Magic Tcl: a writer for boxes, paint, labels and the kit's device generators, and a runner."""
+# ------------------------------------------------------------------
+# magic.py: Magic Tcl writer and runner
+# ------------------------------------------------------------------
 
 import re
 import shutil
@@ -7,12 +9,12 @@ from pathlib import Path
 
 from ..errors import BadInput, UlucapError
 
-GRID = 0.005  # um, Magic's internal grid at magscale 1 2
+GRID = 0.005    # um, Magic's internal grid at magscale 1 2
 DONE = "ULUCAP SCRIPT FINISHED"
 
 
+# coordinate on the 5 nm grid
 def snap(value):
-    """A coordinate in um on the 5 nm grid."""
     return round(round(value / GRID) * GRID, 3)
 
 
@@ -20,9 +22,8 @@ def um(value):
     return f"{snap(value):.3f}um"
 
 
+# script that draws one cell
 class Tcl:
-    """Lines of a Magic script that draws one cell."""
-
     def __init__(self, cell):
         self.cell = cell
         self.lines = ["drc off", "snap internal", f"load {cell} -silent", "select top cell", "erase *"]
@@ -36,15 +37,15 @@ class Tcl:
         self.box(x0, y0, x1, y1)
         self.lines.append(f"paint {layer}")
 
+    # label, and a port if indexed
     def label(self, text, layer, x0, y0, x1, y1, port=None):
-        """A label on LAYER over the box; with port, also a port of that index."""
         self.box(x0, y0, x1, y1)
         self.lines.append(f"label {text} c {layer}")
         if port is not None:
             self.lines.append(f"port make {port}")
 
+    # subcell by its lower-left corner
     def place(self, subcell, x, y, name):
-        """Place SUBCELL with the lower-left corner of its box at (x, y)."""
         self.box(x, y, x, y)
         self.lines += [f"getcell {subcell}", f"identify {name}", "select clear"]
 
@@ -55,8 +56,8 @@ class Tcl:
         return "\n".join(self.lines) + "\n"
 
 
+# Magic in batch with the kit's technology
 def run(script, folder, log_name):
-    """Run Tcl text in Magic with the kit's technology in FOLDER. The script must reach its end."""
     from ..kit import sky130
 
     if not shutil.which("magic"):
@@ -64,6 +65,9 @@ def run(script, folder, log_name):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{log_name}.tcl"
+
+    # Wrap the script in a catch and print a marker at its end, because Magic exits 0 even when a script
+    # stops on an error.
     path.write_text("crashbackups stop\nif {[catch {\n" + script + "\n} problem]} { puts \"Error: $problem\" } "
                     "else { puts \"\\n" + DONE + "\" }\nquit -noprompt\n")
     done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(sky130.magicrc()), path.name],
@@ -76,8 +80,8 @@ def run(script, folder, log_name):
     return text
 
 
+# own paint of a .mag file, um
 def read_mag(path):
-    """{layer: [(x0, y0, x1, y1) in um]} of a .mag file's own paint (uses are left out)."""
     path = Path(path)
     if not path.is_file():
         raise UlucapError(f"{path} was not written")
