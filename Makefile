@@ -1,4 +1,6 @@
-# Ulucap: the front door. `make neuron` builds the default point; `make test` is what CI runs.
+# ------------------------------------------------------------------
+# Makefile: build, test and sign off a Ulucap point
+# ------------------------------------------------------------------
 SHELL := /bin/bash
 PYTHON ?= python3.11
 VENV := .venv
@@ -9,7 +11,7 @@ BUILD := build
 TABLES := $(BUILD)/tables
 JOBS ?= $(shell nproc)
 
-.PHONY: neuron test tables size layout build signoff check-guard pytest pending clean
+.PHONY: neuron test tables size layout build signoff check-guard crossings pytest pending clean
 
 neuron: $(BIN)/ulucap tables build
 
@@ -30,16 +32,20 @@ build: $(BIN)/ulucap
 	@date "+== build starts at %T"
 	$(BIN)/python -m ulucap build $(SPEC) --tables $(TABLES) --out $(BUILD)
 
-# Redraws the layout of the built point from its design.json (the faults' build step).
+# Layout of the built point redrawn from its design.json (the faults' build step)
 layout: $(BIN)/ulucap
 	$(BIN)/python -m ulucap.layout $(BUILD)/$(POINT)
 
 check-guard: $(BIN)/ulucap
 	$(BIN)/python -m ulucap check-guard $(BUILD)/$(POINT)/layout/ota_fc.gds --cell ota_fc
 
+# Outside CI: ota_dc on the extracted OTA at the crossings of the corners
+crossings: $(BIN)/ulucap
+	$(BIN)/python -m ulucap.crossings signoff/lif_neuron.toml --point $(BUILD)/$(POINT) --doc doc/ota_fc.md --jobs $(JOBS)
+
 pytest: $(BIN)/ulucap
 	@date "+== pytest starts at %T"
-	$(BIN)/pytest -q
+	$(BIN)/pytest -q -n $(JOBS)
 
 signoff:
 	@date "+== signoff starts at %T"
@@ -50,7 +56,7 @@ pending:
 	@echo "signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-# What CI runs: tables, the default point, the tests, the sign-off, the open list.
+# CI
 test: tables build pytest signoff pending
 
 clean:
