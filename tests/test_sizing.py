@@ -1,4 +1,6 @@
-"""Sizing of ota_fc: the tables' prediction against the ota_dc bench on the schematic, and refused specs."""
+# ------------------------------------------------------------------
+# test_sizing.py: OTA sizing, predictions and refusals
+# ------------------------------------------------------------------
 
 import dataclasses
 import math
@@ -40,8 +42,8 @@ def test_predicted_gain_against_bench(default, full_tables, tmp_path, choice):
     assert abs(ota.db(result["a0_tt"]) - ota.db(a0_bench)) <= TOLERANCE_DB
 
 
-def test_default_point_meets_its_leak(default, full_tables, tmp_path):
-    design = ota.size(default, full_tables, run_folder=tmp_path)
+def test_default_point_meets_its_leak(default, sized_default):
+    design = sized_default
     assert abs(design["tau_leak_miss_pct"]) <= 100 * ota.TAU_TOLERANCE
     assert min(design["predicted_gain_db"].values()) >= ota.GAIN_FLOOR_DB + ota.MODEL_MARGIN_DB
     assert design["currents"]["total"] <= default.ota_current
@@ -69,15 +71,34 @@ def test_leak_below_the_gain_floor_is_refused(default, full_tables):
         ota.size(with_(default, tau_leak=5e-3), full_tables)
 
 
-def test_leak_just_above_the_floor_fails_on_reach(default, full_tables):
-    """10.1 ms needs A0 = 1009, just above the floor, but no candidate's gain is that low, so the miss is named."""
-    with pytest.raises(Infeasible, match=r"tau_leak = 10.1 ms needs A0 = 1009 at tt.*the nearest misses by \+\d+ %"):
-        ota.size(with_(default, tau_leak=10.1e-3), full_tables)
+@pytest.fixture
+def no_ngspice(monkeypatch):
+    def refuse(*args, **kwargs):
+        raise AssertionError("a refusal that the tables decide ran ngspice")
+    monkeypatch.setattr(ota, "simulate_tt", refuse)
 
 
-def test_leak_out_of_the_candidates_reach_is_refused(default, full_tables):
-    with pytest.raises(Infeasible, match=r"tau_leak = 3000 ms needs A0 = 299999 at tt.*misses by -\d+ %"):
-        ota.size(with_(default, tau_leak=3.0), full_tables)
+# 10.1 ms needs A0 = 1009, just above the floor, but no candidate's gain is that low
+def test_leak_just_above_the_floor_fails_on_reach(default, full_tables, tmp_path, no_ngspice):
+    with pytest.raises(Infeasible, match=r"tau_leak = 10.1 ms needs A0 = 1009 at tt.*by the tables.*"
+                                         r"the nearest misses by \+\d+ %"):
+        ota.size(with_(default, tau_leak=10.1e-3), full_tables, run_folder=tmp_path)
+
+
+def test_leak_out_of_the_candidates_reach_is_refused(default, full_tables, tmp_path, no_ngspice):
+    with pytest.raises(Infeasible, match=r"tau_leak = 3000 ms needs A0 = 299999 at tt.*by the tables.*misses by -\d+ %"):
+        ota.size(with_(default, tau_leak=3.0), full_tables, run_folder=tmp_path)
+
+
+# Candidates at 50 ms and 200 ms by the tables: reachable from 50 / 2 / 1.1 = 22.727 ms to 200 x 2 / 0.9 = 444.44 ms
+@pytest.mark.parametrize("holding", [[0.05, 0.2], [0.2, 0.05]])
+@pytest.mark.parametrize("request_s, refused", [(0.02273, False), (0.02272, True), (0.4444, False), (0.4445, True)])
+def test_reach_by_tables_bounds(default, holding, request_s, refused):
+    found = ota.reach_by_tables(with_(default, tau_leak=request_s), [{"tau": tau} for tau in holding], 0)
+    assert bool(found) == refused
+    if refused:
+        nearest = 0.05 if request_s < 0.1 else 0.2
+        assert f"misses by {100 * (nearest / request_s - 1):+.0f} %" in found
 
 
 def test_tau_and_a0_are_inverse(default):

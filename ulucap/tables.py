@@ -2,6 +2,7 @@
 # tables.py: gm/ID tables of the 3.3 V devices
 # ------------------------------------------------------------------
 
+import bisect
 import datetime
 import json
 import math
@@ -362,6 +363,8 @@ class Table:
         self._low = np.array([self.grid[axis][0] for axis in AXES])
         self._high = np.array([self.grid[axis][-1] for axis in AXES])
         self._interp = {}
+        self._cubes = {}
+        self._axis_lists = [list(axis) for axis in self._axes]
 
     @classmethod
     def load(cls, folder, device, process):
@@ -405,6 +408,54 @@ class Table:
                                                                  method="linear", bounds_error=True)
         return found
 
+    # The sizing reads the tables about 10^5 times a point, where scipy's interpolator costs 0.3 ms a call; a
+    # scalar point is interpolated here instead, on the same cells and weights.
+    def _cube(self, name):
+        found = self._cubes.get(name)
+        if found is None:
+            found = self._cubes[name] = np.ascontiguousarray(self.data[name][::-1])
+        return found
+
+    def _cell(self, axis, x):
+        values = self._axis_lists[axis]
+        k = min(max(bisect.bisect_right(values, x) - 1, 0), len(values) - 2)
+        return k, (x - values[k]) / (values[k + 1] - values[k])
+
+    def _scalar(self, name, point):
+        block = self._cube(name)
+        shares = []
+        for axis, x in enumerate(point):
+            k, share = self._cell(axis, x)
+            block = block[(slice(None),) * axis + (slice(k, k + 2),)]
+            shares.append(share)
+        for share in shares:
+            block = block[0] * (1 - share) + block[1] * share
+        return float(block)
+
+    def _check(self, point):
+        outside = ~((point >= self._low) & (point <= self._high))  # NaN is outside too
+        if outside.any():
+            k = int(np.argwhere(outside)[0][-1])
+            values = point[..., k]
+            raise OutsideTable(f"{self.where}: {AXES[k]} = {values.min():g} to {values.max():g} lies outside the "
+                               f"table's {self._low[k]:g} to {self._high[k]:g}")
+
+    # values at every VGS grid point, the other coordinates scalar
+    def _along_vgs(self, name, l, vds, vsb, w):
+        point = np.array((self.widths[-1] if w is None else w, l, vsb, self.grid["vgs"][0], vds), dtype=float)
+        self._check(point)
+        block = self._cube(name)
+        shares = []
+        for axis, x in ((0, 1.0 / point[0]), (1, point[1]), (2, point[2]), (4, point[4])):
+            k, share = self._cell(axis, x)
+            block = block[(slice(None),) * axis + (slice(k, k + 2),)]
+            shares.append((axis, share))
+        for axis, share in reversed(shares):
+            low = block[(slice(None),) * axis + (0,)]
+            high = block[(slice(None),) * axis + (1,)]
+            block = low * (1 - share) + high * share
+        return block
+
     # one quantity at L, VGS, VDS, VSB and W; w=None is the widest
     def lookup(self, name, l, vgs, vds, vsb, w=None):
         if name == "gm_id":
@@ -413,17 +464,15 @@ class Table:
             raise BadInput(f"table quantity {name!r} is not known; the quantities are "
                            f"{', '.join(QUANTITIES + DERIVED)}")
         coords = (self.widths[-1] if w is None else w, l, vsb, vgs, vds)  # the order of AXES
-        if all(np.ndim(x) == 0 for x in coords):
+        scalar = all(np.ndim(x) == 0 for x in coords)
+        if scalar:
             point = np.array(coords, dtype=float)
         else:
             point = np.stack(np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in coords)), -1)
-        outside = ~((point >= self._low) & (point <= self._high))  # NaN is outside too
-        if outside.any():
-            k = int(np.argwhere(outside)[0][-1])
-            values = point[..., k]
-            raise OutsideTable(f"{self.where}: {AXES[k]} = {values.min():g} to {values.max():g} lies outside the "
-                               f"table's {self._low[k]:g} to {self._high[k]:g}")
+        self._check(point)
         point[..., 0] = 1.0 / point[..., 0]
+        if scalar:
+            return self._scalar(name, point.tolist())
         value = self._interpolator(name)(point).reshape(point.shape[:-1])
         return float(value) if value.ndim == 0 else value
 
@@ -434,9 +483,12 @@ class Table:
     def vgs_for(self, name, target, l, vds, vsb, tol=1e-6, w=None):
         vgs = self.grid["vgs"]
         if name == "gm_id":
-            top, bottom = self.lookup("gm", l, vgs, vds, vsb, w), self.lookup("id", l, vgs, vds, vsb, w)
+            top, bottom = self._along_vgs("gm", l, vds, vsb, w), self._along_vgs("id", l, vds, vsb, w)
+        elif name in QUANTITIES:
+            top, bottom = self._along_vgs(name, l, vds, vsb, w), np.ones_like(vgs)
         else:
-            top, bottom = self.lookup(name, l, vgs, vds, vsb, w), np.ones_like(vgs)
+            raise BadInput(f"table quantity {name!r} is not known; the quantities are "
+                           f"{', '.join(QUANTITIES + DERIVED)}")
         values = top / bottom - target
         cross = np.flatnonzero(np.sign(values[:-1]) * np.sign(values[1:]) <= 0)
         if not len(cross):

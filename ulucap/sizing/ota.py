@@ -1,28 +1,6 @@
-"""Sizing of the folded-cascode OTA by gm/ID from the swept tables, and its predicted gain per corner.
-
-Topology (templates/cells/ota_fc.spice.j2): a p-channel input pair M1, M2 on the tail MT; n-channel sources M3,
-M4 that fold the pair's currents into the cascodes M5, M6; p-channel cascodes M7, M8 over the self-biased mirror
-M9, M10, whose gates sit on node m; the output is the drain of M6 and M8. The bias input IBIAS (sunk into the
-cell) feeds the diode MB1, whose units set every n-channel current; MB2 and MB3 make the p-channel bias pb; MB4
-and the weak diode MB5 make the p-channel cascode bias cp; MB6 and the weak diode MB7 the n-channel one, cn.
-
-Method (architecture section 3, Flow):
-- Currents are whole units of IBIAS/2. The tail, the folded branches and the three bias branches add up
-  within the spec's share of the current for the OTA and its bias.
-- Each device's W follows from its gm/ID target and its L through the tables (id per um of W).
-- The weak diodes are sized so that cn and cp leave the current sources and the mirror a set margin above
-  their saturation voltage.
-- At each corner the operating point is estimated from the tables (the diodes, then the folded node, the
-  mirror node and the tail), and at each output level over the membrane's swing the gain is
-  gm1 * (Rup || Rdown || 1/g_sub), with Rdown = ro6 + (1 + (gm6 + gmb6) ro6)(ro4 || ro2),
-  Rup = ro8 + (1 + (gm8 + gmb8) ro8) ro10, and g_sub the slope in VDS of the cascodes' impact-ionisation
-  current from drain to bulk, which sets the gain at the low end of the swing.
-- L of the cascodes and of the current sources, and the folded-branch current, are chosen among a list of
-  candidates: the least gain over the swing holds the floor (60 dB, plus a model margin) at every corner, and
-  the leak time constant tau = (A0 + 1)(C_f/C_s) T_ck at tt, with A0 the harmonic mean of the gain over the
-  swing, comes nearest the spec's request (design review case 1 of the second review; Razavi, "Imperfections").
-  A request more than 10 % away from every candidate is refused, naming the binding constraint.
-"""
+# ------------------------------------------------------------------
+# ota.py: gm/ID sizing of the folded-cascode OTA
+# ------------------------------------------------------------------
 
 import itertools
 import math
@@ -35,25 +13,31 @@ from ..errors import Infeasible, UlucapError
 from ..kit import sky130
 from ..tables import WIDTHS, Table
 
-GAIN_FLOOR_DB = 60.0      # ota_gain of the specification
-MODEL_MARGIN_DB = 3.0     # the tables' prediction must clear the floor by this much
-TAU_TOLERANCE = 0.10      # the predicted leak time constant against the request
-LEVELS = 12               # output levels over the swing, ends included
+# ------------------------------------------------------------------
+# Targets and candidates
+# ------------------------------------------------------------------
+GAIN_FLOOR_DB   = 60.0    # ota_gain of the specification
+MODEL_MARGIN_DB = 3.0     # tables' margin over the floor
+TAU_TOLERANCE   = 0.10    # predicted leak against the request
+LEVELS          = 12      # output levels, ends included
 
-GM_ID = {"source": 8.0, "pair": 18.0, "cascode": 12.0, "top": 8.0}   # 1/V
-L_PAIR = 1.0
-L_WEAK = 4.0              # the weak diodes MB5 and MB7
-W_MIN = 0.6               # um; below the layout's smallest drawn unit
-W_TABLE = 10.0            # um; the widest width of the tables
-UNIT_ERROR = 0.15         # the whole units may miss the width that gm/ID asks by this much (log), fewest units first
-SAT_MARGIN = 0.20         # V above vdsat for the current sources under the cascodes
-L_CASCODE = (0.8, 1.0, 1.5, 2.0, 3.0)
-L_SOURCE = (1.0, 2.0, 3.0)
-FOLD_UNITS = (1, 2, 3)    # folded-branch current in units of IBIAS/2
-TAIL_UNITS = 8            # tail current in units of IBIAS/2
-SHORTLIST = 40            # candidates nearest the leak at tt, judged at every corner
-SIMULATED = 3             # of those, simulated at tt in each round, one ngspice run each at once
-ROUNDS = 3
+GM_ID      = {"source": 8.0, "pair": 18.0, "cascode": 12.0, "top": 8.0}   # 1/V
+L_PAIR     = 1.0                       # um
+L_WEAK     = 4.0                       # um, weak diodes MB5 and MB7
+W_MIN      = 0.6                       # um, smallest drawn unit
+W_TABLE    = 10.0                      # um, widest table width
+UNIT_ERROR = 0.15                      # log error of whole units, fewest units first
+SAT_MARGIN = 0.20                      # V above vdsat under the cascodes
+L_CASCODE  = (0.8, 1.0, 1.5, 2.0, 3.0)
+L_SOURCE   = (1.0, 2.0, 3.0)
+FOLD_UNITS = (1, 2, 3)                 # units of IBIAS/2
+TAIL_UNITS = 8                         # units of IBIAS/2
+SHORTLIST  = 40                        # nearest the leak at tt, judged at every corner
+SIMULATED  = 3                         # ngspice runs a round, at once
+ROUNDS     = 3
+# The tables' A0 at tt read 0.1 to 3 dB under ngspice in the sizing tests; a refusal decided on the tables
+# alone allows them a factor of 2 either way.
+TABLE_FACTOR = 2.0
 
 
 class Tables:
@@ -69,12 +53,10 @@ class Tables:
 
 
 def _tw(w):
-    """The width at which the tables are read: their narrow-width terms end at 10 um."""
     return min(max(w, W_MIN), W_TABLE)
 
 
 def _w_for(table, gm_id, current, l, vds, vsb=0.0):
-    """W (um) of a unit that carries CURRENT at the VGS where gm/ID = GM_ID, its narrow-width terms read at that W."""
     w = W_TABLE
     for _ in range(3):
         vgs = table.vgs_for("gm_id", gm_id, l, vds, vsb, w=_tw(w))
@@ -83,12 +65,10 @@ def _w_for(table, gm_id, current, l, vds, vsb=0.0):
 
 
 def _vgs(table, current, w, l, vds, vsb=0.0, m=1):
-    """VGS of M units of W x L that carry CURRENT together."""
     return table.vgs_for("id", current / (w * m), l, vds, vsb, tol=1e-4, w=_tw(w))
 
 
 def _diode(table, current, w, l, m=1):
-    """VGS of a diode at CURRENT (VDS = VGS)."""
     v = 1.0
     for _ in range(6):
         v = _vgs(table, current, w, l, v, 0.0, m)
@@ -96,18 +76,17 @@ def _diode(table, current, w, l, m=1):
 
 
 def _stack(table, current, vgs):
-    """The count K of W_MIN/L_WEAK devices in series whose stack, as one device of W_MIN/K at L_WEAK, has VGS at CURRENT."""
+    # K units of W_MIN/L_WEAK in series taken as one device of W_MIN/K
     w_eq = current / table.lookup("id", L_WEAK, vgs, vgs, 0.0, w=W_MIN)
     return max(1, min(8, round(W_MIN / w_eq)))
 
 
 def _series(name, kind, count, rail, top, gate):
-    """COUNT devices in series from RAIL to TOP, all gates on GATE: one weak diode of L = COUNT * L_WEAK."""
     nets = [rail] + [f"{top}_s{i}" for i in range(1, count)] + [top]
     bulk = "VDD" if kind == "pfet" else "VSS"
     found = []
     for i in range(count):
-        # The source is on the rail's side: the lower node of the nfet stack, the upper node of the pfet one.
+        # source on the rail's side
         found.append(dict(name=f"{name}_{i + 1}" if count > 1 else name, kind=kind, w=W_MIN, l=L_WEAK, m=1,
                           d=nets[i + 1], g=gate, s=nets[i], b=bulk))
     return found
@@ -117,10 +96,8 @@ _STACKS = {}
 
 
 def _weak_diode(table, current, count):
-    """VGS of the weak diode: COUNT units of W_MIN x L_WEAK in series, all gates on the top node.
-
-    Each unit carries CURRENT at its own VGS, VDS and VSB (the upper ones with body effect); the top node
-    is found by bisection so that it equals the common gate. Cached: it depends on the table, current and count."""
+    # Each unit of the stack is read at its own VGS, VDS and VSB, because the upper ones carry body effect;
+    # the gate is bisected until the top node meets it.
     key = (table.where, current, count)
     if key not in _STACKS:
         density = current / W_MIN
@@ -160,7 +137,6 @@ def _stack_count(devices, name):
 
 
 def _units(w_total, even=False):
-    """(W, m): a whole number of units, of one of the tables' widths, nearest W_TOTAL; m even for the pair."""
     step = 2 if even else 1
     found = []
     for w in WIDTHS:
@@ -172,13 +148,11 @@ def _units(w_total, even=False):
 
 
 def _unit_width(w):
-    """The tables' width nearest W, for the units that the mirrors share."""
     return min(WIDTHS, key=lambda x: abs(math.log(x / w)))
 
 
 def candidate_devices(spec, tables, l_cascode_n, l_cascode_p, l_source, fold_units):
-    """The device list of one candidate, sized at tt and nominal supply. Every unit has one of the tables'
-    widths, so that the predictions read the tables at their own widths."""
+    # Every unit is drawn at one of the tables' widths, so that no prediction reads between widths.
     n, p = tables("nfet", "tt"), tables("pfet", "tt")
     unit = spec.ibias / 2
     i_tail, i_fold = TAIL_UNITS * unit, fold_units * unit
@@ -189,8 +163,7 @@ def candidate_devices(spec, tables, l_cascode_n, l_cascode_p, l_source, fold_uni
     w_nc, m_nc = _units(_w_for(n, GM_ID["cascode"], i_fold, l_cascode_n, 1.0, 0.4))
     w_pc, m_pc = _units(_w_for(p, GM_ID["cascode"], i_fold, l_cascode_p, 0.6, 0.4))
     w_top, m_top = _units(_w_for(p, GM_ID["top"], i_fold, l_source, 0.4))
-    # cn: the cascode's VGS above the source's vdsat plus margin; cp: the mirror's vdsat plus margin below VDD
-    # beside the p-cascode's VSG.
+    # cascode biases cn and cp
     vgs_src = _diode(n, unit, w_ns, l_source)
     vdsat_src = n.lookup("vdsat", l_source, vgs_src, 0.5, 0.0, w=w_ns)
     f_target = vdsat_src + SAT_MARGIN
@@ -237,7 +210,6 @@ def levels(spec):
 
 
 def predict_gain(spec, tables, devices, corner):
-    """Gain (V/V) at each output level at CORNER (a name of the kit's CORNERS), from the tables."""
     facts = sky130.CORNERS[corner]
     vdd, process = facts["vdd"], facts["process"]
     n, p = tables("nfet", process), tables("pfet", process)
@@ -250,21 +222,19 @@ def predict_gain(spec, tables, devices, corner):
         return _vgs(table, current, d[name]["w"], d[name]["l"], vds, vsb, d[name]["m"])
 
     def small(table, quantity, name, vgs_, vds, vsb):
-        """A small-signal value of all M units of NAME."""
         x = d[name]
         return table.lookup(quantity, x["l"], vgs_, vds, vsb, w=_tw(x["w"])) * x["w"] * x["m"]
 
     def slope(table, name, vgs_, vds, vsb, h=0.05):
-        """d(isub)/d(VDS) of all units of NAME, by a central difference of the tables' isub."""
         low, high = max(0.05, vds - h), vds + h
         return (small(table, "isub", name, vgs_, high, vsb) - small(table, "isub", name, vgs_, low, vsb)) / (high - low)
 
     vbn = _diode(n, unit * d["MB1"]["m"], d["MB1"]["w"], d["MB1"]["l"], d["MB1"]["m"])
-    # The weak diodes: K units in series, each at its own VGS, VDS and VSB (_weak_diode).
+    # bias nodes
     cn = _weak_diode(n, unit, _stack_count(devices, "MB7"))
     cp = vdd - _weak_diode(p, unit, _stack_count(devices, "MB5"))
     vsg_tail_bias = _diode(p, unit, d["MB3"]["w"], d["MB3"]["l"], d["MB3"]["m"])
-    # Folded node f: M5 carries i_fold with its gate at cn; p1 and m: the mirror and its cascode.
+    # folded node, mirror and tail
     f, m, p1 = 0.3, vdd - 1.2, vdd - 0.4
     for _ in range(8):
         f = cn - vgs(n, "M5", i_fold, max(0.05, m - f), min(1.8, f))
@@ -273,7 +243,7 @@ def predict_gain(spec, tables, devices, corner):
     tail = spec.vcm + 1.0
     for _ in range(8):
         tail = spec.vcm + vgs(p, "M1", i_half, max(0.05, tail - f), min(1.8, vdd - tail))
-    # Small-signal values at each output level.
+    # gain at each output level
     gains = []
     vsb_pair = min(1.8, vdd - tail)
     vsg_pair = tail - spec.vcm
@@ -293,7 +263,7 @@ def predict_gain(spec, tables, devices, corner):
         ro6, ro8, r_low, ro10 = 1 / gds6, 1 / gds8, 1 / (gds4 + gds2), 1 / gds10
         down = ro6 + (1 + (gm6 + gmb6) * ro6) * r_low
         up = ro8 + (1 + (gm8 + gmb8) * ro8) * ro10
-        # Impact ionisation: the cascodes' drain-to-bulk current grows with their VDS; its slope loads OUT.
+        # The cascodes' impact-ionisation current to bulk grows with VDS, and its slope loads OUT.
         g_sub = slope(n, "M6", vgs6, vds6, f) + slope(p, "M8", vsg8, vsd8, vdd - p1)
         gains.append(gm1 / (1 / up + 1 / down + g_sub))
     point = {"vbn": vbn, "cn": cn, "cp": cp, "pb": vdd - vsg_tail_bias, "f": f, "m": m, "p1": p1, "tail": tail}
@@ -309,7 +279,7 @@ def db(gain):
 
 
 def tau_for(spec, a0):
-    """The finite-gain leak time constant (Razavi, "Imperfections"), with C_r = C_p = 0 until the integrator is laid out."""
+    # finite-gain leak with C_r = C_p = 0
     return (a0 + 1) / spec.weight / spec.fclk
 
 
@@ -318,7 +288,6 @@ def a0_for(spec, tau):
 
 
 def evaluate(spec, tables, choice, corners=tuple(sky130.CORNERS)):
-    """The candidate CHOICE at CORNERS: devices, gains per level, least gain (dB), A0 and tau at tt."""
     devices = candidate_devices(spec, tables, *choice)
     per_corner, points = {}, {}
     for corner in corners:
@@ -332,16 +301,14 @@ def evaluate(spec, tables, choice, corners=tuple(sky130.CORNERS)):
 
 
 def harmonic(gains):
-    """The harmonic mean of the gain over the swing: the leak adds 1/(A0 + 1) of the membrane per cycle."""
+    # The leak adds 1/(A0 + 1) of the membrane each cycle, so A0 over the swing is a harmonic mean.
     return len(gains) / sum(1 / g for g in gains)
 
 
 def size(spec, folder, run_folder=None):
-    """The sized OTA of SPEC as a design dict (design.json); Infeasible names the binding constraint.
-
-    The tables rank the candidates; the nearest few are then simulated (ota_dc on the schematic at tt) and the
-    simulated A0 sets the predicted leak time constant. RUN_FOLDER holds those runs (None: no simulation)."""
     tables = Tables(folder)
+
+    # floor and budget
     need_a0 = a0_for(spec, spec.tau_leak)
     floor = 10 ** (GAIN_FLOOR_DB / 20)
     if need_a0 < floor:
@@ -354,8 +321,13 @@ def size(spec, folder, run_folder=None):
         raise Infeasible(f"current budget: the OTA and its bias need at least {least * 1e6:.2f} uA "
                          f"(tail {TAIL_UNITS} and folds {FOLD_UNITS[0]} units of IBIAS/2); "
                          f"budget.ota_current gives {spec.ota_current * 1e6:.2f} uA")
+
+    # tables at tt, then at every corner
     at_tt, left_out = [], []
-    for choice in itertools.product(L_CASCODE, L_CASCODE, L_SOURCE, fitting):
+    choices = list(itertools.product(L_CASCODE, L_CASCODE, L_SOURCE, fitting))
+    print(f"sizing: the tables rank {len(choices)} candidates at tt, then judge the {SHORTLIST} nearest the leak "
+          f"at {len(sky130.CORNERS)} corners", flush=True)
+    for choice in choices:
         try:
             at_tt.append(evaluate(spec, tables, choice, ("tt",)))
         except Infeasible as error:
@@ -378,21 +350,30 @@ def size(spec, folder, run_folder=None):
                          f"at {corner} over the swing, short of {GAIN_FLOOR_DB + MODEL_MARGIN_DB:g} dB "
                          f"(the {GAIN_FLOOR_DB:g} dB floor and a {MODEL_MARGIN_DB:g} dB model margin) "
                          f"within budget.ota_current = {spec.ota_current * 1e6:.2f} uA")
+
+    out_of_reach = reach_by_tables(spec, holding, need_a0)
+    if out_of_reach:
+        raise Infeasible(out_of_reach)
     key = "tau"
     if run_folder is not None:
         # The tables rank; ngspice decides. Each round simulates the candidates nearest the request that are not
         # simulated yet, ranked by the tables' A0 times the factor that the rounds before found between the
         # simulated and the tables' A0 (1 in the first round).
         simulated, factor = [], 1.0
-        for _ in range(ROUNDS):
+        for number in range(ROUNDS):
             ranked = sorted((r for r in holding if r not in simulated),
                             key=lambda r: abs(math.log(tau_for(spec, r["a0_tt"] * factor) / spec.tau_leak)))
             batch = ranked[:SIMULATED]
+            print(f"sizing: round {number + 1} of {ROUNDS}: ota_dc at tt on {len(batch)} candidates "
+                  f"(L cascode n, L cascode p, L source, fold units) {', '.join(str(r['choice']) for r in batch)}: "
+                  f"{len(batch)} ngspice runs", flush=True)
             with ThreadPoolExecutor(max_workers=len(batch) or 1) as pool:
                 list(pool.map(lambda job: _simulated(spec, job[1], run_folder, len(simulated) + job[0]), enumerate(batch)))
             simulated += batch
             factor = math.exp(sum(math.log(r["a0_tt_sim"] / r["a0_tt"]) for r in simulated) / len(simulated))
         holding, key = simulated, "tau_sim"
+
+    # nearest the request
     best = min(holding, key=lambda r: (abs(math.log(r[key] / spec.tau_leak)), currents(spec, r["choice"][3])["total"]))
     miss = best[key] / spec.tau_leak - 1
     if abs(miss) > TAU_TOLERANCE:
@@ -405,6 +386,18 @@ def size(spec, folder, run_folder=None):
     return found
 
 
+def reach_by_tables(spec, holding, need_a0):
+    low = min(r["tau"] for r in holding)
+    high = max(r["tau"] for r in holding)
+    if low / TABLE_FACTOR / (1 + TAU_TOLERANCE) <= spec.tau_leak <= TABLE_FACTOR * high / (1 - TAU_TOLERANCE):
+        return None
+    nearest = min((r["tau"] for r in holding), key=lambda tau: abs(math.log(tau / spec.tau_leak)))
+    return (f"integrator.tau_leak = {spec.tau_leak * 1e3:g} ms needs A0 = {need_a0:.0f} at tt; the candidates nearest "
+            f"it that hold {GAIN_FLOOR_DB + MODEL_MARGIN_DB:g} dB at every corner give {low * 1e3:.1f} ms to "
+            f"{high * 1e3:.1f} ms by the tables, out of reach even with the tables {TABLE_FACTOR:g} times off "
+            f"ngspice's A0; the nearest misses by {100 * (nearest / spec.tau_leak - 1):+.0f} %")
+
+
 def _simulated(spec, result, run_folder, index):
     result["simulated_db"] = simulate_tt(spec, result, Path(run_folder) / f"candidate{index + 1}")
     result["a0_tt_sim"] = harmonic([10 ** (g / 20) for g in result["simulated_db"]])
@@ -413,7 +406,6 @@ def _simulated(spec, result, run_folder, index):
 
 
 def simulate_tt(spec, result, folder):
-    """The ota_dc bench on the candidate's schematic at tt: the gain at each level, dB."""
     from .. import benches, netlist, ngspice
 
     folder = Path(folder)
