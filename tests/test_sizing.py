@@ -30,7 +30,6 @@ def with_(point, **changes):
 
 @pytest.mark.parametrize("choice", [(1.0, 1.0, 2.0, 1), (0.8, 0.8, 1.0, 3)])
 def test_predicted_gain_against_bench(default, full_tables, tmp_path, choice):
-    """The least gain over the swing and A0 (harmonic mean) at tt, from the tables and from the bench."""
     tables = ota.Tables(full_tables)
     result = ota.evaluate(default, tables, choice, ("tt",))
     bench = ota.simulate_tt(default, result, tmp_path)
@@ -53,11 +52,10 @@ def test_default_point_meets_its_leak(default, sized_default):
     assert design["simulated_current_tt"] == pytest.approx(design["currents"]["total"], rel=0.05)
 
 
-def test_budget_too_small_is_refused(default, full_tables):
-    """7.5 uA is the least the OTA and its bias take (bias 2.5, tail 4, folds 2 x 0.5); 7.49 uA is refused
-    naming the budget."""
+# 7.5 uA is the least the OTA and its bias take (bias 2.5, tail 4, folds 2 x 0.5)
+def test_budget_too_small_is_refused(default, tmp_path):
     with pytest.raises(Infeasible, match=r"current budget.*7\.50 uA.*budget\.ota_current gives 7\.49 uA"):
-        ota.size(with_(default, ota_current=7.49e-6), full_tables)
+        ota.size(with_(default, ota_current=7.49e-6), tmp_path / "no_tables")
 
 
 def test_budget_just_enough_is_sized(default, full_tables):
@@ -65,10 +63,10 @@ def test_budget_just_enough_is_sized(default, full_tables):
     assert design["currents"]["total"] == pytest.approx(7.5e-6)
 
 
-def test_leak_below_the_gain_floor_is_refused(default, full_tables):
-    """A leak of 5 ms at w = 0.1 and 1 MHz needs A0 = 499, below 60 dB (design review case 1)."""
+# 5 ms at w = 0.1 and 1 MHz needs A0 = 499, below 60 dB
+def test_leak_below_the_gain_floor_is_refused(default, tmp_path):
     with pytest.raises(Infeasible, match=r"tau_leak = 5 ms needs A0 = 499 .*below the 60 dB floor"):
-        ota.size(with_(default, tau_leak=5e-3), full_tables)
+        ota.size(with_(default, tau_leak=5e-3), tmp_path / "no_tables")
 
 
 @pytest.fixture
