@@ -1,52 +1,50 @@
-"""The layout of ota_fc as Magic Tcl: one row of the kit's devices over a channel of metal1 tracks.
-
-- Every device is split into its m units (nf = 1), each drawn by the kit's generator (devices.py).
-- The p-channel units stand in one n-well on the left, the n-channel units on the right of it.
-- The input pair M1 and M2 is interdigitated (ABBA) inside a closed ring of n-tap, contacted through licon,
-  li1, mcon and metal1, whose top side is the VDD rail (architecture section 4).
-- Each terminal goes up to metal2 through a via on its metal1 and straight down to the horizontal metal1
-  track of its net in the channel below the row. The well taps along the top of the row are the VDD and VSS rails.
-- Every port is labelled on its metal1 track in the top cell.
-"""
+# ------------------------------------------------------------------
+# ota_fc.py: Magic Tcl of the folded-cascode OTA
+# ------------------------------------------------------------------
 
 from . import devices, magic
 from .magic import snap
 
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS"]
 
-UNIT_GAP = 0.9       # um between the diffusions of neighbouring units
-VIA = 0.26           # via1 as Magic draws it
-PAD = 0.32           # metal1 and metal2 around a via1
-LINE = 0.30          # vertical metal2
-TRACK = 0.30         # horizontal metal1 track
+# ------------------------------------------------------------------
+# Geometry, um
+# ------------------------------------------------------------------
+UNIT_GAP    = 0.9     # between neighbouring diffusions
+VIA         = 0.26    # via1 as Magic draws it
+PAD         = 0.32    # metal1 and metal2 around a via1
+LINE        = 0.30    # vertical metal2
+TRACK       = 0.30    # horizontal metal1 track
 TRACK_PITCH = 0.70
-TAP = 0.50           # width of a tap strip or ring side
-CONT = 0.17          # licon and mcon strips
-TAP_Y0 = 0.60        # bottom of the top tap strip, above the top of the gate contacts (y = 0)
-RING_CLEAR = 0.60    # from the pair's diffusion to the inner edge of its ring
-WELL_MARGIN = 0.60   # n-well beyond what it encloses
-WELL_GAP = 1.50      # from the n-well to the first n-channel diffusion
+TAP         = 0.50    # tap strip or ring side
+CONT        = 0.17    # licon and mcon strips
+TAP_Y0      = 0.60    # bottom of the top tap strip
+RING_CLEAR  = 0.60    # pair's diffusion to the ring
+WELL_MARGIN = 0.60    # n-well beyond its contents
+WELL_GAP    = 1.50    # n-well to the first n-channel diffusion
 
-# Order of the units in the row; the pair is placed where "PAIR" stands.
+# ------------------------------------------------------------------
+# Order of the row
+# ------------------------------------------------------------------
 P_ORDER = ["MB3", "MB5", "MB6", "MT", "PAIR", "M9", "M7", "M8", "M10"]
 N_ORDER = ["MB1", "MB2", "MB4", "MB7", "M3", "M4", "M5", "M6"]
 
 
+# ABBA ABBA for two devices
 def interdigitate(a, b, count):
-    """ABBA ABBA ... for two devices of COUNT units each."""
     order = []
     for i in range(count):
         order += [a, b] if i % 2 == 0 else [b, a]
     return order
 
 
+# a device, or the devices of its series stack
 def _named(design, name):
-    """The device NAME, or the devices NAME_1, NAME_2, ... of a series stack."""
     return [d for d in design["devices"] if d["name"] == name or d["name"].startswith(name + "_")]
 
 
+# (device, unit index), p-channel and n-channel parts
 def units(design):
-    """The row as [(device, unit index)], p-channel part and n-channel part."""
     by_name = {d["name"]: d for d in design["devices"]}
     p, n = [], []
     for name in P_ORDER:
@@ -64,29 +62,29 @@ def units(design):
     return p, n
 
 
+# ------------------------------------------------------------------
+# Placement and wiring, y = 0 at the top of every gate contact
+# ------------------------------------------------------------------
 class Row:
-    """Placement and wiring of ota_fc, in um, with y = 0 at the top of every gate contact."""
-
     def __init__(self, design, geometry):
         self.design, self.geometry = design, geometry
         self.tcl = magic.Tcl("ota_fc")
-        self.columns = []   # (x, y_top, net): a vertical metal2 line from y_top down to its track
-        self.placed = []    # (device, x0 of diffusion, x1 of diffusion, y0 of diffusion)
+        self.columns = []   # (x, y_top, net) of each metal2 line
+        self.placed = []    # (device, diffusion x0, x1, y0)
 
     def variant(self, device):
         return devices.Variant(device["kind"], device["w"], device["l"])
 
+    # units from x; the x after the last diffusion
     def place_units(self, row, x):
-        """Place units from x; returns the x after the last diffusion."""
         for device, index in row:
             geo = self.geometry[self.variant(device)]
-            # The unit's own x of the left diffusion edge lands on x; its gate contact top lands on y = 0.
             dx, dy = x - geo.diff[0], -geo.gate[3]
             self.tcl.place(self.variant(device).cell, geo.box[0] + dx, geo.box[1] + dy, f"{device['name']}_{index}")
             terminals = {"s": geo.source, "d": geo.drain, "g": geo.gate}
             for key, rect in terminals.items():
-                # The via sits at the bottom of the terminal's metal1: the foot of a source or drain strip, or
-                # the lower edge of the gate contact, whose pad then reaches up, away from the diffusion.
+                # Put the via at the bottom of the terminal's metal1, so that the gate contact's pad reaches
+                # up, away from the diffusion.
                 cx, cy = (rect[0] + rect[2]) / 2 + dx, rect[1] + dy + PAD / 2
                 self.pad(cx, cy)
                 self.columns.append((snap(cx), snap(cy), device[key]))
@@ -94,18 +92,16 @@ class Row:
             x = geo.diff[2] + dx + UNIT_GAP
         return x - UNIT_GAP
 
+    # via1 with its pads
     def pad(self, cx, cy):
-        """A via1 with its metal1 and metal2 pads, centred at (cx, cy)."""
         h = PAD / 2
         self.tcl.paint("metal1", cx - h, cy - h, cx + h, cy + h)
         self.tcl.paint("metal2", cx - h, cy - h, cx + h, cy + h)
         v = VIA / 2
         self.tcl.paint("via1", cx - v, cy - v, cx + v, cy + v)
 
+    # tap, contacts and metal1; contacts stop ENDS short
     def tap_strip(self, kind, x0, y0, x1, y1, ends=0.30):
-        """A tap with a contact strip through licon, li1 and mcon, and metal1 over it all.
-
-        The contact strip stops ENDS short of either end of the strip."""
         tap, cont = ("mvnsd", "mvnsc") if kind == "n" else ("mvpsd", "mvpsc")
         horizontal = (x1 - x0) >= (y1 - y0)
         self.tcl.paint(tap, x0, y0, x1, y1)
@@ -120,9 +116,10 @@ class Row:
         self.tcl.paint(cont, *box)
         self.tcl.paint("viali", *box)
 
+    # Draw three sides of the n-tap ring only, because the VDD rail is its top side. Each side's contacts stop
+    # short of the sides that cross it.
     def ring(self, x0, y0, x1, y1):
-        """A closed n-tap ring whose outer edge is the box; its top side is drawn by the rail."""
-        t, clear = TAP, TAP + 0.25  # a side's contacts stop short of the sides that cross it
+        t, clear = TAP, TAP + 0.25
         self.tap_strip("n", x0, y0, x1, y0 + t, ends=clear)   # bottom
         self.tap_strip("n", x0, y0, x0 + t, y1, ends=clear)   # left
         self.tap_strip("n", x1 - t, y0, x1, y1, ends=clear)   # right
@@ -130,6 +127,8 @@ class Row:
     def draw(self):
         p_units, n_units = units(self.design)
         tcl = self.tcl
+
+        # p-channel units, the pair inside its ring
         tcl.comment("p-channel units in one n-well")
         x = 0.0
         pair = [i for i, (d, _) in enumerate(p_units) if d["name"] in ("M1", "M2")]
@@ -140,6 +139,8 @@ class Row:
         ring_x1 = x + RING_CLEAR + TAP
         x = self.place_units(after, ring_x1 + UNIT_GAP)
         p_end = x
+
+        # n-well and VDD rail
         pair_bottom = min(y0 for d, _, _, y0 in self.placed if d["name"] in ("M1", "M2"))
         ring_y0 = pair_bottom - RING_CLEAR - TAP
         p_bottom = min(y0 for d, _, _, y0 in self.placed if d["kind"] == "pfet")
@@ -151,21 +152,27 @@ class Row:
         self.tap_strip("n", well_x0 + 0.4, rail_y0, well_x1 - 0.4, rail_y1)
         tcl.comment("the guard ring of the input pair")
         self.ring(ring_x0, ring_y0, ring_x1, rail_y1)
+
+        # n-channel units and VSS rail
         tcl.comment("n-channel units")
         n_x0 = well_x1 + WELL_GAP
         n_end = self.place_units(n_units, n_x0)
         tcl.comment("the VSS rail: p-tap along the top of the n-channel units")
         self.tap_strip("p", n_x0 - 0.4, rail_y0, n_end + 0.4 + 1.0, rail_y1)
-        # The rails come down to their tracks at the ends of the row.
+
+        # rails down to their tracks
         vdd_x = well_x0 + 0.4 + PAD / 2 + 0.1
         vss_x = n_end + 0.4 + 1.0 - PAD / 2 - 0.1
         for cx, net in ((vdd_x, "VDD"), (vss_x, "VSS")):
             self.pad(cx, (rail_y0 + rail_y1) / 2)
             self.columns.append((snap(cx), snap((rail_y0 + rail_y1) / 2), net))
+
+        # channel below the row
         low = min(well_y0, min(y0 for *_, y0 in self.placed))
         self.channel(low - 1.0)
         return tcl
 
+    # one metal1 track per net, ports first, each port labelled
     def channel(self, top):
         nets = sorted({net for _, _, net in self.columns}, key=lambda n: (n.upper() not in PORTS, n))
         for i, net in enumerate(nets):
@@ -182,8 +189,10 @@ class Row:
                                port=PORTS.index(net.upper()) + 1)
 
 
+# ------------------------------------------------------------------
+# Script
+# ------------------------------------------------------------------
 def script(design, geometry):
-    """The Tcl that draws ota_fc from the sized design and the variants' geometry."""
     row = Row(design, geometry)
     tcl = row.draw()
     tcl.lines += ["select top cell", "save ota_fc"]
