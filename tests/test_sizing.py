@@ -109,3 +109,19 @@ def test_harmonic_mean_weighs_the_low_gain():
     assert ota.harmonic([1000, 1000]) == pytest.approx(1000)
     assert ota.harmonic([1000, 3000]) == pytest.approx(1500)
     assert ota.harmonic([3000, 1000]) == pytest.approx(1500)
+
+
+# Half the tail is 2.13 uA at tt: M4 of 4 units (1.87 uA) leaves the cascodes no current, 5 units leave some
+@pytest.mark.parametrize("units, refused", [(4, True), (5, False)])
+def test_fold_current_taken_by_the_tail(default, full_tables, units, refused):
+    tables = ota.Tables(full_tables)
+    devices = ota.candidate_devices(default, tables, 1.0, 1.5, 1.0, 2)
+    for device in devices:
+        if device["name"] == "M4":
+            device["m"] = units
+    if refused:
+        with pytest.raises(Infeasible, match=r"tt: half the tail, 2\.1\d uA, takes all of M4's 1\.8\d uA"):
+            ota.predict_gain(default, tables, devices, "tt")
+    else:
+        gains, _ = ota.predict_gain(default, tables, devices, "tt")
+        assert min(gains) > 1.0

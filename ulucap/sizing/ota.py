@@ -233,16 +233,26 @@ def predict_gain(spec, tables, devices, corner):
     # bias nodes
     cn = _weak_diode(n, unit, _stack_count(devices, "MB7"))
     cp = vdd - _weak_diode(p, unit, _stack_count(devices, "MB5"))
-    vsg_tail_bias = _diode(p, unit, d["MB3"]["w"], d["MB3"]["l"], d["MB3"]["m"])
-    # folded node, mirror and tail
-    f, m, p1 = 0.3, vdd - 1.2, vdd - 0.4
+    i_pb = unit
     for _ in range(8):
+        vsg_tail_bias = _diode(p, i_pb, d["MB3"]["w"], d["MB3"]["l"], d["MB3"]["m"])
+        i_pb = small(n, "id", "MB2", vbn, vdd - vsg_tail_bias, 0.0)
+
+    # folded node, mirror and tail
+    # Read M4, MT and MB2 at their own VDS, because the folded current is the small difference of M4's and
+    # half the tail's: a few per cent off in either mirror moves it by a third.
+    f, m, p1 = 0.3, vdd - 1.2, vdd - 0.4
+    tail = spec.vcm + 1.0
+    for _ in range(16):
         f = cn - vgs(n, "M5", i_fold, max(0.05, m - f), min(1.8, f))
         p1 = cp + vgs(p, "M7", i_fold, max(0.05, p1 - m), min(1.8, vdd - p1))
         m = vdd - vgs(p, "M9", i_fold, max(0.05, vdd - p1))
-    tail = spec.vcm + 1.0
-    for _ in range(8):
         tail = spec.vcm + vgs(p, "M1", i_half, max(0.05, tail - f), min(1.8, vdd - tail))
+        i_half = small(p, "id", "MT", vsg_tail_bias, vdd - tail, 0.0) / 2
+        i_fold = small(n, "id", "M4", vbn, f, 0.0) - i_half
+        if i_fold <= 0:
+            raise Infeasible(f"{corner}: half the tail, {i_half * 1e6:.2f} uA, takes all of M4's "
+                             f"{(i_fold + i_half) * 1e6:.2f} uA; the cascodes carry none")
     # gain at each output level
     gains = []
     vsb_pair = min(1.8, vdd - tail)

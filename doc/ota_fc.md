@@ -110,8 +110,10 @@ effect.
 ### 4.4 Predicted gain
 
 At each corner the operating point is estimated from the tables of the corner's process. The diodes are
-solved first, then the folded node f, the mirror nodes m and p1, and the tail. The currents are taken from the
-mirror ratios. At each of 12 output levels over the membrane's swing (1.2 V to 2.25 V at the default point)
+solved first, then the folded node f, the mirror nodes m and p1, and the tail. The folded-branch current is
+M4's current read at VDS = f less half the tail's, with MT read at its own VSD and MB2 (which sets the tail's
+bias) at VDS = pb, because the difference of two mirrored currents moves by a third when either mirror is a
+few per cent off (section 7). A candidate whose tail takes all of M4's current is refused. At each of 12 output levels over the membrane's swing (1.2 V to 2.25 V at the default point)
 the gain is
 
     A = gm1 / (1/Rup + 1/Rdown + g_sub)
@@ -227,19 +229,19 @@ of its corners.
 | ff_hv | ff | 3.63 | -40 | low |
 
 The gain of the default point at each corner is given below. The tables' figures are the predictions in
-build/neuron/design.json (predicted_gain_db and predicted_gain_db_levels), written by `make neuron` at commit
-22bc77e. The extracted figures are the ota_dc bench on the extracted ota_fc in the signoff run of 2026-12-24,
+build/neuron/design.json (predicted_gain_db and predicted_gain_db_levels), written by `ulucap build
+specs/neuron.toml` on 2026-12-24 with the folded-branch current of section 4.4. The extracted figures are the ota_dc bench on the extracted ota_fc in the signoff run of 2026-12-24,
 commit 22bc77e (`make neuron`, then `signoff run -v signoff/lif_neuron.toml`). The least gain was found at the
 first level, 1.2 V, at every corner, both by the tables and by the bench. The difference is the extracted
 figure less the tables' figure.
 
 | Corner | Least gain, tables (dB) | Least gain, extracted (dB) | Difference (dB) | A0, tables | A0, extracted | Difference (dB) |
 |--------|-------------------------|----------------------------|-----------------|------------|---------------|-----------------|
-| tt | 72.64 | 75.87 | +3.23 | 7245 | 10227 | +2.99 |
-| ss_lv | 73.93 | 75.57 | +1.64 | 6416 | 8135 | +2.06 |
-| ss_hv | 65.94 | 70.45 | +4.51 | 5143 | 7942 | +3.77 |
-| ff_lv | 75.27 | 78.02 | +2.75 | 7440 | 10635 | +3.10 |
-| ff_hv | 64.94 | 71.74 | +6.80 | 4848 | 9455 | +5.80 |
+| tt | 75.32 | 75.87 | +0.55 | 9618 | 10227 | +0.53 |
+| ss_lv | 75.41 | 75.57 | +0.16 | 7867 | 8135 | +0.29 |
+| ss_hv | 69.87 | 70.45 | +0.58 | 7573 | 7942 | +0.41 |
+| ff_lv | 77.06 | 78.02 | +0.96 | 9446 | 10635 | +1.03 |
+| ff_hv | 70.64 | 71.74 | +1.10 | 8496 | 9455 | +0.93 |
 
 Every corner clears the 60 dB floor of ota_gain, by 10.4 dB at the least (ss_hv). The schematic at tt gives
 the same gains as the extracted cell within 0.001 dB (A0 = 10227, simulated_gain_db_tt in design.json).
@@ -250,19 +252,20 @@ point is 100 ms.
 
 | Corner | Leak from the tables' A0 (ms) | Leak from the extracted A0 (ms) |
 |--------|-------------------------------|---------------------------------|
-| tt | 72.5 | 102.3 |
-| ss_lv | 64.2 | 81.4 |
-| ss_hv | 51.4 | 79.4 |
-| ff_lv | 74.4 | 106.4 |
-| ff_hv | 48.5 | 94.6 |
+| tt | 96.2 | 102.3 |
+| ss_lv | 78.7 | 81.4 |
+| ss_hv | 75.7 | 79.4 |
+| ff_lv | 94.5 | 106.4 |
+| ff_hv | 85.0 | 94.6 |
 
 The extracted leak thus lies between 79 ms and 106 ms over the corners. At tt it is 2.28 % above the request
 (tau_req_err_pct, row leak_from_gain of the same signoff run).
 
 ## 7. The gap between the tables and simulation
 
-The tables' prediction reads 1.6 to 6.8 dB below the simulation in least gain, and 2.1 to 5.8 dB below in A0.
-The gap was traced device by device with ngspice operating points of the sized schematic
+With the folded-branch current taken from the mirror ratios, as the tool did until this change, the tables'
+prediction read 1.6 to 6.8 dB below the simulation in least gain, and 2.1 to 5.8 dB below in A0 (least gains
+72.64, 73.93, 65.94, 75.27 and 64.94 dB, A0 at tt 7245, `make neuron` at commit 22bc77e). The gap was traced device by device with ngspice operating points of the sized schematic
 (build/neuron/netlist/ota_fc.spice of commit 22bc77e), run on 2026-12-24. Each deck had the bias and servo of
 ota_dc and the kit's models of the corner's process at the corner's temperature and supply, with OUT held at
 1.2 V and at 2.25 V. These decks gave the same gains as the signoff run's extracted cell within 0.001 dB at
@@ -313,11 +316,10 @@ at ss_hv and 80.8 dB at ff_hv without g_sub, so g_sub costs about 7.4 and 9.1 dB
 The impact-ionisation current grows with the drain current. Read at 1 uA, the tables' g_sub was 10.7 nS at
 ss_hv and 18.0 nS at ff_hv, against 6.4 and 8.5 nS that the simulated gain leaves beside Rup and Rdown.
 
-A trial of the prediction with M4 read at VDS = f, MT at its own VSD and MB2 at VDS = pb (2026-12-24, on the
-tables and design of commit 22bc77e, not in the tool at that commit) gave folded currents of 0.51 to 0.77 uA.
-Its least gains were 75.32 (tt), 75.41 (ss_lv), 69.87 (ss_hv), 77.06 (ff_lv) and 70.64 dB (ff_hv), which is
-0.2 to 1.1 dB below the extracted figures. Its A0 at tt was 9618 against 10227. The default point's sizing with
-it chose the same candidate and the same devices.
+The prediction now reads M4 at VDS = f, MT at its own VSD and MB2 at VDS = pb (section 4.4). It gives folded
+currents of 0.51 to 0.77 uA, least gains 0.2 to 1.1 dB below the extracted figures, and A0 = 9618 at tt
+against 10227 (section 6). The default point's sizing with it chose the same candidate and the same devices as
+before, so the extracted figures did not move.
 
 ### 7.2 Effects that were checked
 
