@@ -13,9 +13,8 @@ from ulucap.errors import Infeasible
 from ulucap.sizing import ota
 
 ROOT = Path(__file__).resolve().parents[1]
-# The tables' gain at tt against ngspice on the schematic. Both read the same models; the tables' operating
-# point is an estimate (currents set by the mirror ratios, the folded and mirror nodes solved one at a time), and
-# the first runs here read 0.1 to 3 dB apart. A factor of 2 is 6 dB.
+# The tables' gain at tt against ngspice on the schematic: 0.5 to 0.7 dB apart for these two candidates
+# (2026-12-24). 3 dB still fails a factor of 2 (6 dB).
 TOLERANCE_DB = 3.0
 
 

@@ -35,8 +35,8 @@ TAIL_UNITS = 8                         # units of IBIAS/2
 SHORTLIST  = 40                        # nearest the leak at tt, judged at every corner
 SIMULATED  = 3                         # ngspice runs a round, at once
 ROUNDS     = 3
-# The tables' A0 at tt read 0.1 to 3 dB under ngspice in the sizing tests; a refusal decided on the tables
-# alone allows them a factor of 2 either way.
+# The tables' least gain read 0.2 to 1.1 dB under ngspice over the default point's corners, and 3 dB before
+# the folded current was read at its own VDS; a refusal decided on the tables alone allows a factor of 2.
 TABLE_FACTOR = 2.0
 
 
