@@ -43,6 +43,7 @@ def test_default_point():
     assert (point.vdd, point.vdd_min, point.vddd) == (3.3, 2.97, 1.8)
     assert (point.fclk, point.vcm, point.vth, point.input_max) == (1e6, 1.2, 2.2, 0.5)
     assert (point.weight, point.tau_leak) == (0.1, 100e-3)
+    assert (point.noise, point.cs_max) == (30e-6, 1e-12)
     assert (point.supply_current, point.ota_current, point.ibias, point.c_load) == (15e-6, 9e-6, 1e-6, 0.2e-12)
     assert point.swing_low == 1.2
     assert point.step_max == pytest.approx(0.05)

@@ -32,6 +32,8 @@ RANGES = {
     "membrane.input_max":    ("V",  "0.05 V",                       "0.6 V"),
     "integrator.weight":     ("",   "0.01",                         "0.5"),
     "integrator.tau_leak":   ("s",  "1 ms",                         "10 s"),
+    "integrator.noise":      ("V",  "1 uV",                         "1 mV"),
+    "integrator.cs_max":     ("F",  "10 fF",                        "20 pF"),
     "budget.supply_current": ("A",  "1 uA",                         "100 uA"),
     "budget.ota_current":    ("A",  "1 uA",                         Ref("budget.supply_current")),
     "budget.ibias":          ("A",  "0.1 uA",                       "10 uA"),
@@ -63,6 +65,8 @@ class Spec:
     input_max:      float
     weight:         float    # C_s/C_f
     tau_leak:       float
+    noise:          float    # rms per step
+    cs_max:         float
     supply_current: float
     ota_current:    float
     ibias:          float

@@ -17,6 +17,8 @@ input_max = "0.6 V"
 [integrator]
 weight = 0.5
 tau_leak = "10 s"
+noise = "1 mV"
+cs_max = "20 pF"
 
 [budget]
 supply_current = "100 uA"

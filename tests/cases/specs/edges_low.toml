@@ -17,6 +17,8 @@ input_max = "0.05 V"
 [integrator]
 weight = 0.01
 tau_leak = "1 ms"
+noise = "1 uV"
+cs_max = "10 fF"
 
 [budget]
 supply_current = "1 uA"

@@ -17,6 +17,8 @@ input_max = "0.5 V"
 [integrator]
 weight = 0.1
 tau_leak = "40 ms"
+noise = "30 uV"
+cs_max = "1 pF"
 
 [budget]
 supply_current = "15 uA"
