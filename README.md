@@ -1,44 +1,79 @@
 # Ulucap
 
+## 1. Description
+
 Ulucap turns a neuron spec into a sized, laid-out and extracted switched-capacitor leaky integrate-and-fire
 neuron on SKY130, ready for sign-off. It works on the 3.3 V devices nfet_g5v0d10v5 and pfet_g5v0d10v5 and the
-MIM capacitor cap_mim_m3_1. The plan is the project's architecture document; the specification is
-signoff/lif_neuron.limits.toml and signoff/sc_synapse.limits.toml, with the open items in signoff/pending.
+MIM capacitor cap_mim_m3_1. The plan is the project's architecture document. The specification is
+signoff/lif_neuron.limits.toml and signoff/sc_synapse.limits.toml, and the items not met or not built yet are
+listed in signoff/pending, which CI prints.
 
-Built so far: the folded-cascode OTA (cell ota_fc), sized by gm/ID from tables that Ulucap sweeps itself,
-drawn in Magic by Python-written Tcl, and its open-loop gain bench ota_dc. The integrator, comparator, clock
-generator and the neuron's other rows are open items (signoff/pending).
+The folded-cascode OTA (cell ota_fc) is built so far. It is sized by gm/ID from tables that Ulucap sweeps
+itself, drawn in Magic by Python-written Tcl, and measured by its open-loop gain bench ota_dc. The integrator,
+comparator, clock generator and the neuron's other rows are open items. The OTA's datasheet section is
+doc/ota_fc.md.
 
-The default point (specs/neuron.toml), in the CI run of 2026-12-24 on a clean clone:
-- ota_fc passes drc, lvs and pex in `signoff run signoff/lif_neuron.toml`; its area is 3449 um2.
-- ota_gain on the extracted OTA: 70.4 dB at ss_hv, the least of the five corners (75.9 dB at tt), against 60 dB.
-- The OTA with its bias takes 8.24 uA from VDD at tt, sized to 8.5 uA of the neuron's 15 uA.
-- The leak that its gain gives, with w = 0.1 at 1 MHz: 102.3 ms against the requested 100 ms, +2.28 % on the
-  extracted OTA at tt (the project's row leak_from_gain).
-- The guard-ring check passes on the drawn pair, and the fault no_guard_ring is caught.
+## 2. Results of the default point
 
-## Set-up
+The figures of the default point (specs/neuron.toml) are listed below. They come from the CI run of
+2026-12-24 on a clean clone at commit 1d750f4 (`.ci/run`, 8 cores), whose `signoff run
+signoff/lif_neuron.toml` ended SIGNOFF OPEN with every failure on signoff/pending.
 
-    make neuron    # venv, gm/ID tables, size and build the default spec (specs/neuron.toml) into build/neuron
-    make test      # what CI runs: tables, build, pytest, signoff run, and the open list
+| Figure | Value | Limit |
+|--------|-------|-------|
+| ota_fc drc, lvs, pex | pass | |
+| ota_fc area | 3449 um2 | |
+| ota_gain, least of the five corners (ss_hv), extracted | 70.45 dB | at least 60 dB |
+| ota_gain at tt, extracted | 75.87 dB | at least 60 dB |
+| Current of the OTA with its bias from VDD at tt | 8.24 uA | sized to 8.5 uA of the neuron's 15 uA |
+| Leak that the gain gives at tt (w = 0.1, 1 MHz), extracted | 102.3 ms, +2.28 % on the request of 100 ms | within 10 % (leak_from_gain) |
+| Guard-ring check on the drawn input pair | pass | |
+| Fault no_guard_ring | caught | |
 
-Other targets: `make tables`, `make size`, `make build`, `make signoff`, `make check-guard` (the input-pair
-guard-ring check on the built GDS), `make pending`, `make clean`. `POINT=NAME` builds specs/NAME.toml.
+The gain at each corner and at the crossings of the corners is given in doc/ota_fc.md.
 
-## What it needs
+## 3. Set-up
 
-- Python 3.11 with numpy, scipy, sympy, jinja2, spicelib and pytest (the venv installs them from pyproject.toml).
+The front door is the Makefile.
+
+    make neuron      # venv, gm/ID tables, size and build the default spec into build/neuron
+    make test        # what CI runs: tables, build, pytest, signoff run, and the open list
+
+The other targets are `make tables`, `make size`, `make build`, `make signoff`, `make check-guard` (the
+input-pair guard-ring check on the built GDS), `make crossings` (ota_dc on the extracted OTA at the crossings
+of the corners, outside CI, written into doc/ota_fc.md), `make pending` and `make clean`. `POINT=NAME` builds
+specs/NAME.toml, and `JOBS=N` sets how many ngspice runs and test workers run at once (the default is the
+core count).
+
+## 4. Requirements
+
+- Python 3.11 with numpy, scipy, sympy, jinja2, spicelib, pytest and pytest-xdist (the venv installs them from
+  pyproject.toml).
 - ngspice 45, Magic 8.3, Netgen, KLayout and OpenVAF on PATH, and PDK_ROOT holding sky130A.
-- `signoff`, the project's sign-off command. It judges what Ulucap builds; it builds nothing. Its last line
+- `signoff`, the project's sign-off command. It judges what Ulucap builds and builds nothing. Its last line
   decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on signoff/pending.
 
-## Where the outputs go
+## 5. Outputs
 
-- build/tables: the gm/ID tables, one .npz per device and process (`ulucap tables`).
-- build/POINT/design.json: the sized design with its predictions (`ulucap size SPEC`).
-- build/POINT/netlist, build/POINT/benches: the cell's SPICE and its bench decks (`ulucap build SPEC`).
-- build/POINT/layout: the Magic Tcl, the .mag cells and the GDS.
-- build/signoff/NAME: the sign-off run's report.json and logs.
+Every output is written under build/, which is never committed.
 
-build/ is never committed. Each spec that has a wrong key, a missing key, a value out of range or a unit that
-does not parse is refused with exit 2 and one line naming the key and its range; nothing is written.
+| Folder | Contents | Written by |
+|--------|----------|------------|
+| build/tables | the gm/ID tables, one .npz per device and process | `ulucap tables` |
+| build/POINT/design.json | the sized design with its predictions | `ulucap size SPEC` |
+| build/POINT/netlist, build/POINT/benches | the cells' SPICE and the bench decks | `ulucap build SPEC` |
+| build/POINT/layout | the Magic Tcl, the .mag cells and the GDS | `ulucap build SPEC` |
+| build/POINT/crossings | the crossings' runs and table | `make crossings` |
+| build/signoff/NAME | the sign-off run's report.json and logs | `signoff run` |
+
+## 6. Bad input
+
+A spec that has a wrong key, a missing key, a value out of range or a unit that does not parse is refused with
+exit 2 and one line naming the key and its range, and nothing is written. A spec that no design can meet is
+refused with exit 2 naming the binding constraint.
+
+## 7. Documents
+
+The documents are kept in doc/: the OTA's datasheet section (ota_fc.md), the gm/ID tables (tables.md), the
+guard-ring check (guard_ring.md), the review table of the design review's findings (review.md), the cases of
+the second review (design_review.rst) and the CI budget (ci-budget.md).

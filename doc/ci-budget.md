@@ -1,20 +1,40 @@
 # CI budget
 
-Each stage's time in one run of `.ci/run` on a clean clone with an empty HOME, on this machine (8 cores), on
-2026-12-24, at the commit "ota_dc prints the leak that the gain gives". The stage times come from the time
-stamps that `.ci/run` and `make test` print. The architecture's budget ("Ulucap: architecture", section 8) is
-for 2 cores and 60 minutes in all; a 2-core run was not made.
+## 1. Runs
 
-| stage | minutes | what runs |
-|---|---|---|
-| Debian packages, tools, venv and install | 0.4 | apt only where make, patch or coreutils are missing; pip install -e ".[test]" |
-| gm/ID tables, 3 processes | 1.3 | `ulucap tables`: 24 ngspice runs (2 devices, 3 processes, 4 widths), 8 at once |
-| size and build the default point | 1.7 | `ulucap build`: the tables' ranking, 9 ota_dc runs on candidate schematics (3 at once), netlists, benches, Magic |
-| pytest | 6.5 | 174 tests; their own sweep of the full tables (6 at once) and the sizing tests' ngspice runs take most of it |
-| signoff lif_neuron | 0.2 | drc, lvs and pex of ota_fc, ota_dc at 5 corners on the extracted OTA, the fault no_guard_ring |
-| signoff sc_synapse | 0.0 | the lock and the open rows; nothing of the filter is built |
-| total | 10.2 | 611 s from the start of `.ci/run` to its end |
+Two runs of `.ci/run` on a clean clone of commit 1d750f4 with an empty HOME and `CI=true` were timed on
+2026-12-24 on this machine (8 cores). The first ran on every core. The second ran under `taskset -c 0,1`, so
+that `nproc`, and with it JOBS, read 2; helpers' simulations ran on the other six cores meanwhile, so the
+2-core figures include some contention for memory and cache. The stage times come from the time stamps that
+`.ci/run` and `make test` print. Both runs exited 0, with 228 tests passed and both `signoff run` commands
+ending SIGNOFF OPEN with every failure on signoff/pending.
 
-The table sweep took 136 s with 2 runs at once on this machine (`ulucap tables --jobs 2`, 2026-12-24). On a
-2-core machine the pytest stage would take about twice as long, since its sweep and its sizing runs are
-parallel. Nothing in CI stops at a time limit: every ngspice run is bounded by its own step and level counts.
+## 2. Stages
+
+The minutes of each stage are given below.
+
+| Stage | 8 cores (min) | 2 cores (min) | What runs |
+|-------|---------------|---------------|-----------|
+| Debian packages, tools, venv and install | 0.4 | 0.4 | apt only where make, patch or coreutils are missing; `pip install -e ".[test]"` |
+| gm/ID tables, 3 processes | 1.1 | 2.1 | `ulucap tables`: 24 ngspice runs (2 devices, 3 processes, 4 widths), JOBS at once |
+| Size and build the default point | 0.5 | 0.5 | `ulucap build`: the tables' ranking, 9 ota_dc runs on candidate schematics (3 at once), netlists, benches, Magic |
+| pytest | 2.5 | 4.0 | 228 tests on JOBS xdist workers; the full table sweep that the sizing tests share takes most of it |
+| signoff lif_neuron and sc_synapse | 0.2 | 0.2 | drc, lvs and pex of ota_fc, ota_dc at 5 corners on the extracted OTA, the fault no_guard_ring; the lock and the open rows of the filter |
+| Total | 4.6 | 7.2 | 278 s and 433 s from the start of `.ci/run` to its end |
+
+The architecture's budget ("Ulucap: architecture", section 8) is 60 minutes on 2 cores, and the aim of the
+first review was a pytest stage under 3 minutes on 8 cores and a CI run under 20 minutes on 2 cores. Both
+hold. Nothing in CI stops at a time limit: every ngspice run is bounded by its own step and level counts.
+
+## 3. What made the pytest stage shorter
+
+The pytest stage took 6.5 minutes on 8 cores before these changes, with the tests run one after another. The
+changes listed below brought it to 2.5 minutes. No test was dropped and no bound was loosened.
+
+| Change | Effect |
+|--------|--------|
+| pytest-xdist with JOBS workers | independent tests run at once |
+| One full table sweep a session, shared by the workers through a file lock | one sweep of about a minute instead of one per worker |
+| One sized default point a session (fixture sized_default) | the default point is sized once |
+| Refusals decided on the floor, the budget or the tables before any ngspice run | the floor and budget refusals read no tables; the reach refusals run no ngspice |
+| Scalar look-ups of the tables interpolated without scipy's interpolator | about 30 us a look-up instead of about 0.3 ms; the sizing of the default point from 2 minutes to 25 seconds, with the same design.json within 1e-9 |
