@@ -20,3 +20,27 @@ def environment():
 def ota_fc(design):
     template = environment().get_template("cells/ota_fc.spice.j2")
     return template.render(**design, kit_device={"nfet": sky130.NFET, "pfet": sky130.PFET})
+
+
+# subcircuit switches of a sized design
+def switches(design):
+    from .sizing.switches import SWITCHES
+
+    sizes = design["integrator"]["switches"]
+    gates = [(name, {"a": a, "b": b, "n": n, "p": p}) for name, (a, b, n, p) in SWITCHES.items()]
+    template = environment().get_template("cells/switches.spice.j2")
+    return template.render(point=design["point"], sizes=sizes, gates=gates, nfet=sky130.NFET, pfet=sky130.PFET)
+
+
+# subcircuit cap_array of a sized design
+def cap_array(design):
+    integrator = design["integrator"]
+    dummies = sum(row.count("D") for row in integrator["map"])
+    template = environment().get_template("cells/cap_array.spice.j2")
+    return template.render(**integrator, point=design["point"], n_d=dummies, mim=sky130.MIM)
+
+
+# subcircuit integrator: ota_fc, cap_array and switches
+def integrator(design):
+    template = environment().get_template("cells/integrator.spice.j2")
+    return template.render(point=design["point"])
