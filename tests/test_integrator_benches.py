@@ -1,0 +1,351 @@
+# ------------------------------------------------------------------
+# test_integrator_benches.py: weight, settle, leak, drift on macromodels
+# ------------------------------------------------------------------
+
+import copy
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from ulucap import benches, integrator_benches, ngspice
+from ulucap.errors import UlucapError
+from ulucap.kit import sky130
+
+CASES = Path(__file__).parent / "cases" / "integrator"
+VCM, VTH  = 1.2, 2.2    # V
+SWING     = VTH - VCM
+MID_SWING = SWING / 2
+PERIOD    = 1e-6        # s
+C_F       = 1e-12       # F, every macromodel's C_f
+
+DESIGN = {"vdd": 3.3, "vcm": VCM, "ibias": 1e-6, "c_load": 2e-13,
+          "spec": {"fclk": 1 / PERIOD, "vth": VTH, "input_max": 0.5, "tau_leak": 0.1},
+          "integrator": {"weight_design": 0.1,
+                         "predictions": {"weight": 0.101, "settle_s": 100e-9, "tau_s": 300e-6, "r": 0.9999,
+                                         "rest_v": 1.3}}}
+
+
+# ------------------------------------------------------------------
+# running a bench
+# ------------------------------------------------------------------
+
+def design(spec=None, **predictions):
+    found = copy.deepcopy(DESIGN)
+    found["spec"].update(spec or {})
+    found["integrator"]["predictions"].update(predictions)
+    return found
+
+
+def context(name, case, found=None, **options):
+    return integrator_benches.context(found or design(), name, [CASES / f"{case}.spice"],
+                                      model_lib=options.get("model_lib"), spice_options=options.get("spice_options"))
+
+
+def run(tmp_path, name, case, found=None, **options):
+    deck = benches.render(name, context(name, case, found, **options))
+    return ngspice.values(ngspice.run(deck, tmp_path / f"{name}_{case}", sky130.spiceinit_lines()))
+
+
+# ------------------------------------------------------------------
+# the ideal integrator's charge balance at X, for the known answers
+# ------------------------------------------------------------------
+
+class Ideal:
+    """MEM - VCM after each p2 of the four-switch integrator: OTA gain a0, input offset v_os, C_r on B."""
+
+    def __init__(self, a0, c_s, v_os=0.0, c_r=0.0):
+        total = C_F * (a0 + 1) + c_s + c_r
+        self.r = C_F * (a0 + 1) / total
+        self.weight = a0 * c_s / total
+        self.drift = a0 * (c_s + c_r) * v_os / total
+        self.reset = a0 * v_os / (a0 + 1)
+        self.rest = self.drift / (1 - self.r)
+
+    def trace(self, inputs):
+        level, found = self.reset, []
+        for v_in in inputs:
+            level = self.r * level + self.weight * v_in + self.drift
+            found.append(level)
+        return found
+
+
+# ------------------------------------------------------------------
+# weight
+# ------------------------------------------------------------------
+
+# C_s of 102.1 fF and 97.9 fF against the design's 0.1, with OTA offsets of each sign that must cancel
+@pytest.mark.parametrize("case, c_s, v_os", [("weight_up", 102.1e-15, 5e-3), ("weight_down", 97.9e-15, -5e-3)])
+def test_weight_of_known_w(tmp_path, case, c_s, v_os):
+    figures = run(tmp_path, "weight", case)
+    plan = context("weight", case)
+    ideal = Ideal(1e6, c_s, v_os)
+    start = ideal.trace([plan["preset_input"]] * plan["preset_steps"])[-1]
+    assert figures["weight"] == pytest.approx(ideal.weight, rel=1e-4)
+    assert figures["weight_err_pct"] == pytest.approx(100 * (ideal.weight / 0.1 - 1), abs=0.01)
+    assert figures["pred_err_pct"] == pytest.approx(100 * (ideal.weight / 0.101 - 1), abs=0.01)
+    assert figures["start_v"] == pytest.approx(VCM + start, abs=1e-4)
+
+
+# Offsets of +-26.39 mV and +-29.17 mV end the VCM + a trace 5 mV either side of VTH, or the VCM - a trace
+# 5 mV either side of VCM; w is 0.1 in every case.
+@pytest.mark.parametrize("case, end, inside", [
+    ("weight_top_in", "plus_end_v", True),
+    ("weight_top_out", "plus_end_v", False),
+    ("weight_bottom_in", "minus_end_v", True),
+    ("weight_bottom_out", "minus_end_v", False),
+])
+def test_weight_trace_just_inside_and_past_the_swing(tmp_path, case, end, inside):
+    figures = run(tmp_path, "weight", case)
+    edge = VTH if end == "plus_end_v" else VCM
+    past = (figures[end] - edge) * (1 if end == "plus_end_v" else -1)
+    assert past == pytest.approx(-0.005 if inside else 0.005, abs=5e-4)
+    assert figures["weight"] == pytest.approx(0.1, rel=1e-4)
+    if inside:
+        assert figures["weight_err_pct"] == pytest.approx(0.0, abs=0.01)
+    else:
+        assert figures["weight_err_pct"] == 1000
+        assert figures["pred_err_pct"] == 1000
+
+
+# ------------------------------------------------------------------
+# settle
+# ------------------------------------------------------------------
+
+# MEM follows the step with 10 ns, less a tail of 0.9 or 1.1 times the band that ends 300 ns after it; the switch
+# closes 0.5 ns into p2's rising edge.
+@pytest.mark.parametrize("case, known_ns", [("settle_inside", 0.5 + 10 * math.log(1e4)), ("settle_outside", 300.5)])
+def test_settle_tail_just_inside_and_outside_the_band(tmp_path, case, known_ns):
+    figures = run(tmp_path, "settle", case)
+    assert figures["step_mv"] == pytest.approx(50.0, abs=0.01)
+    assert figures["settle_ns"] == pytest.approx(known_ns, abs=1.0)
+    assert figures["pred_err_pct"] == pytest.approx(100 * (figures["settle_ns"] / 100 - 1), abs=1e-3)
+
+
+# ------------------------------------------------------------------
+# leak
+# ------------------------------------------------------------------
+
+# OTA gain 30 and C_s 100 fF give tau = -T / ln r of 310.5 us, and 282.3 us with 10 fF on B (DR-4); an offset of
+# 5 mV puts the rest level at VCM + 30 x 5 mV, 15 % of the swing.
+@pytest.mark.parametrize("case, c_r", [("leak_a0_30", 0.0), ("leak_cr_10f", 10e-15)])
+def test_leak_of_known_tau(tmp_path, case, c_r):
+    found = design(spec={"tau_leak": 320e-6})
+    figures = run(tmp_path, "leak", case, found)
+    plan = context("leak", case, found)
+    ideal = Ideal(30, 100e-15, 5e-3, c_r)
+    tau_us = -1e6 * PERIOD / math.log(ideal.r)
+    assert tau_us == pytest.approx(310.50 if c_r == 0 else 282.32, abs=0.01)
+    assert figures["tau_us"] == pytest.approx(tau_us, rel=0.01)
+    assert figures["leak_ppm"] == pytest.approx(-1e6 * math.log(ideal.r), rel=0.01)
+    assert figures["tau_err_pct"] == pytest.approx(100 * (tau_us / 300 - 1), abs=1.0)
+    assert figures["tau_req_err_pct"] == pytest.approx(100 * (tau_us / 320 - 1), abs=1.0)
+    assert figures["rest_v"] == pytest.approx(VCM + 0.15, abs=1e-3)
+    assert figures["rest_pct"] == pytest.approx(15.0, abs=0.1)
+    for figure, preset in (("high_v", plan["input_high"]), ("low_v", plan["input_low"])):
+        assert figures[figure] == pytest.approx(VCM + ideal.trace([preset] * plan["preset_steps"])[-1], abs=2e-4)
+
+
+# Kit transmission gates, ideal capacitors and an OTA of gain 1e4: tau is near (A0 + 1) T / w = 100.01 ms, less
+# for the gates' junctions on B and X (DR-4), and must not depend on reltol (DR-3).
+def test_leak_with_kit_switches_at_two_reltols(tmp_path):
+    taus = []
+    for reltol in ("1e-5", "1e-6"):
+        figures = run(tmp_path / reltol, "leak", "leak_kit_switches", model_lib=integrator_benches.KIT,
+                      spice_options=f"reltol={reltol}")
+        print(f"reltol {reltol}: tau {figures['tau_us']:.0f} us, rest {figures['rest_v']:.2f} V")
+        taus.append(figures["tau_us"])
+    assert taus[0] == pytest.approx(taus[1], rel=0.02)
+    assert taus[1] == pytest.approx(100.01e3, rel=0.10)
+
+
+# ------------------------------------------------------------------
+# drift
+# ------------------------------------------------------------------
+
+# OTA gain 1000 and offsets of +-2 mV: d = +-199.78 uV a step at VCM and a rest level 2 V either side of VCM
+@pytest.mark.parametrize("case, v_os", [("drift_up", 2e-3), ("drift_down", -2e-3)])
+def test_drift_of_each_sign(tmp_path, case, v_os):
+    ideal = Ideal(1000, 100e-15, v_os)
+    found = design(r=ideal.r, rest_v=VCM + ideal.rest)
+    figures = run(tmp_path, "drift", case, found)
+    plan = context("drift", case, found)
+    levels = ideal.trace([plan["preset_input"]] * plan["preset_steps"] + [0.0] * plan["steps"])
+    start = levels[plan["preset_steps"] - 1]
+    drift_uv = 1e6 * (levels[-1] - start) / plan["steps"]
+    assert ideal.rest == pytest.approx(1000 * v_os, rel=1e-9)
+    assert drift_uv == pytest.approx(149.15 if v_os > 0 else -248.64, abs=0.05)
+    assert figures["start_v"] == pytest.approx(VCM + start, abs=1e-4)
+    assert figures["drift_uv"] == pytest.approx(drift_uv, abs=0.2)
+    assert figures["d_uv"] == pytest.approx(1e6 * ideal.drift, abs=0.2)
+    assert figures["rest_pct"] == pytest.approx(math.copysign(200.0, v_os), abs=0.2)
+    assert figures["rest_err_pct"] == pytest.approx(0.0, abs=0.2)
+
+
+# C_s of 148 fF and 152 fF start the drift 0.239 and 0.259 of the swing above its target, either side of 0.25
+@pytest.mark.parametrize("case, c_s, inside", [("level_inside", 148e-15, True), ("level_past", 152e-15, False)])
+def test_drift_start_just_inside_and_past_its_tolerance(tmp_path, case, c_s, inside):
+    ideal = Ideal(1000, c_s)
+    found = design(r=ideal.r)
+    figures = run(tmp_path, "drift", case, found)
+    plan = context("drift", case, found)
+    start = ideal.trace([plan["preset_input"]] * plan["preset_steps"])[-1]
+    assert figures["start_v"] == pytest.approx(VCM + start, abs=1e-4)
+    assert (start - MID_SWING) / SWING == pytest.approx(0.239 if inside else 0.259, abs=0.001)
+    assert figures["rest_pct"] == (pytest.approx(0.0, abs=0.1) if inside else 1000)
+
+
+
+# ------------------------------------------------------------------
+# levels not reached, garbled and missing inputs
+# ------------------------------------------------------------------
+
+FAILING = {"weight": ("weight_err_pct", "pred_err_pct"),
+           "settle": ("settle_ns", "pred_err_pct"),
+           "leak":   ("tau_err_pct", "tau_req_err_pct", "rest_pct"),
+           "drift":  ("rest_pct", "rest_err_pct")}
+
+
+# MEM stops at VCM + 0.15 V, or falls from VCM (an inverting integrator)
+@pytest.mark.parametrize("case", ["clipped", "swapped_sense"])
+@pytest.mark.parametrize("name", integrator_benches.BENCHES)
+def test_level_not_reached_prints_1000(tmp_path, name, case):
+    figures = run(tmp_path, name, case)
+    assert [figures[figure] for figure in FAILING[name]] == [1000] * len(FAILING[name])
+
+
+@pytest.mark.parametrize("name", integrator_benches.BENCHES)
+@pytest.mark.parametrize("case", ["garbled", "missing"])
+def test_bad_macromodel_fails(tmp_path, name, case):
+    assert (CASES / f"{case}.spice").exists() == (case == "garbled")
+    with pytest.raises(UlucapError):
+        run(tmp_path, name, case)
+
+
+@pytest.mark.parametrize("name", integrator_benches.BENCHES)
+def test_missing_context_key_fails(name):
+    found = context(name, "weight_up")
+    for key in found:
+        reduced = {other: value for other, value in found.items() if other != key}
+        with pytest.raises(UlucapError, match=key):
+            benches.render(name, reduced)
+
+
+@pytest.mark.parametrize("name, keys", [
+    ("weight", ("vdd",)),
+    ("weight", ("vcm",)),
+    ("weight", ("ibias",)),
+    ("weight", ("c_load",)),
+    ("weight", ("spec", "fclk")),
+    ("weight", ("spec", "vth")),
+    ("weight", ("spec", "input_max")),
+    ("weight", ("integrator", "weight_design")),
+    ("weight", ("integrator", "predictions", "weight")),
+    ("settle", ("spec", "input_max")),
+    ("settle", ("integrator", "predictions", "settle_s")),
+    ("leak", ("spec", "tau_leak")),
+    ("leak", ("integrator", "predictions", "tau_s")),
+    ("drift", ("integrator", "predictions", "r")),
+    ("drift", ("integrator", "predictions", "rest_v")),
+    ("drift", ("integrator",)),
+])
+def test_missing_design_key_is_refused(name, keys):
+    found = design()
+    holder = found
+    for key in keys[:-1]:
+        holder = holder[key]
+    del holder[keys[-1]]
+    with pytest.raises(UlucapError, match=r"design\.json has no " + r"\.".join(keys)):
+        context(name, "weight_up", found)
+
+
+@pytest.mark.parametrize("keys, value", [
+    (("integrator", "predictions", "r"), 1.0),
+    (("integrator", "predictions", "r"), "0.9999"),
+    (("spec", "vth"), VCM),
+    (("vcm",), float("nan")),
+    (("c_load",), -1e-15),
+])
+def test_bad_design_value_is_refused(keys, value):
+    found = design()
+    holder = found
+    for key in keys[:-1]:
+        holder = holder[key]
+    holder[keys[-1]] = value
+    with pytest.raises(UlucapError, match=re.escape(".".join(keys))):
+        context("drift", "weight_up", found)
+
+
+# ------------------------------------------------------------------
+# limits of the plans and the decks
+# ------------------------------------------------------------------
+
+# the largest step w input_max against half the swing, 0.5 V
+@pytest.mark.parametrize("input_max, refused", [(5.0, False), (5.01, True)])
+def test_settle_step_of_half_the_swing(input_max, refused):
+    found = design(spec={"input_max": input_max})
+    if refused:
+        with pytest.raises(UlucapError, match="more than half the swing"):
+            context("settle", "weight_up", found)
+    else:
+        assert context("settle", "weight_up", found)["preset_steps"] == 1
+
+
+@pytest.mark.parametrize("name, key, value, refused", [
+    ("leak", "cycles", 199, True),
+    ("leak", "cycles", 200, False),
+    ("settle", "max_step", 2.01e-9, True),
+    ("settle", "max_step", 2e-9, False),
+    ("weight", "amplitude", 0.3126, True),
+    ("weight", "amplitude", 0.3124, False),
+])
+def test_deck_limits(name, key, value, refused):
+    found = dict(context(name, "weight_up"), **{key: value})
+    if refused:
+        with pytest.raises(UlucapError, match=f"bench {name}"):
+            benches.render(name, found)
+    else:
+        assert benches.render(name, found).splitlines()[-1] == ".end"
+
+
+@pytest.mark.parametrize("name, dut", [("leak", "lif_neuron"), ("nothing", "integrator")])
+def test_unknown_bench_or_dut_is_refused(name, dut):
+    with pytest.raises(UlucapError, match=dut if name == "leak" else name):
+        integrator_benches.context(design(), name, [CASES / "weight_up.spice"], dut=dut, model_lib=None)
+
+
+def test_unknown_dut_fails_in_the_template():
+    with pytest.raises(UlucapError, match="lif_neuron"):
+        benches.render("drift", dict(context("drift", "weight_up"), dut="lif_neuron"))
+
+
+@pytest.mark.parametrize("name", integrator_benches.BENCHES)
+def test_deck_lines(name):
+    lines = benches.render(name, context(name, "weight_up")).splitlines()
+    assert lines[0].startswith(f"{name}: ")
+    assert lines[-1] == ".end"
+    assert lines.index(".param vdd=3.3") < lines.index("Vdd vdd 0 {vdd}")
+    assert f".include {CASES / 'weight_up.spice'}" in lines
+    assert not any(line.lower().startswith((".lib", ".options", ".temp")) for line in lines)
+    clocks = [line for line in lines if line.split()[:1] in (["Vp1"], ["Vp1b"], ["Vp1e"], ["Vp1eb"], ["Vp2"], ["Vp2b"], ["Vr"], ["Vrb"])]
+    assert len(clocks) == 8 and all("{vdd}" in line for line in clocks)
+    if name in ("settle", "drift"):
+        assert "xdut vdd vss vin vcm mem ibias p1 p1b p1e p1eb p2 p2b r rb integrator" in lines
+    kit = benches.render(name, context(name, "weight_up", model_lib="models/kit.lib", spice_options="reltol=1e-6"))
+    assert [line for line in kit.splitlines() if line.startswith((".lib", ".options"))] == \
+        [".lib models/kit.lib tt", ".options reltol=1e-6"]
+
+
+# p1 and p2 never high together, p1e falls before p1, and MEM is read before p2 falls
+def test_clock_plan():
+    plan = context("weight", "weight_up")
+    half = PERIOD / 2
+    assert plan["gap"] > plan["edge"] > 0
+    assert 0 < plan["early"] < half - plan["gap"] - 2 * plan["edge"]
+    assert plan["preset_steps"] * plan["weight_design"] * plan["preset_input"] == pytest.approx(MID_SWING)
+    assert plan["steps"] * plan["weight_design"] * plan["amplitude"] == pytest.approx(0.4 * SWING)
+    leak = context("leak", "weight_up")
+    assert leak["preset_steps"] * 0.1 * leak["input_high"] == pytest.approx(0.75 * SWING)
+    assert leak["preset_steps"] * 0.1 * leak["input_low"] == pytest.approx(0.25 * SWING)
+    assert leak["cycles"] >= 200 and context("settle", "weight_up")["max_step"] <= 2e-9
