@@ -11,7 +11,7 @@ BUILD := build
 TABLES := $(BUILD)/tables
 JOBS ?= $(shell nproc)
 
-.PHONY: neuron test tables size layout build signoff check-guard crossings pytest pending clean
+.PHONY: neuron test tables size layout build signoff check-guard check-centroid crossings pytest pending clean
 
 neuron: $(BIN)/ulucap tables build
 
@@ -31,6 +31,7 @@ size: $(BIN)/ulucap
 build: $(BIN)/ulucap
 	@date "+== build starts at %T"
 	$(BIN)/python -m ulucap build $(SPEC) --tables $(TABLES) --out $(BUILD)
+	$(BIN)/python -m ulucap predict $(SPEC) --tables $(TABLES) --out $(BUILD)
 
 # Layout of the built point redrawn from its design.json (the faults' build step)
 layout: $(BIN)/ulucap
@@ -38,6 +39,9 @@ layout: $(BIN)/ulucap
 
 check-guard: $(BIN)/ulucap
 	$(BIN)/python -m ulucap check-guard $(BUILD)/$(POINT)/layout/ota_fc.gds --cell ota_fc
+
+check-centroid: $(BIN)/ulucap
+	$(BIN)/python -m ulucap check-centroid $(BUILD)/$(POINT)/layout/cap_array.gds --cell cap_array
 
 # Outside CI: ota_dc on the extracted OTA at the crossings of the corners
 crossings: $(BIN)/ulucap
@@ -57,7 +61,7 @@ pending:
 	@cat signoff/pending
 
 # CI
-test: tables build pytest signoff pending
+test: tables build check-centroid pytest signoff pending
 
 clean:
 	rm -rf $(BUILD)

@@ -29,6 +29,18 @@ def _build(args):
     flow.build(point, args)
 
 
+def _predict(args):
+    from . import spec
+    point = spec.load(args.spec)
+    from . import flow
+    flow.predict(point, args)
+
+
+def _check_centroid(args):
+    from .checks import centroid
+    centroid.main(args)
+
+
 def _check_guard(args):
     from .checks import guard_ring
     guard_ring.main(args)
@@ -45,7 +57,8 @@ def parser():
     tables.add_argument("--reduced", action="store_true", help="the small grid of the committed test table")
     tables.set_defaults(run=_tables)
     for name, run, text in (("size", _size, "size the cells and write build/POINT/design.json"),
-                            ("build", _build, "size, then write netlists, benches and layout into build/POINT")):
+                            ("build", _build, "size, then write netlists, benches and layout into build/POINT"),
+                            ("predict", _predict, "the integrator's predictions from its extracted cells, and its benches")):
         verb = verbs.add_parser(name, help=text)
         verb.add_argument("spec", nargs="?", default="specs/neuron.toml")
         verb.add_argument("--tables", default="build/tables")
@@ -55,6 +68,10 @@ def parser():
     guard.add_argument("gds")
     guard.add_argument("--cell", default="ota_fc")
     guard.set_defaults(run=_check_guard)
+    centroid = verbs.add_parser("check-centroid", help="the common-centroid check on cap_array's GDS or a design.json")
+    centroid.add_argument("path")
+    centroid.add_argument("--cell", default="cap_array")
+    centroid.set_defaults(run=_check_centroid)
     return top
 
 

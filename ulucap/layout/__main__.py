@@ -19,7 +19,7 @@ def main(argv):
     try:
         if not path.is_file():
             raise UlucapError(f"{path} is missing; `ulucap build` writes it", 2)
-        build.ota_fc(json.loads(path.read_text()), folder / "layout")
+        build.every_cell(json.loads(path.read_text()), folder / "layout")
     except UlucapError as error:
         print(f"ulucap layout: {error}", file=sys.stderr)
         return error.code

@@ -28,3 +28,12 @@ def ota_fc(design, folder):
     for name in ["ota_fc.mag", "ota_fc.gds"] + [f"{v.cell}.mag" for v in variants]:
         if not (folder / name).is_file():
             raise magic.UlucapError(f"magic wrote no {folder / name}")
+
+
+# every cell of the integrator; ota_fc first, because it empties the folder
+def every_cell(design, folder):
+    from . import cap_array, switches
+
+    ota_fc(design, folder)
+    cap_array.build(design, folder)
+    switches.build(design, folder)

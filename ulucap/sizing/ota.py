@@ -276,7 +276,8 @@ def predict_gain(spec, tables, devices, corner):
         # The cascodes' impact-ionisation current to bulk grows with VDS, and its slope loads OUT.
         g_sub = slope(n, "M6", vgs6, vds6, f) + slope(p, "M8", vsg8, vsd8, vdd - p1)
         gains.append(gm1 / (1 / up + 1 / down + g_sub))
-    point = {"vbn": vbn, "cn": cn, "cp": cp, "pb": vdd - vsg_tail_bias, "f": f, "m": m, "p1": p1, "tail": tail}
+    point = {"vbn": vbn, "cn": cn, "cp": cp, "pb": vdd - vsg_tail_bias, "f": f, "m": m, "p1": p1, "tail": tail,
+             "gm1": gm1, "i_fold": i_fold, "i_half": i_half}
     return gains, point
 
 
