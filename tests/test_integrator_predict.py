@@ -83,10 +83,14 @@ def test_ota_offset_of_a_garbled_netlist_fails(tmp_path):
 # ------------------------------------------------------------------
 # switch_charge on switches of known charge
 # ------------------------------------------------------------------
+# The amplifier has A0 = 1e4, so the drift bench must add back the leak of that gain's r.
 def test_switch_charge_reads_the_known_charge(tmp_path):
     period = 1 / DESIGN["spec"]["fclk"]
     known = 2e-11 * DESIGN["vdd"] * (period / 2 - integrator_benches.GAP - integrator_benches.EDGE)
-    found = integrator.switch_charge(DESIGN, [CASES / "known_charge.spice"], tmp_path, 1e-12)
+    r = relations.leak_factor(100e-15, 1e-12, 1e4)
+    design = {**DESIGN, "simulated_a0_tt": 1e4, "operating_points": {"tt": {"gm1": 40e-6}},
+              "integrator": {**DESIGN["integrator"], "predictions": {**DESIGN["integrator"]["predictions"], "r": r}}}
+    found = integrator.switch_charge(design, [CASES / "known_charge.spice"], tmp_path, 1e-12)
     assert found == pytest.approx(known, rel=0.02)
 
 

@@ -6,7 +6,7 @@ DR-13). Each row names the test or run that answers the finding, or the step of 
 
 | finding | what answers it | state |
 |---|---|---|
-| DR-1 rest level VCM + d/(1 - r) | relations.py derives d and M_rest (tests/test_relations.py, within 0.1 % of ngspice on the ideal-OTA integrator). `ulucap predict` predicts them from the OTA's offset and the switches' charge, and the drift bench (int_drift) measures them on the extracted integrator at every corner ("Ulucap: switched-capacitor integrator", sections 6 and 8): predicted +432 %, measured +369 % of the swing at tt, 132 % to 846 % over the corners. The rest level lies above VTH, so the neuron fires with no input; the stretch rows int_rest_level and int_rest_agreement print it. Offset storage and an early p2 are not built. | measured; rest level outside the swing |
+| DR-1 rest level VCM + d/(1 - r) | relations.py derives d and M_rest (tests/test_relations.py, within 0.1 % of ngspice on the ideal-OTA integrator). `ulucap predict` predicts them from the OTA's offset and the switches' charge, and the drift bench (int_drift) measures them on the extracted integrator at every corner ("Ulucap: switched-capacitor integrator", sections 6 and 8): predicted +372 %, measured +369 % of the swing at tt (int_rest_agreement, -0.9 %), 132 % to 846 % over the corners. The rest level lies above VTH, so the neuron fires with no input; the stretch row int_rest_level prints it. Offset storage and an early p2 are not built. | measured; rest level outside the swing |
 | DR-2 threshold bench stalls under mismatch | Step 3 (comparator and the threshold bench with its per-sample net step and alterparam). | open |
 | DR-3 leak at the default reltol | signoff/lif_neuron.toml and signoff/sc_synapse.toml set `[spice] options = "reltol=1e-5"`. The leak bench runs its two start levels as two instances in one transient, and agrees within 0.1 % between reltol 1e-5 and 1e-6 on a macromodel with the kit's switches (tests/test_integrator_benches.py); run one after the other they read 17 % to 37 % low at 1e-5. | answered |
 | DR-4 C_r and C_p in the leak and weight | relations.py derives the weight and the leak in their general form with sympy; tests/test_relations.py holds them within 0.002 % of ngspice with C_r = 10 fF and with a C_p, and Razavi's form fails there by 9.1 %. `ulucap predict` reads C_r (14.8 fF) and C_p (109.9 fF) from the extracted cells (node_caps). | answered |
