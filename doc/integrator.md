@@ -245,7 +245,19 @@ ss_hv (stretch row int_settling).
   non-dominant poles). One ac run of the loop gain in p2 on the extracted cells at tt (a voltage injected at
   the OTA's gate, 2026-12-24, not kept in the tool) read a unity-gain frequency of 9.6 MHz and a phase margin of
   66 degrees. Two poles with that margin would overshoot by about 5 %, against the 17 % of the 5.8 mV step, so
-  a two-pole prediction from the margin was not taken into the tool.
+  a two-pole prediction from the margin was not taken into the tool. The predictions tried against the
+  measured 181.1 ns at tt are listed below, each computed on the predictions of the default point.
+
+  | Model | Predicted | Against the bench |
+  |-------|-----------|-------------------|
+  | One pole, slewing clipped at twice the folded current (1.29 uA) | 147.9 ns | -18 % |
+  | One pole, slewing clipped at M4's current (2.78 uA), the tool's | 128.2 ns | -29 % |
+  | One pole, tanh-limited current of 2.78 uA | 132.6 ns | -27 % |
+  | Two poles from the loop's 9.6 MHz and 66 degrees, linear part alone | 123.0 ns | -32 % |
+
+  The time constant that the loop's crossing and margin give (15.2 ns) agrees with the predicted 15.6 ns, so
+  the time constant holds and the missing time lies in the ringing after the slew. The row int_settling_agreement
+  prints the miss as a stretch row (+41 %, the bench against the tool's prediction).
 - Rest level. The change a step is set by the switches (+30 uV of the predicted 41 uV) and the OTA's offset
   (+11 uV). The switches' charge was first read around an ideal amplifier (1 mS into 1 Gohm), which gave
   -0.044 fC a step and a predicted rest level whose distance from VCM the drift bench read 14.6 % shorter.
