@@ -8,39 +8,50 @@ MIM capacitor cap_mim_m3_1. The plan is the project's architecture document. The
 signoff/lif_neuron.limits.toml and signoff/sc_synapse.limits.toml, and the items not met or not built yet are
 listed in signoff/pending, which CI prints.
 
-The folded-cascode OTA (cell ota_fc) is built so far. It is sized by gm/ID from tables that Ulucap sweeps
-itself, drawn in Magic by Python-written Tcl, and measured by its open-loop gain bench ota_dc. The integrator,
-comparator, clock generator and the neuron's other rows are open items. The OTA's datasheet section is
-doc/ota_fc.md.
+The folded-cascode OTA (cell ota_fc) and the integrator's capacitor array (cap_array) and switches (switches)
+are built so far. The OTA is sized by gm/ID from tables that Ulucap sweeps itself. The capacitors are sized for
+the sampled noise and the switches for R_on C and balanced injection. Each cell is drawn in Magic by
+Python-written Tcl. `ulucap predict` reads the extracted cells and predicts the integrator's weight, leak,
+settling and rest level, which the benches weight, settle, leak and drift measure. The comparator, clock
+generator, the neuron's top cell and its rows are open items. The datasheet sections are doc/ota_fc.md and
+doc/integrator.md.
 
 ## 2. Results of the default point
 
-The figures of the default point (specs/neuron.toml) are listed below. They come from the CI run of
-2026-12-24 on a clean clone at commit 1d750f4 (`.ci/run`, 8 cores), whose `signoff run
-signoff/lif_neuron.toml` ended SIGNOFF OPEN with every failure on signoff/pending.
+The figures of the default point (specs/neuron.toml) are listed below. They come from the CI run named in the
+CI budget (doc/ci-budget.md), whose `signoff run signoff/lif_neuron.toml` ended SIGNOFF OPEN with every
+failure on signoff/pending.
 
 | Figure | Value | Limit |
 |--------|-------|-------|
-| ota_fc drc, lvs, pex | pass | |
-| ota_fc area | 3449 um2 | |
+| ota_fc, cap_array, switches: drc, lvs, pex | pass | |
+| Areas | ota_fc 3449 um2, cap_array 6456 um2, switches 383 um2 | neuron 15,000 um2 (stretch) |
 | ota_gain, least of the five corners (ss_hv), extracted | 70.45 dB | at least 60 dB |
-| ota_gain at tt, extracted | 75.87 dB | at least 60 dB |
 | Current of the OTA with its bias from VDD at tt | 8.24 uA | sized to 8.5 uA of the neuron's 15 uA |
-| Leak that the gain gives at tt (w = 0.1, 1 MHz), extracted | 102.3 ms, +2.28 % on the request of 100 ms | within 10 % (leak_from_gain) |
-| Guard-ring check on the drawn input pair | pass | |
+| Leak that the OTA's gain gives at tt (w = 0.1, 1 MHz) | 102.3 ms, +2.28 % on the request of 100 ms | within 10 % (leak_from_gain) |
+| Integrator weight against n_s/n_f, five corners | -0.27 % to -0.35 % | within 2 % (int_weight) |
+| Integrator weight and leak against the prediction at tt | -0.06 % and +2.7 % | within 10 % |
+| Integrator rest level against the prediction at tt | -0.9 % | within 10 % |
+| Integrator settling, five corners | 147 ns to 211 ns (211 ns at ss_hv) | 200 ns (stretch, missed) |
+| Integrator settling against the prediction at tt | +41 % | within 10 % (stretch, missed) |
+| Integrator rest level, five corners | +132 % to +846 % of the reset-to-threshold swing | within 50 % (stretch, missed) |
+| Guard-ring and common-centroid checks | pass | |
 | Fault no_guard_ring | caught | |
 
-The gain at each corner and at the crossings of the corners is given in doc/ota_fc.md.
+The rest level lies above VTH, so the integrator as built drifts to threshold with no input (design review
+DR-1). The gain at each corner and at the crossings is given in doc/ota_fc.md, and the integrator's figures in
+doc/integrator.md.
 
 ## 3. Set-up
 
 The front door is the Makefile.
 
-    make neuron      # venv, gm/ID tables, size and build the default spec into build/neuron
+    make neuron      # venv, gm/ID tables, size, build and predict the default spec into build/neuron
     make test        # what CI runs: tables, build, pytest, signoff run, and the open list
 
-The other targets are `make tables`, `make size`, `make build`, `make signoff`, `make check-guard` (the
-input-pair guard-ring check on the built GDS), `make crossings` (ota_dc on the extracted OTA at the crossings
+The other targets are `make tables`, `make size`, `make build` (ulucap build, then ulucap predict, which
+needs `signoff extract`), `make signoff`, `make check-guard` (the input-pair guard-ring check on the built
+GDS), `make check-centroid` (the capacitor array's common-centroid check), `make crossings` (ota_dc on the extracted OTA at the crossings
 of the corners, outside CI, written into doc/ota_fc.md), `make pending` and `make clean`. `POINT=NAME` builds
 specs/NAME.toml, and `JOBS=N` sets how many ngspice runs and test workers run at once (the default is the
 core count).
@@ -63,6 +74,7 @@ Every output is written under build/, which is never committed.
 | build/POINT/design.json | the sized design with its predictions | `ulucap size SPEC` |
 | build/POINT/netlist, build/POINT/benches | the cells' SPICE and the bench decks | `ulucap build SPEC` |
 | build/POINT/layout | the Magic Tcl, the .mag cells and the GDS | `ulucap build SPEC` |
+| build/POINT/extracted, build/POINT/predict | the extracted cells and the runs behind the predictions | `ulucap predict SPEC` |
 | build/POINT/crossings | the crossings' runs and table | `make crossings` |
 | build/signoff/NAME | the sign-off run's report.json and logs | `signoff run` |
 
@@ -74,6 +86,7 @@ refused with exit 2 naming the binding constraint.
 
 ## 7. Documents
 
-The documents are kept in doc/: the OTA's datasheet section (ota_fc.md), the gm/ID tables (tables.md), the
+The documents are kept in doc/: the OTA's datasheet section (ota_fc.md), the integrator's (integrator.md), the
+gm/ID tables (tables.md), the
 guard-ring check (guard_ring.md), the review table of the design review's findings (review.md), the cases of
 the second review (design_review.rst) and the CI budget (ci-budget.md).
