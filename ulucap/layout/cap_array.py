@@ -68,18 +68,10 @@ def generate_tcl(side):
 
 # plates of a drawn unit in its own coordinates
 @dataclasses.dataclass(frozen=True)
-class Unit:
+class Unit(magic.Extent):
     box:    tuple    # metal3 of the bottom plate, the unit's extent
     top:    tuple    # metal4 over the MIM layer
     bottom: tuple    # metal4 of the bottom plate's contact strip
-
-    @property
-    def width(self):
-        return self.box[2] - self.box[0]
-
-    @property
-    def height(self):
-        return self.box[3] - self.box[1]
 
 
 def _bounds(rects):

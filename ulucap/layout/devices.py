@@ -27,20 +27,12 @@ class Variant:
 
 # box and terminals in the variant's own coordinates, um
 @dataclasses.dataclass(frozen=True)
-class Geometry:
+class Geometry(magic.Extent):
     box:    tuple
     source: tuple    # metal1
     drain:  tuple    # metal1
     gate:   tuple    # metal1
     diff:   tuple
-
-    @property
-    def width(self):
-        return self.box[2] - self.box[0]
-
-    @property
-    def height(self):
-        return self.box[3] - self.box[1]
 
 
 # Draw each variant once with magic::gencell, rename it to a stable name and read it back, so that placement

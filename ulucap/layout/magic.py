@@ -96,3 +96,14 @@ def read_mag(path):
             x0, y0, x1, y1 = (int(word) * unit for word in line.split()[1:5])
             found.setdefault(layer, []).append((round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
     return found
+
+
+# width and height of a drawn extent, box = (x0, y0, x1, y1) um
+class Extent:
+    @property
+    def width(self):
+        return self.box[2] - self.box[0]
+
+    @property
+    def height(self):
+        return self.box[3] - self.box[1]
