@@ -271,4 +271,6 @@ ss_hv (stretch row int_settling).
 ## 10. Runs
 
 Every figure of sections 3 to 8 comes from `make build` (ulucap build and ulucap predict) and `signoff run -v
-signoff/lif_neuron.toml` on 2026-12-24 at commit 91a8803, on this machine.
+signoff/lif_neuron.toml` on 2026-12-24, on this machine: at commit 91a8803, and at commit 00c93f2 for the
+switches' charge, the predicted change a step and rest level, and the rest-level agreement. The CI runs at
+commit c3dea82 (doc/ci-budget.md) printed the same sign-off figures.

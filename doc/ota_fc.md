@@ -230,8 +230,9 @@ of its corners.
 
 The gain of the default point at each corner is given below. The tables' figures are the predictions in
 build/neuron/design.json (predicted_gain_db and predicted_gain_db_levels), written by `ulucap build
-specs/neuron.toml` on 2026-12-24 with the folded-branch current of section 4.4. The extracted figures are the ota_dc bench on the extracted ota_fc in the signoff run of 2026-12-24,
-commit 22bc77e (`make neuron`, then `signoff run -v signoff/lif_neuron.toml`). The least gain was found at the
+specs/neuron.toml` on 2026-12-24 at commit 4fb4722, with the folded-branch current of section 4.4. The extracted figures are the ota_dc bench on the extracted ota_fc in the signoff run of 2026-12-24,
+commit 22bc77e (`make neuron`, then `signoff run -v signoff/lif_neuron.toml`), and the CI runs at commit c3dea82
+(doc/ci-budget.md) printed the same figures. The least gain was found at the
 first level, 1.2 V, at every corner, both by the tables and by the bench. The difference is the extracted
 figure less the tables' figure.
 

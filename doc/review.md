@@ -18,4 +18,4 @@ DR-13). Each row names the test or run that answers the finding, or the step of 
 | DR-10 noise per step | Step 7 (noise bench and its method test). | open |
 | DR-11 supply bench at VIN = VCM + 0.5 V | Step 3 (supply bench). The OTA with its bias is sized to 8.5 uA of the neuron's 15 uA (design.json, currents) within the spec's budget.ota_current of 9 uA; ota_dc reads 8.04 to 8.38 uA from VDD with IBIAS over the five corners on the extracted OTA (signoff run in CI, 2026-12-24). | open |
 | DR-12 weight bench from mid-swing | The weight bench presets MEM to mid-swing and runs VCM + a and VCM - a from there, each inside the swing; int_weight reads -0.27 % to -0.35 % over the corners on the extracted integrator. | answered |
-| DR-13 CI time | doc/ci-budget.md gives each stage's minutes in two CI runs of 2026-12-24 at commit 1d750f4: 4.6 minutes on 8 cores and 7.2 minutes on 2 cores, against the 60 minutes of the budget. Resistance extraction ("rc") is not used yet: ota_fc is extracted with "c", the default. | measured for this stage of the work |
+| DR-13 CI time | doc/ci-budget.md gives each stage's minutes in two CI runs of 2026-12-24 at commit c3dea82: 5.6 minutes on 8 cores and 9.8 minutes on 2 cores, against the 60 minutes of the budget. Resistance extraction ("rc") is not used yet: every cell is extracted with "c", the default. | measured for this stage of the work |
