@@ -107,7 +107,7 @@ NODE = {"c_s_eff": 110e-15, "c_f_eff": 1.1e-12, "c_r": 15e-15, "c_p": 100e-15, "
 
 
 def test_predictions_follow_the_relations():
-    found = integrator.predict(Spec, OTA, {}, NODE, 0.1e-3, -0.05e-15)
+    found = integrator.predict(Spec, OTA, NODE, 0.1e-3, -0.05e-15)
     assert found["weight"] == relations.weight(110e-15, 1.1e-12, 1e4, 15e-15, 100e-15)
     assert found["tau_s"] == relations.leak_tau(110e-15, 1.1e-12, 1e4, 1e-6, 15e-15, 100e-15)
     assert found["i_max"] == pytest.approx(2.6e-6)
@@ -118,7 +118,7 @@ def test_predictions_follow_the_relations():
 
 # d = 0.1 mV x 125/1100 + 0.05 fC/1.1 pF = 56.8 uV a step, about 1 - r = 1.1e-5: rest far above VTH
 def test_rest_above_vth_gives_a_firing_interval():
-    found = integrator.predict(Spec, OTA, {}, NODE, 0.1e-3, -0.05e-15)
+    found = integrator.predict(Spec, OTA, NODE, 0.1e-3, -0.05e-15)
     r = found["r"]
     rest = found["rest_v"]
     cycles = math.log((rest - 1.2) / (rest - 2.2)) / -math.log(r)
@@ -126,10 +126,10 @@ def test_rest_above_vth_gives_a_firing_interval():
 
 
 def test_rest_below_vth_has_no_firing_interval():
-    found = integrator.predict(Spec, OTA, {}, NODE, -0.1e-3, 0.0)
+    found = integrator.predict(Spec, OTA, NODE, -0.1e-3, 0.0)
     assert found["rest_v"] < 1.2 and found["firing_interval_s"] is None
 
 
 def test_simulated_a0_comes_before_the_tables():
-    found = integrator.predict(Spec, {**OTA, "simulated_a0_tt": None}, {}, NODE, 0.0, 0.0)
+    found = integrator.predict(Spec, {**OTA, "simulated_a0_tt": None}, NODE, 0.0, 0.0)
     assert found["a0"] == 8e3

@@ -85,7 +85,7 @@ def extract(spec, folder):
     if done.returncode != 0 or missing:
         raise UlucapError(f"signoff extract failed (exit {done.returncode}; missing {', '.join(missing) or 'none'}); "
                           f"see {logs}: {(done.stdout + done.stderr)[-600:]}")
-    return [target / f"{cell}.spice" for cell in CELLS]
+    return {cell: target / f"{cell}.spice" for cell in CELLS}
 
 
 def predict(spec, args):
@@ -98,17 +98,18 @@ def predict(spec, args):
     # simulations at tt
     runs = folder / "predict"
     mid = spec.vcm + 0.5 * (spec.vth - spec.vcm)
-    table = integrator.node_caps(design, extracted, runs / "node_caps", mid)
+    table = integrator.node_caps(design, extracted.values(), runs / "node_caps", mid)
     node = integrator.parasitics(table, design["c_load"])
     v_os = integrator.ota_offset(design, folder / "netlist/ota_fc.spice", runs / "ota_offset")
 
     # predictions, the second pass with the switches' charge
     part = design["integrator"]
     part["node_caps"] = node
-    part["couplings"] = couplings.couplings(folder / "extracted/cap_array.spice")
-    part["predictions"] = integrator.predict(spec, design, part, node, v_os, 0.0)
-    q_x = integrator.switch_charge(design, extracted[1:], runs / "switch_charge", node["c_f_eff"])
-    part["predictions"] = integrator.predict(spec, design, part, node, v_os, q_x)
+    part["couplings"] = couplings.couplings(extracted["cap_array"])
+    part["predictions"] = integrator.predict(spec, design, node, v_os, 0.0)
+    cells = [extracted["cap_array"], extracted["switches"]]
+    q_x = integrator.switch_charge(design, cells, runs / "switch_charge", node["c_f_eff"])
+    part["predictions"] = integrator.predict(spec, design, node, v_os, q_x)
 
     # benches
     _write(folder / "design.json", json.dumps(design, indent=1) + "\n")

@@ -86,7 +86,7 @@ def switch_charge(design, extracted, folder, c_f):
 # Predictions
 # ------------------------------------------------------------------
 
-def predict(spec, design, caps, node, v_os, q_x):
+def predict(spec, design, node, v_os, q_x):
     a0 = design["simulated_a0_tt"] or design["predicted_a0_tt"]
     point = design["operating_points"]["tt"]
     # Fully steered, the pair's current leaves one folding source alone on the output: I_max is M4's current.
