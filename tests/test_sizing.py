@@ -27,7 +27,7 @@ def with_(point, **changes):
     return dataclasses.replace(point, **changes)
 
 
-@pytest.mark.parametrize("choice", [(1.0, 1.0, 2.0, 1), (0.8, 0.8, 1.0, 3)])
+@pytest.mark.parametrize("choice", [(1.0, 1.0, 2.0, 1, 8), (0.8, 0.8, 1.0, 3, 6)])
 def test_predicted_gain_against_bench(default, full_tables, tmp_path, choice):
     tables = ota.Tables(full_tables)
     result = ota.evaluate(default, tables, choice, ("tt",))
@@ -51,15 +51,26 @@ def test_default_point_meets_its_leak(default, sized_default):
     assert design["simulated_current_tt"] == pytest.approx(design["currents"]["total"], rel=0.05)
 
 
-# 7.5 uA is the least the OTA and its bias take (bias 2.5, tail 4, folds 2 x 0.5)
+# 6.5 uA is the least the OTA and its bias take under the slewing rule (bias 2.5, tail 2, folds 2 x 1)
 def test_budget_too_small_is_refused(default, tmp_path):
-    with pytest.raises(Infeasible, match=r"current budget.*7\.50 uA.*budget\.ota_current gives 7\.49 uA"):
-        ota.size(with_(default, ota_current=7.49e-6), tmp_path / "no_tables")
+    with pytest.raises(Infeasible, match=r"current budget.*6\.50 uA.*whole tail.*budget\.ota_current gives 6\.49 uA"):
+        ota.size(with_(default, ota_current=6.49e-6), tmp_path / "no_tables")
+
+
+# Each budget takes the largest tail whose folds carry it: 6.5 uA tail 4, 8.49 uA still 4, 8.5 uA tail 6, 10.5 uA 8
+@pytest.mark.parametrize("budget, tail, folds", [(6.5e-6, 4, [2, 3, 4]), (8.49e-6, 4, [2, 3, 4]), (8.5e-6, 6, [3]),
+                                                 (10.5e-6, 8, [4])])
+def test_slewing_rule_takes_the_largest_tail(default, budget, tail, folds):
+    found = ota.slewing_currents(with_(default, ota_current=budget))
+    assert {t for _, t in found} == {tail}
+    assert sorted(f for f, _ in found) == [f for f in folds if ota.currents(default, f, tail)["total"] <= budget * (1 + 1e-9)]
+    assert all(2 * f >= t for f, t in found)
 
 
 def test_budget_just_enough_is_sized(default, full_tables):
-    design = ota.size(with_(default, ota_current=7.5e-6), full_tables)
-    assert design["currents"]["total"] == pytest.approx(7.5e-6)
+    design = ota.size(with_(default, ota_current=6.5e-6), full_tables)
+    assert design["currents"]["total"] == pytest.approx(6.5e-6)
+    assert design["choice"]["tail_units"] == 4
 
 
 # 5 ms at w = 0.1 and 1 MHz needs A0 = 499, below 60 dB
@@ -114,7 +125,7 @@ def test_harmonic_mean_weighs_the_low_gain():
 @pytest.mark.parametrize("units, refused", [(4, True), (5, False)])
 def test_fold_current_taken_by_the_tail(default, full_tables, units, refused):
     tables = ota.Tables(full_tables)
-    devices = ota.candidate_devices(default, tables, 1.0, 1.5, 1.0, 2)
+    devices = ota.candidate_devices(default, tables, 1.0, 1.5, 1.0, 2, 8)
     for device in devices:
         if device["name"] == "M4":
             device["m"] = units

@@ -89,8 +89,9 @@ def switch_charge(design, extracted, folder, c_f):
 def predict(spec, design, node, v_os, q_x):
     a0 = design["simulated_a0_tt"] or design["predicted_a0_tt"]
     point = design["operating_points"]["tt"]
-    # Fully steered, the pair's current leaves one folding source alone on the output: I_max is M4's current.
-    g_m, i_max = point["gm1"], point["i_half"] + point["i_fold"]
+    # Fully steered, the output carries the whole tail while the folding sources keep the cascodes on, and M4's
+    # current alone once the tail takes all of it: I_max is the lesser.
+    g_m, i_max = point["gm1"], min(2 * point["i_half"], point["i_half"] + point["i_fold"])
     c_s, c_f, c_r, c_p, c_l = node["c_s_eff"], node["c_f_eff"], node["c_r"], node["c_p"], node["c_l"]
     period = 1 / spec.fclk
 

@@ -30,8 +30,11 @@ UNIT_ERROR = 0.15                      # log error of whole units, fewest units 
 SAT_MARGIN = 0.20                      # V above vdsat under the cascodes
 L_CASCODE  = (0.8, 1.0, 1.5, 2.0, 3.0)
 L_SOURCE   = (1.0, 2.0, 3.0)
-FOLD_UNITS = (1, 2, 3)                 # units of IBIAS/2
-TAIL_UNITS = 8                         # units of IBIAS/2
+FOLD_UNITS = (1, 2, 3, 4)              # units of IBIAS/2
+TAIL_UNITS = (8, 6, 4)                 # units of IBIAS/2, the largest that fits is taken
+# Slewing: each folding source carries at least the whole tail (fold units >= tail units / 2), so that the
+# cascodes keep their current when the pair is fully steered. A tail of 8 units on folds of 2 cut the output
+# cascode off on the largest step and the extracted integrator overshot by 42 % (the OTA's datasheet, section 6).
 SHORTLIST  = 40                        # nearest the leak at tt, judged at every corner
 SIMULATED  = 3                         # ngspice runs a round, at once
 ROUNDS     = 3
@@ -151,12 +154,12 @@ def _unit_width(w):
     return min(WIDTHS, key=lambda x: abs(math.log(x / w)))
 
 
-def candidate_devices(spec, tables, l_cascode_n, l_cascode_p, l_source, fold_units):
+def candidate_devices(spec, tables, l_cascode_n, l_cascode_p, l_source, fold_units, tail_units):
     # Every unit is drawn at one of the tables' widths, so that no prediction reads between widths.
     n, p = tables("nfet", "tt"), tables("pfet", "tt")
     unit = spec.ibias / 2
-    i_tail, i_fold = TAIL_UNITS * unit, fold_units * unit
-    source_units = TAIL_UNITS // 2 + fold_units
+    i_tail, i_fold = tail_units * unit, fold_units * unit
+    source_units = tail_units // 2 + fold_units
     w_ns = _unit_width(_w_for(n, GM_ID["source"], unit, l_source, 0.5))
     w_ps = _unit_width(_w_for(p, GM_ID["source"], unit, l_source, 0.6))
     w_pair, m_pair = _units(_w_for(p, GM_ID["pair"], i_tail / 2, L_PAIR, 1.5, 0.8), even=True)
@@ -184,7 +187,7 @@ def candidate_devices(spec, tables, l_cascode_n, l_cascode_p, l_source, fold_uni
         *_series("MB5", "pfet", stack5, "VDD", "cp", "cp"),
         D("MB6", "pfet", w_ps, l_source, 1, "cn", "pb", "VDD"),
         *_series("MB7", "nfet", stack7, "VSS", "cn", "cn"),
-        D("MT", "pfet", w_ps, l_source, TAIL_UNITS, "tail", "pb", "VDD"),
+        D("MT", "pfet", w_ps, l_source, tail_units, "tail", "pb", "VDD"),
         D("M1", "pfet", w_pair, L_PAIR, m_pair, "f1", "INP", "tail"),
         D("M2", "pfet", w_pair, L_PAIR, m_pair, "f2", "INN", "tail"),
         D("M3", "nfet", w_ns, l_source, source_units, "f1", "IBIAS", "VSS"),
@@ -198,9 +201,9 @@ def candidate_devices(spec, tables, l_cascode_n, l_cascode_p, l_source, fold_uni
     ]
 
 
-def currents(spec, fold_units):
+def currents(spec, fold_units, tail_units):
     unit = spec.ibias / 2
-    tail, fold = TAIL_UNITS * unit, fold_units * unit
+    tail, fold = tail_units * unit, fold_units * unit
     bias = spec.ibias + 3 * unit
     return {"unit": unit, "tail": tail, "fold": fold, "bias": bias, "total": bias + tail + 2 * fold}
 
@@ -215,8 +218,8 @@ def predict_gain(spec, tables, devices, corner):
     n, p = tables("nfet", process), tables("pfet", process)
     d = {x["name"]: x for x in devices}
     unit = spec.ibias / 2
-    i_fold = currents(spec, _fold_units(d))["fold"]
-    i_half = TAIL_UNITS * unit / 2
+    i_fold = currents(spec, _fold_units(d), d["MT"]["m"])["fold"]
+    i_half = d["MT"]["m"] * unit / 2
 
     def vgs(table, name, current, vds, vsb=0.0):
         return _vgs(table, current, d[name]["w"], d[name]["l"], vds, vsb, d[name]["m"])
@@ -282,7 +285,7 @@ def predict_gain(spec, tables, devices, corner):
 
 
 def _fold_units(d):
-    return d["M3"]["m"] - TAIL_UNITS // 2
+    return d["M3"]["m"] - d["MT"]["m"] // 2
 
 
 def db(gain):
@@ -326,16 +329,12 @@ def size(spec, folder, run_folder=None):
         raise Infeasible(f"integrator.tau_leak = {spec.tau_leak * 1e3:g} ms needs A0 = {need_a0:.0f} "
                          f"({db(max(need_a0, 1)):.1f} dB) at tt, below the {GAIN_FLOOR_DB:g} dB floor of ota_gain; "
                          f"the shortest leak the floor allows is {tau_for(spec, floor) * 1e3:.1f} ms")
-    fitting = [u for u in FOLD_UNITS if currents(spec, u)["total"] <= spec.ota_current * (1 + 1e-9)]
-    if not fitting:
-        least = currents(spec, FOLD_UNITS[0])["total"]
-        raise Infeasible(f"current budget: the OTA and its bias need at least {least * 1e6:.2f} uA "
-                         f"(tail {TAIL_UNITS} and folds {FOLD_UNITS[0]} units of IBIAS/2); "
-                         f"budget.ota_current gives {spec.ota_current * 1e6:.2f} uA")
+    fitting = slewing_currents(spec)
 
     # tables at tt, then at every corner
     at_tt, left_out = [], []
-    choices = list(itertools.product(L_CASCODE, L_CASCODE, L_SOURCE, fitting))
+    choices = [(*lengths, fold, tail) for lengths in itertools.product(L_CASCODE, L_CASCODE, L_SOURCE)
+               for fold, tail in fitting]
     print(f"sizing: the tables rank {len(choices)} candidates at tt, then judge the {SHORTLIST} nearest the leak "
           f"at {len(sky130.CORNERS)} corners", flush=True)
     for choice in choices:
@@ -376,7 +375,7 @@ def size(spec, folder, run_folder=None):
                             key=lambda r: abs(math.log(tau_for(spec, r["a0_tt"] * factor) / spec.tau_leak)))
             batch = ranked[:SIMULATED]
             print(f"sizing: round {number + 1} of {ROUNDS}: ota_dc at tt on {len(batch)} candidates "
-                  f"(L cascode n, L cascode p, L source, fold units) {', '.join(str(r['choice']) for r in batch)}: "
+                  f"(L cascode n, L cascode p, L source, fold units, tail units) {', '.join(str(r['choice']) for r in batch)}: "
                   f"{len(batch)} ngspice runs", flush=True)
             with ThreadPoolExecutor(max_workers=len(batch) or 1) as pool:
                 list(pool.map(lambda job: _simulated(spec, job[1], run_folder, len(simulated) + job[0]), enumerate(batch)))
@@ -385,7 +384,7 @@ def size(spec, folder, run_folder=None):
         holding, key = simulated, "tau_sim"
 
     # nearest the request
-    best = min(holding, key=lambda r: (abs(math.log(r[key] / spec.tau_leak)), currents(spec, r["choice"][3])["total"]))
+    best = min(holding, key=lambda r: (abs(math.log(r[key] / spec.tau_leak)), currents(spec, *r["choice"][3:])["total"]))
     miss = best[key] / spec.tau_leak - 1
     if abs(miss) > TAU_TOLERANCE:
         low, high = min(r[key] for r in holding), max(r[key] for r in holding)
@@ -395,6 +394,21 @@ def size(spec, folder, run_folder=None):
     found = design(spec, best, miss)
     found["candidates_left_out"] = left_out
     return found
+
+
+def slewing_currents(spec):
+    # (fold, tail) units within the budget under the slewing rule, at the largest tail that fits
+    budget = spec.ota_current * (1 + 1e-9)
+    found = [(fold, tail) for tail in TAIL_UNITS for fold in FOLD_UNITS
+             if 2 * fold >= tail and currents(spec, fold, tail)["total"] <= budget]
+    if not found:
+        tail = min(TAIL_UNITS)
+        least = currents(spec, tail // 2, tail)["total"]
+        raise Infeasible(f"current budget: the OTA and its bias need at least {least * 1e6:.2f} uA "
+                         f"(tail {tail} and folds {tail // 2} units of IBIAS/2, each folding source carrying "
+                         f"the whole tail); budget.ota_current gives {spec.ota_current * 1e6:.2f} uA")
+    largest = max(tail for _, tail in found)
+    return [(fold, tail) for fold, tail in found if tail == largest]
 
 
 def reach_by_tables(spec, holding, need_a0):
@@ -434,14 +448,14 @@ def simulate_tt(spec, result, folder):
 
 
 def design(spec, best, miss):
-    l_nc, l_pc, l_src, fold = best["choice"]
+    l_nc, l_pc, l_src, fold, tail = best["choice"]
     return {
         "point": spec.name, "kit": sky130.NAME, "spec": spec.as_dict(),
         "vdd": spec.vdd, "vcm": spec.vcm, "ibias": spec.ibias, "c_load": spec.c_load,
         "swing_low": spec.swing_low, "swing_high": spec.swing_high, "levels": levels(spec),
         "choice": {"l_cascode_n": l_nc, "l_cascode_p": l_pc, "l_source": l_src, "fold_units": fold,
-                   "tail_units": TAIL_UNITS},
-        "currents": currents(spec, fold),
+                   "tail_units": tail},
+        "currents": currents(spec, fold, tail),
         "devices": best["devices"],
         "predicted_gain_db": {c: round(v, 2) for c, v in best["least_db"].items()},
         "predicted_gain_db_levels": {c: [round(db(g), 2) for g in gains] for c, gains in best["gains"].items()},

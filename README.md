@@ -25,16 +25,17 @@ failure on signoff/pending.
 | Figure | Value | Limit |
 |--------|-------|-------|
 | ota_fc, cap_array, switches: drc, lvs, pex | pass | |
-| Areas | ota_fc 3449 um2, cap_array 6456 um2, switches 383 um2 | neuron 15,000 um2 (stretch) |
-| ota_gain, least of the five corners (ss_hv), extracted | 70.45 dB | at least 60 dB |
-| Current of the OTA with its bias from VDD at tt | 8.24 uA | sized to 8.5 uA of the neuron's 15 uA |
-| Leak that the OTA's gain gives at tt (w = 0.1, 1 MHz) | 102.3 ms, +2.28 % on the request of 100 ms | within 10 % (leak_from_gain) |
+| Areas | ota_fc 4707 um2, cap_array 6456 um2, switches 383 um2 | neuron 15,000 um2 (stretch) |
+| ota_gain, least of the five corners (ss_lv), extracted | 71.00 dB | at least 60 dB |
+| Current of the OTA with its bias from VDD at tt | 8.41 uA | sized to 8.5 uA of the neuron's 15 uA |
+| Leak that the OTA's gain gives at tt (w = 0.1, 1 MHz) | 97.6 ms, -2.37 % on the request of 100 ms | within 10 % (leak_from_gain) |
 | Integrator weight against n_s/n_f, five corners | -0.27 % to -0.35 % | within 2 % (int_weight) |
-| Integrator weight and leak against the prediction at tt | -0.06 % and +2.7 % | within 10 % |
-| Integrator rest level against the prediction at tt | -0.9 % | within 10 % |
-| Integrator settling, five corners | 147 ns to 211 ns (211 ns at ss_hv) | 200 ns (stretch, missed) |
-| Integrator settling against the prediction at tt | +41 % | within 10 % (stretch, missed) |
-| Integrator rest level, five corners | +132 % to +846 % of the reset-to-threshold swing | within 50 % (stretch, missed) |
+| Integrator weight and leak against the prediction at tt | -0.06 % and -0.2 % | within 10 % |
+| Integrator leak against the request at tt | 87.1 ms, -12.9 % | none binds; a listed miss |
+| Integrator rest level against the prediction at tt | +1.6 % | within 10 % |
+| Integrator settling, five corners | 108 ns to 147 ns (147 ns at ss_hv) | 200 ns (stretch, met) |
+| Integrator settling against the prediction at tt | -22.7 % | within 10 % (stretch, missed) |
+| Integrator rest level, five corners | +120 % to +817 % of the reset-to-threshold swing | within 50 % (stretch, missed) |
 | Guard-ring and common-centroid checks | pass | |
 | Fault no_guard_ring | caught | |
 

@@ -139,8 +139,8 @@ output current too. The values of the default point are listed below.
 | C_s | 122.6 fF | A to B, with the wiring between the plates (DR-5) |
 | C_f | 1229.3 fF | MEM to X, with the wiring between them (DR-5) |
 | C_r | 14.8 fF | B to ground, less its couplings |
-| C_p | 109.9 fF | X to ground, the OTA's input included, less C_f and the coupling to B |
-| C_L | 297.5 fF | MEM to ground with c_load (200 fF), less C_f and the couplings |
+| C_p | 87.7 fF | X to ground, the OTA's input included, less C_f and the coupling to B |
+| C_L | 301.9 fF | MEM to ground with c_load (200 fF), less C_f and the couplings |
 
 C_s and C_f both read 61.3 fF a unit, 11 % over their drawn value. The coupling reader finds 2.94 fF of it in
 the wiring of each unit, so the kit's MIM model gives about 58.4 fF for the 5.25 um unit, 6 % over 2.0 fF/um2.
@@ -152,10 +152,12 @@ capacitances (tests/test_couplings.py).
 
 ### 6.2 OTA
 
-A0 is the harmonic mean of the gain over the swing from the ota_dc runs of the sizing (10227 at tt), G_m is
-the input pair's gm from the tables (38.7 uS) and I_max is the current of one folding source (2.78 uA), which
-alone drives the output when the pair is fully steered. The bench ota_offset reads the OTA's input offset in
-unity feedback at VCM (+0.100 mV at tt, the schematic's systematic offset).
+A0 is the harmonic mean of the gain over the swing from the ota_dc runs of the sizing (9762 at tt), G_m is
+the input pair's gm from the tables (28.0 uS) and I_max is the current that drives the output when the pair is
+fully steered: the whole tail while the folding sources carry it (the OTA's slewing rule, the OTA's datasheet,
+section 4.1), and one folding source's current once the tail takes all of it. At the default point it is the
+tail, 2.94 uA by the tables. The bench ota_offset reads the OTA's input offset in unity feedback at VCM
+(+0.093 mV at tt, the schematic's systematic offset).
 
 ### 6.3 Switches' net charge
 
@@ -163,8 +165,8 @@ The charge-split model of the sizing (half of each channel to each side, and fee
 capacitances) gives no net charge for the default switches, because S2 and S3 are alike. A transient of the
 kit's switches with a linear OTA gives 0.155 mV a step, so the model is a listed miss
 (tests/test_switches.py). The prediction therefore reads the switches' net charge a step (q_x) from the drift
-bench run on the extracted cap_array and switches around a linear amplifier with the OTA's G_m and A0 (38.7 uS
-into 264 Mohm at the default point). It reads -0.036 fC a step at tt.
+bench run on the extracted cap_array and switches around a linear amplifier with the OTA's G_m and A0 (28.0 uS
+into 349 Mohm at the default point). It reads -0.036 fC a step at tt.
 
 ### 6.4 Results
 
@@ -173,13 +175,13 @@ The predictions of the default point are listed below.
 | Quantity | Prediction |
 |----------|------------|
 | Weight | 0.09975 (-0.25 % on the drawn ratio) |
-| Leak time constant | 91.5 ms |
-| Settling to 0.1 % of a 50 mV step | 128.2 ns |
-| Change a step at VIN = VCM (d) | +40.7 uV (OTA offset +11.2 uV, switches +29.5 uV) |
-| Rest level VCM + d/(1 - r) | 4.92 V, +372 % of the reset-to-threshold swing |
+| Leak time constant | 87.3 ms |
+| Settling to 0.1 % of a 50 mV step | 167.7 ns |
+| Change a step at VIN = VCM (d) | +39.9 uV (OTA offset +10.4 uV, switches +29.5 uV) |
+| Rest level VCM + d/(1 - r) | 4.68 V, +348 % of the reset-to-threshold swing |
 | Noise per step | 30.0 uV rms |
 
-The rest level lies far above VTH, so the neuron will fire with no input, once every 29 ms by the prediction.
+The rest level lies far above VTH, so the neuron will fire with no input, once every 29.6 ms by the prediction.
 That is the finding DR-1 of the design review, and it is stated plainly here: the integrator as built has no
 rest level inside its swing.
 
@@ -214,63 +216,86 @@ the extracted ota_fc, cap_array and switches. The figures of the default point a
 | Quantity | Predicted | Measured | Difference | Row |
 |----------|-----------|----------|------------|-----|
 | Weight | 0.09975 | 0.09969 | -0.06 % | int_weight_agreement, within 10 % |
-| Leak time constant | 91.5 ms | 93.9 ms | +2.7 % | int_leak_agreement, within 10 % |
-| Settling time | 128.2 ns | 181.1 ns | +41 % | int_settling_agreement (stretch), missed |
-| Rest level | +372 % of the swing | +369 % of the swing | -0.9 % of the distance from VCM | int_rest_agreement, within 10 % |
+| Leak time constant | 87.3 ms | 87.1 ms | -0.2 % | int_leak_agreement, within 10 % |
+| Settling time | 167.7 ns | 129.6 ns | -22.7 % | int_settling_agreement (stretch), missed |
+| Rest level | +348 % of the swing | +354 % of the swing | +1.6 % of the distance from VCM | int_rest_agreement, within 10 % |
 
-The measured leak is 6.1 % below the spec's request of 100 ms (tau_req_err_pct). The leak bench's own two
-traces give a rest level of +380 % of the swing.
+The measured leak is 12.9 % below the spec's request of 100 ms (tau_req_err_pct). The OTA is sized for the
+request in Razavi's form (C_r = C_p = 0, 97.6 ms by the ota_dc bench at tt, row leak_from_gain); C_p and C_r
+shorten it on the integrator by 11 %. The design before the slewing rule, with a larger A0, gave 93.9 ms
+(-6.1 %). No row of the specification binds the leak against the request; it is a listed miss (section 9).
+The leak bench's own two traces give a rest level of +351 % of the swing.
 
 The figures at every corner are listed below.
 
 | Corner | weight_err_pct | settle_ns | d_uv | rest_pct |
 |--------|----------------|-----------|------|----------|
-| tt | -0.31 | 181.1 | 40.3 | 369 |
-| ss_lv | -0.27 | 153.0 | 14.4 | 132 |
-| ss_hv | -0.27 | 211.4 | 49.3 | 451 |
-| ff_lv | -0.35 | 146.8 | 27.1 | 248 |
-| ff_hv | -0.35 | 184.8 | 92.5 | 846 |
+| tt | -0.31 | 129.6 | 40.5 | 354 |
+| ss_lv | -0.28 | 137.5 | 13.7 | 120 |
+| ss_hv | -0.27 | 147.0 | 50.2 | 439 |
+| ff_lv | -0.35 | 108.3 | 26.1 | 228 |
+| ff_hv | -0.35 | 109.6 | 93.5 | 817 |
 
-The weight holds the specification's 2 % at every corner (row int_weight). The settling time passes 200 ns at
-ss_hv (stretch row int_settling).
+The weight holds the specification's 2 % at every corner (row int_weight). The settling time holds 200 ns at
+every corner, 147.0 ns at ss_hv the longest (stretch row int_settling, met); the design before the slewing rule
+read 147 ns to 211 ns.
 
 ## 9. Findings and misses
 
-- Settling. MEM first falls by about 100 mV when S2 closes (C_s pulls X down by 125 mV), then the OTA slews,
-  and the response overshoots by 42 % of the step at 75 ns. A step of 5.8 mV still overshoots by 17 %, so the
-  loop has a second pole near its unity-gain frequency, beside the slewing. The single-pole prediction with a
-  slewing part does not model either, and reads 41 % short. The folding sources carry 2.79 uA against a tail
-  of 4.27 uA, so the cascodes cut off when the pair is fully steered. The settling row on lif_neuron will need
-  the OTA mended (more folding current against the tail, or a lower unity-gain frequency against the
-  non-dominant poles). One ac run of the loop gain in p2 on the extracted cells at tt (a voltage injected at
-  the OTA's gate, 2026-12-24, not kept in the tool) read a unity-gain frequency of 9.6 MHz and a phase margin of
-  66 degrees. Two poles with that margin would overshoot by about 5 %, against the 17 % of the 5.8 mV step, so
-  a two-pole prediction from the margin was not taken into the tool. The predictions tried against the
-  measured 181.1 ns at tt are listed below, each computed on the predictions of the default point.
+- Settling, the design before the OTA's slewing rule (tail 8 units, folds 2). MEM first fell by about
+  100 mV when S2 closed (C_s pulls X down by 125 mV), then the OTA slewed, and the response overshot by 42 %
+  of the step at 75 ns; settling took 181.1 ns at tt and 211.4 ns at ss_hv. The folding sources carried
+  2.79 uA against a tail of 4.27 uA, so the output cascode cut off when the pair was fully steered. The
+  predictions tried against the measured 181.1 ns at tt are listed below.
 
-  | Model | Predicted | Against the bench |
+  | Model | Predicted | Bench against the prediction |
   |-------|-----------|-------------------|
-  | One pole, slewing clipped at twice the folded current (1.29 uA) | 147.9 ns | -18 % |
-  | One pole, slewing clipped at M4's current (2.78 uA), the tool's | 128.2 ns | -29 % |
-  | One pole, tanh-limited current of 2.78 uA | 132.6 ns | -27 % |
-  | Two poles from the loop's 9.6 MHz and 66 degrees, linear part alone | 123.0 ns | -32 % |
+  | One pole, slewing clipped at twice the folded current (1.29 uA) | 147.9 ns | +22 % |
+  | One pole, slewing clipped at M4's current (2.78 uA), the tool's then | 128.2 ns | +41 % |
+  | One pole, tanh-limited current of 2.78 uA | 132.6 ns | +37 % |
+  | Two poles from the loop's 9.6 MHz and 66 degrees, linear part alone | 123.0 ns | +47 % |
 
-  The time constant that the loop's crossing and margin give (15.2 ns) agrees with the predicted 15.6 ns, so
-  the time constant holds and the missing time lies in the ringing after the slew. The row int_settling_agreement
-  prints the miss as a stretch row (+41 %, the bench against the tool's prediction).
-- Rest level. The change a step is set by the switches (+30 uV of the predicted 41 uV) and the OTA's offset
-  (+11 uV). The switches' charge was first read around an ideal amplifier (1 mS into 1 Gohm), which gave
+- Settling, the present design. The OTA's slewing rule (the OTA's datasheet, section 4.1) gives a tail of
+  6 units on folds of 3 at the same 8.5 uA; the cascodes keep their current on the largest step (f2 rises
+  by 0.09 V at most) and the response overshoots by 0.08 mV. Settling takes 108.3 ns to 147.0 ns over the
+  corners (section 8). The tool's single-pole prediction with slewing now reads long: 167.7 ns against the
+  measured 129.6 ns at tt (the bench 22.7 % short of it). The time constant holds: an ac run of the loop gain
+  in p2 on the extracted cells at tt (a voltage injected at the OTA's gate, MEM held at 1.2 V and at 1.75 V
+  through 1 Gohm, 2026-12-24, not kept in the tool) read a unity-gain frequency of 7.8 MHz (20.4 ns) and a
+  phase margin of 77 degrees, against the predicted 20.8 ns. The closed-loop response of that loop falls
+  faster than one pole once the error is a tenth of its start, crosses zero at about 75 ns and overshoots by
+  0.08 % of its start, which is also the shape of the 5.8 mV transient. The predictions tried against the
+  measured 129.6 ns at tt are listed below.
+
+  | Model | Predicted | Bench against the prediction |
+  |-------|-----------|-------------------|
+  | One pole, slewing clipped at the tail (2.94 uA), the tool's | 167.7 ns | -22.7 % |
+  | Slewing to the linear edge, then the loop's own closed-loop response, 1/(1 + T) from the ac run, inverted numerically | 109.2 ns (MEM at 1.2 V), 110.2 ns (1.75 V) | +18.6 %, +17.6 % |
+  | Tanh-limited current to a hand-over at 0.3 to 0.1 of the linear edge, then the loop's response | 105.5 to 124.1 ns | +23 % to +4 % |
+
+  The loop's response starts about 8 ns later in the transient than in the model (the kick takes that long to
+  form through the clock edge and S2) and its overshoot decays with about 20 ns against 10 to 16 ns in the
+  model. The last model depends on a hand-over point with no derivation behind it, so it was not taken. The
+  tool keeps the single-pole prediction, which errs long, and the row int_settling_agreement prints the miss
+  as a stretch row (-22.7 %).
+- Rest level. The change a step is set by the switches (+29.5 uV of the predicted 39.9 uV) and the OTA's
+  offset (+10.4 uV). The switches' charge was first read around an ideal amplifier (1 mS into 1 Gohm), which gave
   -0.044 fC a step and a predicted rest level whose distance from VCM the drift bench read 14.6 % shorter.
   An amplifier much faster than the OTA takes S2's charge at its turn-off otherwise than the OTA does, so the
   amplifier was given the OTA's G_m and A0. That change was made with the bench's figure in view, so the
-  -0.9 % agreement was not held out. In one exploratory transient of the switches, opening S2 10 ns before
+  -0.9 % agreement of the design before the slewing rule was not held out. The +1.6 % of the present design
+  came from the same method, unchanged, on the mended OTA. In one exploratory transient of the switches, opening S2 10 ns before
   S4 cut the change a step from +0.155 mV to +0.009 mV. That needs an early p2 from the clock generator, which the plan does not have yet.
+- Leak against the request. The measured leak, 87.1 ms at tt, lies 12.9 % below the requested 100 ms. The
+  OTA's sizing aims A0 at the request in Razavi's form, before the integrator's C_p and C_r are known; with
+  them the leak is 11 % shorter. No row of the specification binds it (leak_agreement compares with the
+  prediction, which holds within 0.2 %); a sizing that aims A0 at the general form is not built.
 - The charge-split model of the switches misses the transient in two of three cases (tests/test_switches.py,
   listed misses).
 
 ## 10. Runs
 
 Every figure of sections 3 to 8 comes from `make build` (ulucap build and ulucap predict) and `signoff run -v
-signoff/lif_neuron.toml` on 2026-12-24, on this machine: at commit 91a8803, and at commit 00c93f2 for the
-switches' charge, the predicted change a step and rest level, and the rest-level agreement. The CI runs at
-commit c3dea82 (doc/ci-budget.md) printed the same sign-off figures.
+signoff/lif_neuron.toml` on 2026-12-24, on this machine, at commit COMMIT_SLEW (the OTA's slewing rule). The
+figures of the design before it, quoted in section 9, come from the same commands at commits 91a8803 and
+00c93f2.

@@ -34,41 +34,43 @@ The ports of the subcircuit are listed below in their order.
 ## 3. Devices and currents
 
 The devices of the default point (specs/neuron.toml) are listed below, as sized in build/neuron/design.json by
-`make neuron` at commit 22bc77e. The sizing chose cascodes of L = 1 um (n-channel) and 1.5 um (p-channel),
-sources of L = 1 um, a tail of 8 units and folded branches of 2 units of IBIAS/2. Nets are given as drain,
-gate, source and bulk. The current by the mirror ratios is the count that the sizing uses. The current at tt
-is the drain current of the ngspice operating point of the schematic at tt (27 C, 3.3 V) with OUT held at
-1.2 V (section 7).
+`make build` on 2026-12-24 with the slewing rule of section 4.1. The sizing chose cascodes of L = 1 um
+(n-channel) and 0.8 um (p-channel), sources of L = 2 um, a tail of 6 units and folded branches of 3 units of
+IBIAS/2. Nets are given as drain, gate, source and bulk. The current by the mirror ratios is the count that the
+sizing uses. The current at tt is the drain current of an ngspice operating point of the schematic at tt (27 C,
+3.3 V) with OUT held at 1.2 V by the servo of the ota_dc bench (one deck, run on 2026-12-24, not kept).
 
 | Device | Type | W (um) | L (um) | m | Nets (d g s b) | Current by ratio (uA) | Current at tt (uA) |
 |--------|------|--------|--------|---|----------------|-----------------------|--------------------|
-| MB1 | nfet | 0.6 | 1.0 | 2 | IBIAS IBIAS VSS VSS | 1.00 | 1.000 |
-| MB2 | nfet | 0.6 | 1.0 | 1 | pb IBIAS VSS VSS | 0.50 | 0.546 |
-| MB3 | pfet | 0.6 | 1.0 | 1 | pb pb VDD VDD | 0.50 | 0.546 |
-| MB4 | nfet | 0.6 | 1.0 | 1 | cp IBIAS VSS VSS | 0.50 | 0.532 |
-| MB5_1 | pfet | 0.6 | 4.0 | 1 | cp_s1 cp VDD VDD | 0.50 | 0.532 |
-| MB5_2 | pfet | 0.6 | 4.0 | 1 | cp cp cp_s1 VDD | 0.50 | 0.532 |
-| MB6 | pfet | 0.6 | 1.0 | 1 | cn pb VDD VDD | 0.50 | 0.576 |
-| MB7_1 | nfet | 0.6 | 4.0 | 1 | cn_s1 cn VSS VSS | 0.50 | 0.577 |
-| MB7_2 | nfet | 0.6 | 4.0 | 1 | cn_s2 cn cn_s1 VSS | 0.50 | 0.577 |
-| MB7_3 | nfet | 0.6 | 4.0 | 1 | cn_s3 cn cn_s2 VSS | 0.50 | 0.577 |
-| MB7_4 | nfet | 0.6 | 4.0 | 1 | cn cn cn_s3 VSS | 0.50 | 0.577 |
-| MT | pfet | 0.6 | 1.0 | 8 | tail pb VDD VDD | 4.00 | 4.269 |
-| M1 | pfet | 4.0 | 1.0 | 6 | f1 INP tail VDD | 2.00 | 2.136 |
-| M2 | pfet | 4.0 | 1.0 | 6 | f2 INN tail VDD | 2.00 | 2.133 |
-| M3 | nfet | 0.6 | 1.0 | 6 | f1 IBIAS VSS VSS | 3.00 | 2.795 |
-| M4 | nfet | 0.6 | 1.0 | 6 | f2 IBIAS VSS VSS | 3.00 | 2.793 |
-| M5 | nfet | 0.6 | 1.0 | 2 | m cn f1 VSS | 1.00 | 0.659 |
-| M6 | nfet | 0.6 | 1.0 | 2 | OUT cn f2 VSS | 1.00 | 0.660 |
-| M7 | pfet | 4.0 | 1.5 | 1 | m cp p1 VDD | 1.00 | 0.659 |
-| M8 | pfet | 4.0 | 1.5 | 1 | OUT cp p2 VDD | 1.00 | 0.660 |
-| M9 | pfet | 0.6 | 1.0 | 2 | p1 m VDD VDD | 1.00 | 0.659 |
-| M10 | pfet | 0.6 | 1.0 | 2 | p2 m VDD VDD | 1.00 | 0.660 |
+| MB1 | nfet | 0.6 | 2.0 | 2 | IBIAS IBIAS VSS VSS | 1.00 | 1.000 |
+| MB2 | nfet | 0.6 | 2.0 | 1 | pb IBIAS VSS VSS | 0.50 | 0.507 |
+| MB3 | pfet | 1.5 | 2.0 | 1 | pb pb VDD VDD | 0.50 | 0.507 |
+| MB4 | nfet | 0.6 | 2.0 | 1 | cp IBIAS VSS VSS | 0.50 | 0.505 |
+| MB5_1 | pfet | 0.6 | 4.0 | 1 | cp_s1 cp VDD VDD | 0.50 | 0.505 |
+| MB5_2 | pfet | 0.6 | 4.0 | 1 | cp cp cp_s1 VDD | 0.50 | 0.505 |
+| MB6 | pfet | 1.5 | 2.0 | 1 | cn pb VDD VDD | 0.50 | 0.525 |
+| MB7_1 | nfet | 0.6 | 4.0 | 1 | cn_s1 cn VSS VSS | 0.50 | 0.525 |
+| MB7_2 | nfet | 0.6 | 4.0 | 1 | cn_s2 cn cn_s1 VSS | 0.50 | 0.525 |
+| MB7_3 | nfet | 0.6 | 4.0 | 1 | cn_s3 cn cn_s2 VSS | 0.50 | 0.525 |
+| MB7_4 | nfet | 0.6 | 4.0 | 1 | cn_s4 cn cn_s3 VSS | 0.50 | 0.525 |
+| MB7_5 | nfet | 0.6 | 4.0 | 1 | cn cn cn_s4 VSS | 0.50 | 0.525 |
+| MT | pfet | 1.5 | 2.0 | 6 | tail pb VDD VDD | 3.00 | 2.987 |
+| M1 | pfet | 10.0 | 1.0 | 2 | f1 INP tail VDD | 1.50 | 1.495 |
+| M2 | pfet | 10.0 | 1.0 | 2 | f2 INN tail VDD | 1.50 | 1.492 |
+| M3 | nfet | 0.6 | 2.0 | 6 | f1 IBIAS VSS VSS | 3.00 | 2.938 |
+| M4 | nfet | 0.6 | 2.0 | 6 | f2 IBIAS VSS VSS | 3.00 | 2.937 |
+| M5 | nfet | 1.5 | 1.0 | 1 | m cn f1 VSS | 1.50 | 1.443 |
+| M6 | nfet | 1.5 | 1.0 | 1 | OUT cn f2 VSS | 1.50 | 1.445 |
+| M7 | pfet | 1.5 | 0.8 | 2 | m cp p1 VDD | 1.50 | 1.443 |
+| M8 | pfet | 1.5 | 0.8 | 2 | OUT cp p2 VDD | 1.50 | 1.445 |
+| M9 | pfet | 1.5 | 2.0 | 2 | p1 m VDD VDD | 1.50 | 1.443 |
+| M10 | pfet | 1.5 | 2.0 | 2 | p2 m VDD VDD | 1.50 | 1.445 |
 
 The current drawn from VDD, IBIAS included, is 8.50 uA by the ratios against a budget of 9 uA
-(budget.ota_current). The ota_dc bench measures 8.24 uA at tt on the extracted cell (signoff run of
-2026-12-24, commit 22bc77e). Note that the folded branches carry about two thirds of their ratio current in
-simulation. Section 7 gives the cause.
+(budget.ota_current). The ota_dc bench measures 8.41 uA at tt on the extracted cell (signoff run of
+2026-12-24, the run of section 6). With sources of L = 2 um the folded branches carry 96 % of their ratio
+current (1.44 uA of 1.5 uA); the design before the slewing rule, with sources of L = 1 um, carried two thirds
+(section 7).
 
 ## 4. Sizing method
 
@@ -76,10 +78,24 @@ The OTA is sized by `ulucap size` (ulucap/sizing/ota.py) from the gm/ID tables o
 
 ### 4.1 Currents
 
-Every current is a whole number of units of IBIAS/2. The tail carries 8 units and each folded branch 1, 2 or 3
-units, so M3 and M4 carry 4 units plus the folded branch. The three bias branches carry one unit each. The
-total, IBIAS included, must lie within budget.ota_current of the specification, and a budget too small for
-the least candidate is refused with the current that it needs.
+Every current is a whole number of units of IBIAS/2. The tail carries 4, 6 or 8 units and each folded branch
+1 to 4 units, so M3 and M4 carry half the tail plus the folded branch. The three bias branches carry one unit
+each. The total, IBIAS included, must lie within budget.ota_current of the specification.
+
+Slewing rule: each folded branch carries at least half the tail, so that M3 and M4 each carry at least the
+whole tail. When the input pair is fully steered, the cascodes then keep their current and the output
+carries the whole tail. The largest tail that fits the budget under this rule is taken (6 units, with folds
+of 3, at the default point's 9 uA), and the folds that fit with it are the candidates. A budget too small for
+a tail of 4 units with folds of 2 (6.5 uA at IBIAS = 1 uA) is refused with the current that it needs.
+
+The rule came from the integrator's settling bench. The design before it, a tail of 8 units on folds of 2,
+let the largest step (125 mV on X) take all of M4's current: the output cascode M6 cut off, f2 rose from
+0.41 V to 0.81 V, and MEM overshot by 22 mV (44 % of the step) and settled in 181.9 ns at tt. The same
+extracted OTA with two of the tail's units removed (tail 6, sources 6, the same 8.5 uA) settled in 120.9 ns
+with no overshoot beyond 0.12 mV (transients of the settle deck on the extracted cells of the previous design,
+2026-12-24, not kept). The schematic alone, without the extracted diffusion and wiring capacitance, settled in
+124.9 ns even with the cut-off, so the overshoot needs both the cut-off and the extracted capacitance at f1, f2
+and m.
 
 ### 4.2 Widths
 
@@ -128,7 +144,8 @@ cycle.
 ### 4.5 Candidates and choice
 
 The candidates combine the L of the n-channel and p-channel cascodes (0.8, 1, 1.5, 2 and 3 um), the L of the
-sources (1, 2 and 3 um) and the folded-branch units that fit the budget. The default point has 150 of them.
+sources (1, 2 and 3 um) and the folded-branch units that the slewing rule and the budget allow (section 4.1).
+The default point has 75 of them.
 The leak time constant is
 
     tau = (A0 + 1) (C_f/C_s) T_ck
@@ -229,23 +246,22 @@ of its corners.
 | ff_hv | ff | 3.63 | -40 | low |
 
 The gain of the default point at each corner is given below. The tables' figures are the predictions in
-build/neuron/design.json (predicted_gain_db and predicted_gain_db_levels), written by `ulucap build
-specs/neuron.toml` on 2026-12-24 at commit 4fb4722, with the folded-branch current of section 4.4. The extracted figures are the ota_dc bench on the extracted ota_fc in the signoff run of 2026-12-24,
-commit 22bc77e (`make neuron`, then `signoff run -v signoff/lif_neuron.toml`), and the CI runs at commit c3dea82
-(doc/ci-budget.md) printed the same figures. The least gain was found at the
-first level, 1.2 V, at every corner, both by the tables and by the bench. The difference is the extracted
-figure less the tables' figure.
+build/neuron/design.json (predicted_gain_db and predicted_gain_db_levels), written by `make build` on
+2026-12-24 with the slewing rule of section 4.1. The extracted figures are the ota_dc bench on the extracted
+ota_fc in the signoff run of the same build (`signoff run -v signoff/lif_neuron.toml`, 2026-12-24). The least
+gain lies at the first level, 1.2 V, at tt, ss_hv and ff_hv, and at the last, 2.25 V, at ss_lv and ff_lv, both
+by the tables and by the bench. The difference is the extracted figure less the tables' figure.
 
 | Corner | Least gain, tables (dB) | Least gain, extracted (dB) | Difference (dB) | A0, tables | A0, extracted | Difference (dB) |
 |--------|-------------------------|----------------------------|-----------------|------------|---------------|-----------------|
-| tt | 75.32 | 75.87 | +0.55 | 9618 | 10227 | +0.53 |
-| ss_lv | 75.41 | 75.57 | +0.16 | 7867 | 8135 | +0.29 |
-| ss_hv | 69.87 | 70.45 | +0.58 | 7573 | 7942 | +0.41 |
-| ff_lv | 77.06 | 78.02 | +0.96 | 9446 | 10635 | +1.03 |
-| ff_hv | 70.64 | 71.74 | +1.10 | 8496 | 9455 | +0.93 |
+| tt | 77.39 | 78.63 | +1.24 | 8479 | 9762 | +1.22 |
+| ss_lv | 68.56 | 71.00 | +2.44 | 5724 | 6336 | +0.88 |
+| ss_hv | 77.46 | 78.05 | +0.59 | 9167 | 9921 | +0.69 |
+| ff_lv | 75.42 | 76.55 | +1.13 | 7543 | 8737 | +1.28 |
+| ff_hv | 79.19 | 80.40 | +1.21 | 10718 | 12313 | +1.20 |
 
-Every corner clears the 60 dB floor of ota_gain, by 10.4 dB at the least (ss_hv). The schematic at tt gives
-the same gains as the extracted cell within 0.001 dB (A0 = 10227, simulated_gain_db_tt in design.json).
+Every corner clears the 60 dB floor of ota_gain, by 11.0 dB at the least (ss_lv). The schematic at tt gives
+A0 = 9762 (simulated_a0_tt in design.json), the same as the extracted cell.
 
 The leak that the gain gives at each corner, tau = (A0 + 1)(C_f/C_s) T_ck with A0 the harmonic mean over the
 swing, C_s/C_f = 0.1 and T_ck = 1 us, is given below from the same two sources. The request of the default
@@ -253,16 +269,22 @@ point is 100 ms.
 
 | Corner | Leak from the tables' A0 (ms) | Leak from the extracted A0 (ms) |
 |--------|-------------------------------|---------------------------------|
-| tt | 96.2 | 102.3 |
-| ss_lv | 78.7 | 81.4 |
-| ss_hv | 75.7 | 79.4 |
-| ff_lv | 94.5 | 106.4 |
-| ff_hv | 85.0 | 94.6 |
+| tt | 84.8 | 97.6 |
+| ss_lv | 57.3 | 63.4 |
+| ss_hv | 91.7 | 99.2 |
+| ff_lv | 75.4 | 87.4 |
+| ff_hv | 107.2 | 123.1 |
 
-The extracted leak thus lies between 79 ms and 106 ms over the corners. At tt it is 2.28 % above the request
-(tau_req_err_pct, row leak_from_gain of the same signoff run).
+The extracted leak thus lies between 63 ms and 123 ms over the corners; the design before the slewing rule
+gave 79 ms to 106 ms. At tt it is 2.37 % below the request (tau_req_err_pct, row leak_from_gain of the same
+signoff run). On the integrator, with C_p and C_r, the leak is shorter still (the integrator's datasheet,
+section 8).
 
 ## 7. The gap between the tables and simulation
+
+This section traces the gap on the design before the slewing rule (tail 8 units, folds 2, sources of
+L = 1 um, `make neuron` at commit 22bc77e); its figures are of that design. The mended prediction of section
+4.4 reads the default point's present design 0.6 to 2.4 dB below the extracted cell in least gain (section 6).
 
 With the folded-branch current taken from the mirror ratios, as the tool did until this change, the tables'
 prediction read 1.6 to 6.8 dB below the simulation in least gain, and 2.1 to 5.8 dB below in A0 (least gains
@@ -347,33 +369,33 @@ The least gain over the output levels of each crossing is given in the table bel
 
 | crossing | process | temp (C) | VDD (V) | R | C | least gain (dB) | at level (V) | margin (dB) | A0 | leak (ms) | I(VDD) (uA) | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | ss | -40 | 2.97 | high | high | 77.82 | 1.200 | +17.82 | 10523 | 105.2 | 7.97 | meets 60 dB |
-| ff_hot | ff | 85 | 2.97 | low | low | 75.43 | 1.200 | +15.43 | 8056 | 80.6 | 8.37 | meets 60 dB |
-| ss_rc_low_lv | ss | 85 | 2.97 | low | low | 75.57 | 1.200 | +15.57 | 8135 | 81.4 | 8.27 | meets 60 dB |
-| ss_rc_low_hv | ss | 85 | 3.63 | low | low | 70.45 | 1.200 | +10.45 | 7942 | 79.4 | 8.38 | meets 60 dB |
-| ff_rc_high_lv | ff | -40 | 2.97 | high | high | 78.02 | 1.200 | +18.02 | 10635 | 106.4 | 8.04 | meets 60 dB |
-| ff_rc_high_hv | ff | -40 | 3.63 | high | high | 71.74 | 1.200 | +11.74 | 9455 | 94.6 | 8.19 | meets 60 dB |
+| ss_cold | ss | -40 | 2.97 | high | high | 76.29 | 2.250 | +16.29 | 8717 | 87.2 | 8.33 | meets 60 dB |
+| ff_hot | ff | 85 | 2.97 | low | low | 72.40 | 2.250 | +12.40 | 6562 | 65.6 | 8.44 | meets 60 dB |
+| ss_rc_low_lv | ss | 85 | 2.97 | low | low | 71.00 | 2.250 | +11.00 | 6336 | 63.4 | 8.42 | meets 60 dB |
+| ss_rc_low_hv | ss | 85 | 3.63 | low | low | 78.05 | 1.200 | +18.05 | 9921 | 99.2 | 8.45 | meets 60 dB |
+| ff_rc_high_lv | ff | -40 | 2.97 | high | high | 76.55 | 2.250 | +16.55 | 8737 | 87.4 | 8.36 | meets 60 dB |
+| ff_rc_high_hv | ff | -40 | 3.63 | high | high | 80.40 | 1.200 | +20.40 | 12313 | 123.1 | 8.39 | meets 60 dB |
 
-The least gain over the crossings that hold every level is 70.45 dB, at ss_rc_low_hv (1.200 V). Every crossing meets 60 dB.
+The least gain over the crossings that hold every level is 71.00 dB, at ss_rc_low_lv (2.250 V). Every crossing meets 60 dB.
 
 The gain at each output level of each crossing (dB) is given in the table below.
 
 | level (V) | ss_cold | ff_hot | ss_rc_low_lv | ss_rc_low_hv | ff_rc_high_lv | ff_rc_high_hv |
 |---|---|---|---|---|---|---|
-| 1.200 | 77.82 | 75.43 | 75.57 | 70.45 | 78.02 | 71.74 |
-| 1.295 | 78.77 | 76.29 | 76.47 | 73.02 | 78.87 | 74.19 |
-| 1.391 | 79.48 | 77.01 | 77.20 | 75.38 | 79.53 | 76.53 |
-| 1.486 | 80.04 | 77.62 | 77.82 | 77.40 | 80.07 | 78.65 |
-| 1.582 | 80.49 | 78.14 | 78.34 | 78.99 | 80.51 | 80.45 |
-| 1.677 | 80.86 | 78.59 | 78.78 | 80.17 | 80.89 | 81.86 |
-| 1.773 | 81.16 | 78.96 | 79.14 | 81.00 | 81.20 | 82.90 |
-| 1.868 | 81.40 | 79.26 | 79.42 | 81.59 | 81.46 | 83.62 |
-| 1.964 | 81.58 | 79.47 | 79.60 | 82.04 | 81.65 | 84.13 |
-| 2.059 | 81.67 | 79.58 | 79.64 | 82.39 | 81.77 | 84.49 |
-| 2.155 | 81.65 | 79.49 | 79.41 | 82.69 | 81.80 | 84.76 |
-| 2.250 | 81.45 | 78.86 | 78.22 | 82.94 | 81.68 | 84.99 |
+| 1.200 | 78.74 | 76.50 | 76.42 | 78.05 | 78.72 | 80.40 |
+| 1.295 | 79.16 | 77.01 | 76.96 | 78.77 | 79.11 | 80.91 |
+| 1.391 | 79.45 | 77.35 | 77.33 | 79.33 | 79.39 | 81.32 |
+| 1.486 | 79.64 | 77.56 | 77.56 | 79.77 | 79.57 | 81.65 |
+| 1.582 | 79.72 | 77.65 | 77.64 | 80.11 | 79.65 | 81.90 |
+| 1.677 | 79.70 | 77.61 | 77.59 | 80.36 | 79.64 | 82.10 |
+| 1.773 | 79.58 | 77.44 | 77.40 | 80.53 | 79.53 | 82.24 |
+| 1.868 | 79.33 | 77.12 | 77.03 | 80.63 | 79.31 | 82.33 |
+| 1.964 | 78.94 | 76.61 | 76.46 | 80.66 | 78.95 | 82.36 |
+| 2.059 | 78.36 | 75.85 | 75.59 | 80.62 | 78.43 | 82.34 |
+| 2.155 | 77.52 | 74.66 | 74.17 | 80.50 | 77.67 | 82.27 |
+| 2.250 | 76.29 | 72.40 | 71.00 | 80.30 | 76.55 | 82.13 |
 
-Generated by `make crossings` (ulucap/crossings.py) on 2026-12-24, at commit 2deb14c, with `python -m ulucap.crossings signoff/lif_neuron.toml --point build/neuron --doc doc/ota_fc.md --jobs 6`.
+Generated by `make crossings` (ulucap/crossings.py) on 2026-12-24, at commit 58f6f6a+changes, with `python -m ulucap.crossings signoff/lif_neuron.toml --point build/neuron --doc doc/ota_fc.md --jobs 6`.
 
 <!-- crossings: end -->
 
@@ -390,7 +412,7 @@ in one n-well on the left, and the n-channel units to its right. The order of th
 | p-channel, in the n-well | MB3, MB5, MB6, MT, input pair, M9, M7, M8, M10 |
 | n-channel | MB1, MB2, MB4, MB7, M3, M4, M5, M6 |
 
-The input pair M1 and M2 is interdigitated in the order ABBA (M1 M2 M2 M1, repeated for their 6 units each)
+The input pair M1 and M2 is interdigitated in the order ABBA (M1 M2 M2 M1, over their 2 units each at the default point)
 inside a closed ring of n-tap ("Ulucap: architecture", section 4). The ring is contacted through licon, li1,
 mcon and metal1, and its top side is the VDD rail. The well taps along the top of the row are the VDD rail (n-tap)
 and the VSS rail (p-tap). Each terminal goes up to metal2 through a via on its own metal1 and straight down to
@@ -399,5 +421,6 @@ the track of its net. Every port is labelled on its metal1 track in the top cell
 The ring is judged on the GDS by `make check-guard` ("Ulucap: guard-ring check"). The fault no_guard_ring of
 signoff/lif_neuron.toml removes the ring from the layout writer, and the check must then fail.
 
-The cell measures 3448.9 um2 (ota_fc.area_um2) and its extracted wiring 385.76 fF (ota_fc.wiring_fF), both in
-the signoff run of 2026-12-24, commit 22bc77e.
+The cell measures 4707.2 um2 (ota_fc.area_um2) and its extracted wiring 438.28 fF (ota_fc.wiring_fF), both in
+the signoff run of section 6. The design before the slewing rule measured 3448.9 um2; the sources of L = 2 um
+take the difference.

@@ -13,7 +13,7 @@ DR-13). Each row names the test or run that answers the finding, or the step of 
 | DR-5 couplings between the C_s plates and from X to MEM | cap_array puts a grounded track between A and B and between X and MEM; the coupling reader gives A to B 5.88 fF and X to MEM 62.1 fF on the extracted array, one of them checked against the technology file's capacitances (tests/test_couplings.py); node_caps carries them into C_s and C_f of the predictions. | answered |
 | DR-6 the open-unit fault opens a unit of C_s | Step 4 (faults open_unit_cap_weight and open_unit_cap_lvs). | open |
 | DR-7 no-overlap fault without real overlap | Step 3 (clock generator and the no_overlap fault). | open |
-| DR-8 settling band and time step | The settle bench takes its band as 0.1 % of the step around MEM at the end of p2, with a time step of 1 ns at most; its method test has a tail just inside and just outside the band (tests/test_integrator_benches.py). | answered; the settling prediction misses by 41 % at tt |
+| DR-8 settling band and time step | The settle bench takes its band as 0.1 % of the step around MEM at the end of p2, with a time step of 1 ns at most; its method test has a tail just inside and just outside the band (tests/test_integrator_benches.py). | answered; the settling prediction misses at tt (the bench 22.7 % short of it) |
 | DR-9 spec points at 1 MHz | specs/neuron.toml runs at 1 MHz; the three spec points are step 5. | default point at 1 MHz; points open |
 | DR-10 noise per step | Step 7 (noise bench and its method test). | open |
 | DR-11 supply bench at VIN = VCM + 0.5 V | Step 3 (supply bench). The OTA with its bias is sized to 8.5 uA of the neuron's 15 uA (design.json, currents) within the spec's budget.ota_current of 9 uA; ota_dc reads 8.04 to 8.38 uA from VDD with IBIAS over the five corners on the extracted OTA (signoff run in CI, 2026-12-24). | open |
