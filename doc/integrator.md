@@ -296,6 +296,6 @@ read 147 ns to 211 ns.
 ## 10. Runs
 
 Every figure of sections 3 to 8 comes from `make build` (ulucap build and ulucap predict) and `signoff run -v
-signoff/lif_neuron.toml` on 2026-12-24, on this machine, at commit COMMIT_SLEW (the OTA's slewing rule). The
+signoff/lif_neuron.toml` on 2026-12-24, on this machine, at commit 521aa15 (the OTA's slewing rule). The
 figures of the design before it, quoted in section 9, come from the same commands at commits 91a8803 and
 00c93f2.
