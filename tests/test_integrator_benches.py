@@ -19,9 +19,10 @@ SWING     = VTH - VCM
 MID_SWING = SWING / 2
 PERIOD    = 1e-6        # s
 C_F       = 1e-12       # F, every macromodel's C_f
+INTEGRATOR = ("weight", "settle", "leak", "drift")
 
 DESIGN = {"vdd": 3.3, "vcm": VCM, "ibias": 1e-6, "c_load": 2e-13,
-          "spec": {"fclk": 1 / PERIOD, "vth": VTH, "input_max": 0.5, "tau_leak": 0.1},
+          "spec": {"fclk": 1 / PERIOD, "vth": VTH, "input_max": 0.5, "tau_leak": 0.1, "vddd": 1.8},
           "integrator": {"weight_design": 0.1,
                          "predictions": {"weight": 0.101, "settle_s": 100e-9, "tau_s": 300e-6, "r": 0.9999,
                                          "rest_v": 1.3}}}
@@ -209,13 +210,13 @@ FAILING = {"weight": ("weight_err_pct", "pred_err_pct"),
 
 # MEM stops at VCM + 0.15 V, or falls from VCM (an inverting integrator)
 @pytest.mark.parametrize("case", ["clipped", "swapped_sense"])
-@pytest.mark.parametrize("name", integrator_benches.BENCHES)
+@pytest.mark.parametrize("name", INTEGRATOR)
 def test_level_not_reached_prints_1000(tmp_path, name, case):
     figures = run(tmp_path, name, case)
     assert [figures[figure] for figure in FAILING[name]] == [1000] * len(FAILING[name])
 
 
-@pytest.mark.parametrize("name", integrator_benches.BENCHES)
+@pytest.mark.parametrize("name", INTEGRATOR)
 @pytest.mark.parametrize("case", ["garbled", "missing"])
 def test_bad_macromodel_fails(tmp_path, name, case):
     assert (CASES / f"{case}.spice").exists() == (case == "garbled")
@@ -223,7 +224,7 @@ def test_bad_macromodel_fails(tmp_path, name, case):
         run(tmp_path, name, case)
 
 
-@pytest.mark.parametrize("name", integrator_benches.BENCHES)
+@pytest.mark.parametrize("name", INTEGRATOR)
 def test_missing_context_key_fails(name):
     found = context(name, "weight_up")
     for key in found:
@@ -309,18 +310,18 @@ def test_deck_limits(name, key, value, refused):
         assert benches.render(name, found).splitlines()[-1] == ".end"
 
 
-@pytest.mark.parametrize("name, dut", [("leak", "lif_neuron"), ("nothing", "integrator")])
+@pytest.mark.parametrize("name, dut", [("leak", "no_such_dut"), ("nothing", "integrator")])
 def test_unknown_bench_or_dut_is_refused(name, dut):
     with pytest.raises(UlucapError, match=dut if name == "leak" else name):
         integrator_benches.context(design(), name, [CASES / "weight_up.spice"], dut=dut, model_lib=None)
 
 
 def test_unknown_dut_fails_in_the_template():
-    with pytest.raises(UlucapError, match="lif_neuron"):
-        benches.render("drift", dict(context("drift", "weight_up"), dut="lif_neuron"))
+    with pytest.raises(UlucapError, match="no_such_dut"):
+        benches.render("drift", dict(context("drift", "weight_up"), dut="no_such_dut"))
 
 
-@pytest.mark.parametrize("name", integrator_benches.BENCHES)
+@pytest.mark.parametrize("name", INTEGRATOR)
 def test_deck_lines(name):
     lines = benches.render(name, context(name, "weight_up")).splitlines()
     assert lines[0].startswith(f"{name}: ")
@@ -349,3 +350,62 @@ def test_clock_plan():
     assert leak["preset_steps"] * 0.1 * leak["input_high"] == pytest.approx(0.75 * SWING)
     assert leak["preset_steps"] * 0.1 * leak["input_low"] == pytest.approx(0.25 * SWING)
     assert leak["cycles"] >= 200 and context("settle", "weight_up")["max_step"] <= 2e-9
+
+
+# ------------------------------------------------------------------
+# the same benches on lif_neuron
+# ------------------------------------------------------------------
+
+# The macromodel of each case inside a lif_neuron whose phases come from CLK (tests/cases/integrator/
+# neuron_wrapper.spice): the figure must equal the integrator's with ideal clocks, within what the later p2
+# edge and the 200 fF load of the wrapper move it. The integrator's settle counts from the start of p2's 1 ns
+# ramp, 0.5 ns before the switches' threshold, where the neuron's reads p2 at half the supply.
+def run_neuron(tmp_path, name, case, found=None):
+    netlists = [CASES / f"{case}.spice", CASES / "neuron_wrapper.spice"]
+    deck = benches.render(name, integrator_benches.context(found or design(), name, netlists, dut="lif_neuron",
+                                                          model_lib=None))
+    return ngspice.values(ngspice.run(deck, tmp_path / f"{name}_{case}_neuron", sky130.spiceinit_lines()))
+
+
+@pytest.mark.parametrize("name, case, figure, tolerance", [
+    ("weight", "weight_up", "weight_err_pct", 0.05),
+    ("weight", "weight_down", "weight_err_pct", 0.05),
+    ("settle", "settle_inside", "settle_ns", 1.5),
+    ("settle", "settle_outside", "settle_ns", 1.5),
+    ("leak", "leak_a0_30", "tau_err_pct", 0.5),
+    ("drift", "drift_up", "d_uv", 0.5),
+])
+def test_neuron_reads_as_the_integrator(tmp_path, name, case, figure, tolerance):
+    alone = run(tmp_path, name, case)
+    inside = run_neuron(tmp_path, name, case)
+    print(f"{name} {case}: {figure} {alone[figure]:.4f} alone, {inside[figure]:.4f} in lif_neuron")
+    assert inside[figure] == pytest.approx(alone[figure], abs=tolerance)
+
+
+def test_neuron_deck_lines():
+    found = integrator_benches.context(design(), "settle", [CASES / "settle_inside.spice"], dut="lif_neuron",
+                                       model_lib=None)
+    lines = benches.render("settle", found).splitlines()
+    assert "xdut vdd vss vddd clk rst vin vcm vth ibias spike lif_neuron" in lines
+    assert any(line.startswith("meas tran begin_t when v(xdut.p2)=") for line in lines)
+    assert not any(line.startswith(("Vp1", "Vp2", "Vr ")) for line in lines)
+
+
+# 10 uA from VDD, 5 uA from VDDD and IBIAS's 1 uA, with SPIKE every 20 periods or never
+@pytest.mark.parametrize("case, supply, spikes", [("supply_known", 16.0, 2), ("supply_silent", 1000, 0)])
+def test_supply_of_known_currents(tmp_path, case, supply, spikes):
+    found = run_neuron(tmp_path, "supply", case)
+    assert found["spikes"] == spikes
+    assert found["supply_ua"] == pytest.approx(supply, rel=1e-3)
+
+
+def test_supply_needs_the_neuron():
+    with pytest.raises(UlucapError, match="bench supply: no device under test 'integrator'"):
+        benches.render("supply", context("supply", "weight_up"))
+
+
+def test_supply_needs_50_cycles():
+    found = integrator_benches.context(design(), "supply", [CASES / "supply_known.spice"], dut="lif_neuron",
+                                       model_lib=None)
+    with pytest.raises(UlucapError, match="at least 50 cycles"):
+        benches.render("supply", dict(found, cycles=49))

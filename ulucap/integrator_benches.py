@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# integrator_benches.py: contexts of the weight, settle, leak, drift benches
+# integrator_benches.py: contexts of the integrator's and neuron's benches
 # ------------------------------------------------------------------
 
 import math
@@ -7,8 +7,8 @@ import math
 from .errors import UlucapError
 from .kit import sky130
 
-BENCHES = ("weight", "settle", "leak", "drift")
-DUTS    = ("integrator",)
+BENCHES = ("weight", "settle", "leak", "drift", "supply")
+DUTS    = ("integrator", "lif_neuron")
 KIT     = "kit"
 
 # clock edges, s
@@ -17,9 +17,10 @@ GAP   = 10e-9    # from one phase low to the other rising
 EARLY = 5e-9     # p1e falls before p1
 
 # run lengths, steps or cycles
-WEIGHT_STEPS = 16
-LEAK_CYCLES  = 200
-DRIFT_STEPS  = 50
+WEIGHT_STEPS  = 16
+LEAK_CYCLES   = 200
+DRIFT_STEPS   = 50
+SUPPLY_CYCLES = 50
 
 # levels, as shares of the swing from VCM to VTH
 MID             = 0.5
@@ -30,6 +31,7 @@ LEVEL_TOLERANCE = 0.25    # a start level is reached within this of its target
 
 # largest time steps, s
 SETTLE_MAX_STEP = 1e-9
+SETTLE_LEAD     = 2e-9     # MEM before the step is read this long before p2 rises
 RUN_MAX_STEP    = 10e-9
 
 
@@ -81,7 +83,7 @@ def _settle(design, common):
         raise UlucapError(f"the largest step w input_max = {step:.4g} V is more than half the swing of "
                           f"{swing:.4g} V, so no level inside the swing takes it")
     return {"preset_steps": math.floor(MID * swing / step + 1e-9), "input_max": input_max,
-            "settle_predicted": _positive(design, "integrator", "predictions", "settle_s"),
+            "settle_predicted": _positive(design, "integrator", "predictions", "settle_s"), "lead": SETTLE_LEAD,
             "max_step": SETTLE_MAX_STEP}
 
 
@@ -101,7 +103,11 @@ def _drift(design, common):
             "rest_predicted": _read(design, "integrator", "predictions", "rest_v"), "max_step": RUN_MAX_STEP}
 
 
-_PARTS = {"weight": _weight, "settle": _settle, "leak": _leak, "drift": _drift}
+def _supply(design, common):
+    return {"cycles": SUPPLY_CYCLES, "input_max": _positive(design, "spec", "input_max"), "max_step": RUN_MAX_STEP}
+
+
+_PARTS = {"weight": _weight, "settle": _settle, "leak": _leak, "drift": _drift, "supply": _supply}
 
 
 # ------------------------------------------------------------------
@@ -136,5 +142,7 @@ def context(design, name, netlists, dut="integrator", model_lib=KIT, spice_optio
         raise UlucapError(f"design.json gives spec.vth = {common['vth']} V, at or below vcm = {common['vcm']} V")
     if common["c_load"] < 0:
         raise UlucapError(f"design.json gives c_load = {common['c_load']!r}, which must not be negative")
+    if dut == "lif_neuron":
+        common["vddd"] = _positive(design, "spec", "vddd")
     common.update(_PARTS[name](design, common))
     return common

@@ -2,6 +2,7 @@
 {# drift.sp.j2: drift per step and rest level at VIN = VCM             #}
 {# ------------------------------------------------------------------ #}
 {% macro n(value) %}{{ "%.10g" | format(value) }}{% endmacro %}
+{% from "_neuron.sp.j2" import neuron %}
 drift: MEM change per step at VIN = VCM over N steps from mid-swing, and the rest level it gives
 {% set period = 1 / fclk %}
 {% set half   = period / 2 %}
@@ -42,8 +43,11 @@ Vp2   p2   0 pulse(0 {vdd} {{ n(half + gap) }} {{ n(edge) }} {{ n(edge) }} {{ n(
 Vp2b  p2b  0 pulse({vdd} 0 {{ n(half + gap) }} {{ n(edge) }} {{ n(edge) }} {{ n(half - gap - 2 * edge) }} {{ n(period) }})
 Vr    r    0 pulse({vdd} 0 {{ n(half - edge) }} {{ n(edge) }} {{ n(edge) }} 1 2)
 Vrb   rb   0 pulse(0 {vdd} {{ n(half - edge) }} {{ n(edge) }} {{ n(edge) }} 1 2)
+{% elif dut == "lif_neuron" %}
+{{ neuron(runs, vddd, vth, ibias, period, edge) }}
+{% set probes = [runs[0][0] ~ ".mem"] %}
 {% else %}
-{{ fail("bench drift: no device under test %r; the bench knows integrator" % (dut,)) }}
+{{ fail("bench drift: no device under test %r; the bench knows integrator and lif_neuron" % (dut,)) }}
 {% endif %}
 
 * input: preset, then VCM

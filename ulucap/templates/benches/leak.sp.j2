@@ -2,6 +2,7 @@
 {# leak.sp.j2: finite-gain leak and rest level of the integrator       #}
 {# ------------------------------------------------------------------ #}
 {% macro n(value) %}{{ "%.10g" | format(value) }}{% endmacro %}
+{% from "_neuron.sp.j2" import neuron %}
 leak: leak time constant and rest level from two traces at VIN = VCM from two start levels
 {% if cycles < 200 %}
 {{ fail("bench leak: the fit needs at least 200 cycles; got %r" % (cycles,)) }}
@@ -48,8 +49,11 @@ Vp2   p2   0 pulse(0 {vdd} {{ n(half + gap) }} {{ n(edge) }} {{ n(edge) }} {{ n(
 Vp2b  p2b  0 pulse({vdd} 0 {{ n(half + gap) }} {{ n(edge) }} {{ n(edge) }} {{ n(half - gap - 2 * edge) }} {{ n(period) }})
 Vr    r    0 pulse({vdd} 0 {{ n(half - edge) }} {{ n(edge) }} {{ n(edge) }} 1 2)
 Vrb   rb   0 pulse(0 {vdd} {{ n(half - edge) }} {{ n(edge) }} {{ n(edge) }} 1 2)
+{% elif dut == "lif_neuron" %}
+{{ neuron(runs, vddd, vth, ibias, period, edge) }}
+{% set probes = [runs[0][0] ~ ".mem", runs[1][0] ~ ".mem"] %}
 {% else %}
-{{ fail("bench leak: no device under test %r; the bench knows integrator" % (dut,)) }}
+{{ fail("bench leak: no device under test %r; the bench knows integrator and lif_neuron" % (dut,)) }}
 {% endif %}
 
 * inputs: preset, then VCM

@@ -2,6 +2,7 @@
 {# settle.sp.j2: settling of the largest step inside the swing        #}
 {# ------------------------------------------------------------------ #}
 {% macro n(value) %}{{ "%.10g" | format(value) }}{% endmacro %}
+{% from "_neuron.sp.j2" import neuron %}
 settle: settling of the largest step from a level inside the swing, to 0.1 % of the step
 {% if max_step > 2e-9 %}
 {{ fail("bench settle: the largest time step must be 2 ns or less; got %g s" % (max_step,)) }}
@@ -46,8 +47,11 @@ Vp2   p2   0 pulse(0 {vdd} {{ n(half + gap) }} {{ n(edge) }} {{ n(edge) }} {{ n(
 Vp2b  p2b  0 pulse({vdd} 0 {{ n(half + gap) }} {{ n(edge) }} {{ n(edge) }} {{ n(half - gap - 2 * edge) }} {{ n(period) }})
 Vr    r    0 pulse({vdd} 0 {{ n(half - edge) }} {{ n(edge) }} {{ n(edge) }} 1 2)
 Vrb   rb   0 pulse(0 {vdd} {{ n(half - edge) }} {{ n(edge) }} {{ n(edge) }} 1 2)
+{% elif dut == "lif_neuron" %}
+{{ neuron(runs, vddd, vth, ibias, period, edge) }}
+{% set probes = [runs[0][0] ~ ".mem"] %}
 {% else %}
-{{ fail("bench settle: no device under test %r; the bench knows integrator" % (dut,)) }}
+{{ fail("bench settle: no device under test %r; the bench knows integrator and lif_neuron" % (dut,)) }}
 {% endif %}
 
 * input: the largest step
@@ -55,9 +59,18 @@ Vin vin 0 dc {{ n(vcm + input_max) }}
 
 .control
 * MEM over the measured p2
-save v({{ probes[0] }})
+save v({{ probes[0] }}){% if dut == "lif_neuron" %} v(xdut.p2){% endif %}
+
 tran {{ n(max_step) }} {{ n((preset_steps + 1) * period) }} {{ n(begin - half / 2) }} {{ n(max_step) }}
-meas tran start_v find v({{ probes[0] }}) at={{ n(begin) }}
+{% if dut == "lif_neuron" %}
+* p2 from the neuron's own clock generator, at half the nominal supply
+meas tran begin_t when v(xdut.p2)={{ n(vdd / 2) }} rise=1 from={{ n(begin - gap) }}
+{% else %}
+let begin_t = {{ n(begin) }}
+{% endif %}
+* MEM before the step, clear of an edge read between time steps
+let start_t = begin_t - {{ n(lead) }}
+meas tran start_v find v({{ probes[0] }}) at=$&start_t
 meas tran end_v find v({{ probes[0] }}) at={{ n(end) }}
 let step = end_v - start_v
 
@@ -79,8 +92,8 @@ let pred_err = 1000
 if reached = 1
   let band = 1e-3 * abs(step)
   let distance = abs(v({{ probes[0] }}) - end_v)
-  meas tran band_exit when distance=$&band cross=last from={{ n(begin) }} to={{ n(end) }}
-  let settle = 1e9 * (band_exit - {{ n(begin) }})
+  meas tran band_exit when distance=$&band cross=last from=$&begin_t to={{ n(end) }}
+  let settle = 1e9 * (band_exit - begin_t)
   let pred_err = 100 * (settle / {{ n(1e9 * settle_predicted) }} - 1)
 end
 let step_mv = 1000 * step

@@ -2,6 +2,7 @@
 {# weight.sp.j2: step weight of the integrator from mid-swing          #}
 {# ------------------------------------------------------------------ #}
 {% macro n(value) %}{{ "%.10g" | format(value) }}{% endmacro %}
+{% from "_neuron.sp.j2" import neuron %}
 weight: step weight from N steps at VCM + a and at VCM - a, both from mid-swing
 {% if steps * weight_design * amplitude > 0.5 * (vth - vcm) %}
 {{ fail("bench weight: N w a = %g V leaves the swing of %g V from mid-swing" % (steps * weight_design * amplitude, vth - vcm)) }}
@@ -47,8 +48,11 @@ Vp2   p2   0 pulse(0 {vdd} {{ n(half + gap) }} {{ n(edge) }} {{ n(edge) }} {{ n(
 Vp2b  p2b  0 pulse({vdd} 0 {{ n(half + gap) }} {{ n(edge) }} {{ n(edge) }} {{ n(half - gap - 2 * edge) }} {{ n(period) }})
 Vr    r    0 pulse({vdd} 0 {{ n(half - edge) }} {{ n(edge) }} {{ n(edge) }} 1 2)
 Vrb   rb   0 pulse(0 {vdd} {{ n(half - edge) }} {{ n(edge) }} {{ n(edge) }} 1 2)
+{% elif dut == "lif_neuron" %}
+{{ neuron(runs, vddd, vth, ibias, period, edge) }}
+{% set probes = [runs[0][0] ~ ".mem", runs[1][0] ~ ".mem"] %}
 {% else %}
-{{ fail("bench weight: no device under test %r; the bench knows integrator" % (dut,)) }}
+{{ fail("bench weight: no device under test %r; the bench knows integrator and lif_neuron" % (dut,)) }}
 {% endif %}
 
 * inputs: preset, then VCM + a and VCM - a
