@@ -11,7 +11,7 @@ BUILD := build
 TABLES := $(BUILD)/tables
 JOBS ?= $(shell nproc)
 
-.PHONY: neuron test tables size layout build signoff check-guard check-centroid crossings pytest pending clean
+.PHONY: neuron test tables size netlist layout build signoff check-guard check-centroid crossings pytest pending clean
 
 neuron: $(BIN)/ulucap tables build
 
@@ -32,6 +32,10 @@ build: $(BIN)/ulucap
 	@date "+== build starts at %T"
 	$(BIN)/python -m ulucap build $(SPEC) --tables $(TABLES) --out $(BUILD)
 	$(BIN)/python -m ulucap predict $(SPEC) --tables $(TABLES) --out $(BUILD)
+
+# Netlists of the built point written again from its design.json (the faults' build step)
+netlist: $(BIN)/ulucap
+	$(BIN)/python -m ulucap netlist $(SPEC) --out $(BUILD)
 
 # Layout of the built point redrawn from its design.json (the faults' build step)
 layout: $(BIN)/ulucap

@@ -36,6 +36,11 @@ def _predict(args):
     flow.predict(point, args)
 
 
+def _netlist(args):
+    from . import flow, spec
+    flow.rewrite(spec.load(args.spec), args)
+
+
 def _check_centroid(args):
     from .checks import centroid
     centroid.main(args)
@@ -58,7 +63,8 @@ def parser():
     tables.set_defaults(run=_tables)
     for name, run, text in (("size", _size, "size the cells and write build/POINT/design.json"),
                             ("build", _build, "size, then write netlists, benches and layout into build/POINT"),
-                            ("predict", _predict, "the integrator's predictions from its extracted cells, and its benches")):
+                            ("predict", _predict, "the integrator's predictions from its extracted cells, and its benches"),
+                            ("netlist", _netlist, "the netlists of build/POINT again from its design.json, no sizing")):
         verb = verbs.add_parser(name, help=text)
         verb.add_argument("spec", nargs="?", default="specs/neuron.toml")
         verb.add_argument("--tables", default="build/tables")

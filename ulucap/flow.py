@@ -9,14 +9,15 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from . import benches, integrator_benches, netlist
+from . import benches, clock_bench, integrator_benches, netlist
 from .checks import couplings
 from .errors import BadInput, UlucapError
 from .layout import build as layout_build
-from .sizing import caps, integrator, ota, switches
+from .sizing import budget, caps, clkgen, comparator, integrator, ota, shifters, switches
 
 CELLS          = ("ota_fc", "cap_array", "switches")
 INTEGRATOR     = ("weight", "settle", "leak", "drift")
+NEURON         = ("weight", "settle", "leak", "supply")
 SIGNOFF_CONFIG = "signoff/lif_neuron.toml"
 
 
@@ -48,23 +49,56 @@ def size(spec, args):
     found = switches.size(spec, sized, design, Path(args.tables))
     design["integrator"] = {**sized, "switches": found["switches"], "switch_predictions": found["predictions"],
                             "switch_levels": found["levels"], "switch_model": found["model"], "predictions": None}
+    design["neuron"] = neuron(spec, design, Path(args.tables))
     _write(folder / "design.json", json.dumps(design, indent=1) + "\n")
     for line in ota.report(design) + caps.report(sized, spec) + switches.report(found):
         print(line)
+    part = design["neuron"]
+    for line in (shifters.report(part["shifters"]) + clkgen.report(part["clkgen"])
+                 + comparator.report(part["comparator"]) + budget.report(part["budget"])):
+        print(line)
     print(f"wrote {folder / 'design.json'}")
     return design
+
+
+# one unit of the OTA's bias diode MB1, which the comparator's sinks mirror
+def _bias_unit(design):
+    diode = next(device for device in design["devices"] if device["name"] == "MB1")
+    return {"w": diode["w"], "l": diode["l"]}
+
+
+# level shifters, clock generator and comparator, and the neuron's current by part
+def neuron(spec, design, tables):
+    loads = clkgen.switch_loads(design["integrator"]["switches"], tables)
+    part = {"shifters": shifters.size(spec, tables), "clkgen": clkgen.size(spec, tables, loads),
+            "comparator": comparator.size(spec, tables, sink=_bias_unit(design))}
+    shares = {"ota_fc": {"vdd": design["currents"]["total"]}}
+    for name, module in (("shifters", shifters), ("clkgen", clkgen), ("comparator", comparator)):
+        shares[name] = module.current(part[name], spec)
+    part["budget"] = budget.check(spec, shares)
+    return part
 
 
 # ------------------------------------------------------------------
 # build: netlists, the OTA's bench and the layout
 # ------------------------------------------------------------------
 
+def netlists(design, folder):
+    for cell in CELLS + ("integrator", "lif_neuron"):
+        _write(folder / f"netlist/{cell}.spice", getattr(netlist, cell)(design))
+
+
+# the netlists again from design.json, with no sizing (the faults' build step)
+def rewrite(spec, args):
+    folder = Path(args.out) / spec.name
+    netlists(_design(folder), folder)
+    print(f"wrote {folder}/netlist")
+
+
 def build(spec, args):
     design = size(spec, args)
     folder = Path(args.out) / spec.name
-    for cell in CELLS:
-        _write(folder / f"netlist/{cell}.spice", getattr(netlist, cell)(design))
-    _write(folder / "netlist/integrator.spice", netlist.integrator(design))
+    netlists(design, folder)
     cell = (folder / "netlist/ota_fc.spice").resolve()
     _write(folder / "benches/ota_dc.sp", benches.render("ota_dc", ota.bench_context(design, cell)))
     layout_build.every_cell(design, folder / "layout")
@@ -117,6 +151,12 @@ def predict(spec, args):
     for name in INTEGRATOR:
         _write(folder / f"benches/{name}.sp",
                benches.render(name, integrator_benches.context(design, name, schematic)))
+    whole = [(folder / f"netlist/{cell}.spice").resolve() for cell in CELLS + ("lif_neuron",)]
+    for name in NEURON:
+        _write(folder / f"benches/lif_{name}.sp",
+               benches.render(name, integrator_benches.context(design, name, whole, dut="lif_neuron")))
+    _write(folder / "benches/clock.sp", benches.render("clock", clock_bench.context(design, netlists=whole,
+                                                                                      model_lib=clock_bench.KIT)))
     for line in integrator.report(part):
         print(line)
     print(f"wrote {folder / 'design.json'} and {folder}/benches")

@@ -44,3 +44,13 @@ def cap_array(design):
 def integrator(design):
     template = environment().get_template("cells/integrator.spice.j2")
     return template.render(point=design["point"])
+
+
+# subcircuit lif_neuron with the subcircuits of its level shifters, clock generator and comparator
+def lif_neuron(design):
+    from .sizing import clkgen, comparator, shifters
+
+    part, point = design["neuron"], design["point"]
+    parts = "".join(module.netlist(part[name], point) for name, module in
+                    (("shifters", shifters), ("clkgen", clkgen), ("comparator", comparator)))
+    return environment().get_template("cells/lif_neuron.spice.j2").render(point=point, parts=parts.rstrip("\n"))

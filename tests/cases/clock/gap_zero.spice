@@ -1,0 +1,5 @@
+* ------------------------------------------------------------------
+* gap_zero.spice: zero gap at both transitions
+* ------------------------------------------------------------------
+.param m_gap_rise=0 m_gap_fall=0 m_early=0 m_lead=5n m_skew=0 m_p2v={vdd}
+.param m_late_k=3 m_late=3n m_late_v=0 m_hold_k=3 m_hold=3n m_hold_v=0

@@ -1,0 +1,5 @@
+* ------------------------------------------------------------------
+* hold_first.spice: p1e falls 3 ns late in the first period read, a lead of 2 ns
+* ------------------------------------------------------------------
+.param m_gap_rise=8n m_gap_fall=8n m_early=0 m_lead=5n m_skew=0 m_p2v={vdd}
+.param m_late_k=3 m_late=3n m_late_v=0 m_hold_k=2 m_hold=3n m_hold_v={vdd}

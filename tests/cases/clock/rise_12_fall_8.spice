@@ -1,0 +1,5 @@
+* ------------------------------------------------------------------
+* rise_12_fall_8.spice: gap of 12 ns as p1 rises, 8 ns as p2 rises
+* ------------------------------------------------------------------
+.param m_gap_rise=12n m_gap_fall=8n m_early=0 m_lead=5n m_skew=0 m_p2v={vdd}
+.param m_late_k=3 m_late=3n m_late_v=0 m_hold_k=3 m_hold=3n m_hold_v=0

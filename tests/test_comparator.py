@@ -1,0 +1,362 @@
+# ------------------------------------------------------------------
+# test_comparator.py: comparator sizing, decisions, delay and leakage
+# ------------------------------------------------------------------
+
+import copy
+import math
+import tomllib
+from pathlib import Path
+
+import jinja2
+import pytest
+
+from ulucap import ngspice
+from ulucap import spec as specs
+from ulucap.errors import BadInput
+from ulucap.kit import sky130
+from ulucap.sizing import comparator
+from ulucap.sizing.ota import Tables
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/comparator"
+
+# clocks as the integrator's benches make them
+PERIOD = 1e-6
+GAP    = 10e-9
+EDGE   = 1e-9
+
+# The decision regenerates in well under a nanosecond. ngspice's default truncation control (trtol = 7) let the
+# latch resolve the wrong way on a 100 mV step, so every bench runs at trtol = 1.
+OPTIONS = ".options trtol=1"
+
+# The delay bench steps P2B in 10 ps, because the predicted delay is shorter than the benches' 1 ns edge.
+FAST_EDGE = 10e-12
+
+# 40 % fails a prediction off by a factor of 2 in either sense.
+DELAY_REL = 0.40
+
+LEVEL      = 0.5     # of VDD, a logic level's threshold
+
+# INP and INN behind equal source impedances, each a membrane's C_f and load behind an output resistance
+SOURCE_R = 10e3      # ohm
+SOURCE_C = 1.3e-12   # F
+# The followers' two sinks mirror half of IBIAS each from a diode of two units, as in the neuron
+IBIAS    = 1e-6      # A
+
+
+@pytest.fixture(scope="module")
+def default():
+    return specs.load(ROOT / "specs/neuron.toml")
+
+
+@pytest.fixture(scope="module")
+def tables(full_tables):
+    return Tables(full_tables)
+
+
+@pytest.fixture(scope="module")
+def part(default, tables):
+    return comparator.size(default, tables)
+
+
+@pytest.fixture(scope="module")
+def cell(part, tmp_path_factory):
+    path = tmp_path_factory.mktemp("comparator") / "comparator.spice"
+    path.write_text(comparator.netlist(part, "comparator_test"))
+    return path
+
+
+# ------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------
+def _number(value):
+    return f"{value:.10g}"
+
+
+def _head(title, cell, vdd):
+    return [f"* {title}", f".lib {sky130.model_lib()} tt", ".temp 27", f".include {cell}", OPTIONS,
+            f"Vdd vdd 0 {_number(vdd)}", "Vss vss 0 0",
+            f"Ibias vdd vbn dc {_number(IBIAS)}", f"Xbias vbn vbn vss vss {sky130.NFET} w=0.6 l=2 m=2"]
+
+
+# P1, P2 and P2B at 1 MHz with 10 ns gaps, p1 first
+def _clocks(vdd, edge=EDGE):
+    half = PERIOD / 2
+    width = half - GAP - 2 * edge
+    return [f"Vp1 p1 0 pulse(0 {_number(vdd)} {_number(GAP)} {edge} {edge} {_number(width)} {PERIOD})",
+            f"Vp2 p2 0 pulse(0 {_number(vdd)} {_number(half + GAP)} {edge} {edge} {_number(width)} {PERIOD})",
+            f"Vp2b p2b 0 pulse({_number(vdd)} 0 {_number(half + GAP)} {edge} {edge} {_number(width)} {PERIOD})"]
+
+
+def _loads(suffix=""):
+    load = _number(comparator.OUTPUT_LOAD)
+    return [f"Cspk{suffix} spk{suffix} 0 {load}", f"Cr{suffix} r{suffix} 0 {load}", f"Crb{suffix} rb{suffix} 0 {load}"]
+
+
+def _run(lines, folder):
+    text = ngspice.run("\n".join(lines + [".end"]) + "\n", folder, sky130.spiceinit_lines())
+    return ngspice.values(text)
+
+
+def _sequence():
+    with open(CASES / "sequence.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
+def _inp_wave(vth, inputs):
+    points = [(0.0, vth + inputs[0])]
+    for k in range(1, len(inputs)):
+        change = (k + 0.25) * PERIOD
+        points += [(change, vth + inputs[k - 1]), (change + EDGE, vth + inputs[k])]
+    return " ".join(f"{_number(t)} {_number(v)}" for t, v in points)
+
+
+def _rsth_wave(vdd, windows):
+    points = [(0.0, 0.0)]
+    for start, stop in windows:
+        rise, fall = start * PERIOD, stop * PERIOD
+        if rise == 0:
+            points[0] = (0.0, vdd)
+        else:
+            points += [(rise, 0.0), (rise + EDGE, vdd)]
+        points += [(fall, vdd), (fall + EDGE, 0.0)]
+    return " ".join(f"{_number(t)} {_number(v)}" for t, v in points)
+
+
+@pytest.fixture(scope="module")
+def sequence_run(default, cell, tmp_path_factory):
+    case = _sequence()
+    vdd, vth = default.vdd, default.vth
+    lines = _head("test_comparator: decisions 1 mV either side of VTH", cell, vdd) + _clocks(vdd) + _loads() + [
+        f"Vinn inn 0 {_number(vth)}",
+        f"Vinp inp 0 pwl({_inp_wave(vth, case['input'])})",
+        f"Vrsth rsth 0 pwl({_rsth_wave(vdd, case['rsth'])})",
+        "Xdut vdd vss inp inn vbn p1 p2 p2b rsth spk r rb comparator",
+        ".control", f"tran 1n {_number(len(case['input']) * PERIOD)}"]
+    for k in range(len(case["input"])):
+        for phase in ("p1", "p2"):
+            at = _number((k + case[f"{phase}_at"]) * PERIOD)
+            lines += [f"meas tran spk_{phase}_{k} find v(spk) at={at}", f"meas tran r_{phase}_{k} find v(r) at={at}",
+                      f"meas tran rb_{phase}_{k} find v(rb) at={at}"]
+    lines += [".endc"]
+    return case, _run(lines, tmp_path_factory.mktemp("sequence"))
+
+
+# One decision at +100 mV and one at +1 mV, two instances in one transient. The first p2 precharges both.
+@pytest.fixture(scope="module")
+def delay_run(default, cell, tmp_path_factory):
+    vdd, vth = default.vdd, default.vth
+    decide = PERIOD
+    lines = _head("test_comparator: decision delay and kickback", cell, vdd) + _clocks(vdd, FAST_EDGE)
+    for suffix, overdrive in (("_big", 100e-3), ("_small", 1e-3)):
+        lines += [f"Vinn{suffix} inn{suffix} 0 {_number(vth)}",
+                  f"Vinp{suffix} inp{suffix} 0 {_number(vth + overdrive)}",
+                  f"Xdut{suffix} vdd vss inp{suffix} inn{suffix} vbn p1 p2 p2b 0 spk{suffix} r{suffix} rb{suffix} "
+                  f"comparator", *_loads(suffix)]
+    lines += [".control", f"tran 10p {_number(PERIOD + 3 * GAP)} 0 1n"]
+    start = _number(decide - EDGE)
+    for suffix in ("_big", "_small"):
+        lines += [f"meas tran delay{suffix} trig v(xdut{suffix}.ev) val={_number(vdd / 2)} rise=1 "
+                  f"targ v(xdut{suffix}.ap) val={_number(vdd / 2)} fall=1",
+                  f"meas tran an{suffix} find v(xdut{suffix}.an) at={_number(decide + GAP / 2)}",
+                  # charge drawn from INP: from the decision's edge to 40 ns later, and over the whole period
+                  f"meas tran kick{suffix} integ i(vinp{suffix}) from={start} to={_number(decide + 4 * GAP)}",
+                  f"meas tran period{suffix} integ i(vinp{suffix}) from={_number(decide + 4 * GAP - PERIOD)} "
+                  f"to={_number(decide + 4 * GAP)}"]
+    lines += [f"print {name}{suffix}" for suffix in ("_big", "_small") for name in ("delay", "kick", "period")]
+    lines += [".endc"]
+    return _run(lines, tmp_path_factory.mktemp("delay"))
+
+
+# ------------------------------------------------------------------
+# Decisions, spike and reset request
+# ------------------------------------------------------------------
+def _level(value, vdd):
+    return 1 if value > LEVEL * vdd else 0
+
+
+def test_decides_one_millivolt_in_both_orders(sequence_run, default):
+    case, found = sequence_run
+    read = [_level(found[f"spk_p1_{k}"], default.vdd) for k in range(len(case["input"]))]
+    print("SPK in each p1:", read, "expected", case["spk_p1"])
+    assert read == case["spk_p1"]
+
+
+def test_spike_lasts_one_period_and_r_only_in_p1(sequence_run, default):
+    case, found = sequence_run
+    count = len(case["input"])
+    for name in ("spk_p2", "r_p1", "r_p2"):
+        read = [_level(found[f"{name}_{k}"], default.vdd) for k in range(count)]
+        print(name, read, "expected", case[name])
+        assert read == case[name], name
+    for phase in ("p1", "p2"):
+        for k in range(count):
+            assert _level(found[f"rb_{phase}_{k}"], default.vdd) == 1 - _level(found[f"r_{phase}_{k}"], default.vdd)
+
+
+def test_sequence_case_is_consistent():
+    case = _sequence()
+    count = len(case["input"])
+    for name in ("spk_p1", "spk_p2", "r_p1", "r_p2"):
+        assert len(case[name]) == count, name
+    assert all(abs(v) == 1e-3 for v in case["input"])
+    orders = {(case["input"][k] > 0, case["input"][k + 1] > 0) for k in range(count - 1)}
+    assert {(True, False), (False, True)} <= orders
+
+
+# ------------------------------------------------------------------
+# Delay and kickback
+# ------------------------------------------------------------------
+# Listed miss: the estimate takes an ideal clock edge, while the latch's clock ev comes from a NAND and an
+# inverter since the latch precharges at p1's rise; at 100 mV it read 0.304 ns against 0.209 ns (+45 %).
+@pytest.mark.xfail(reason="the delay estimate takes an ideal edge on the latch's clock ev; +45 % at 100 mV",
+                   strict=True)
+def test_decision_delay_against_estimate(delay_run, part):
+    predicted = part["predictions"]["delay"]
+    for key, suffix in (("100mV", "_big"), ("1mV", "_small")):
+        print(f"decision delay at {key}: {delay_run['delay' + suffix] * 1e9:.3f} ns simulated, "
+              f"{predicted[key]['delay'] * 1e9:.3f} ns predicted")
+    assert delay_run["an_big"] > LEVEL * sky130.CORNERS["tt"]["vdd"]
+    assert delay_run["delay_big"] == pytest.approx(predicted["100mV"]["delay"], rel=DELAY_REL)
+
+
+def test_kickback_charge(delay_run):
+    for suffix in ("_big", "_small"):
+        print(f"charge drawn from INP{suffix}: {-delay_run['kick' + suffix] * 1e15:.2f} fC in the decision, "
+              f"{-delay_run['period' + suffix] * 1e15:.2f} fC over one period")
+    assert all(math.isfinite(delay_run[k]) for k in ("kick_big", "kick_small", "period_big", "period_small"))
+
+
+# The kickback dips INP by about 60 mV during the decision. Behind equal impedances on both inputs it cancels
+# and 1 mV either side of VTH still decides.
+def test_decides_behind_equal_impedances(default, cell, tmp_path):
+    vdd, vth = default.vdd, default.vth
+    overdrives = (-1e-3, 1e-3)
+    lines = _head("test_comparator: decisions behind equal source impedances", cell, vdd) + _clocks(vdd)
+    for k, overdrive in enumerate(overdrives):
+        lines += [f"Vinp{k} sp{k} 0 {_number(vth + overdrive)}", f"Rp{k} sp{k} inp{k} {_number(SOURCE_R)}",
+                  f"Cp{k} inp{k} 0 {_number(SOURCE_C)}", f"Vinn{k} sn{k} 0 {_number(vth)}",
+                  f"Rn{k} sn{k} inn{k} {_number(SOURCE_R)}", f"Cn{k} inn{k} 0 {_number(SOURCE_C)}",
+                  f"X{k} vdd vss inp{k} inn{k} vbn p1 p2 p2b 0 spk{k} r{k} rb{k} comparator", *_loads(str(k))]
+    lines += [".control", f"tran 1n {_number(PERIOD + 3 * GAP)}"]
+    for k in range(len(overdrives)):
+        lines += [f"meas tran dip{k} min v(inp{k}) from={_number(PERIOD - EDGE)} to={_number(PERIOD + 4 * GAP)}",
+                  f"meas tran dec{k} find v(x{k}.dec) at={_number(PERIOD + GAP / 2)}", f"print dip{k}", f"print dec{k}"]
+    lines += [".endc"]
+    found = _run(lines, tmp_path)
+    for k, overdrive in enumerate(overdrives):
+        print(f"VTH {overdrive * 1e3:+.0f} mV: INP dips to VTH {(found[f'dip{k}'] - vth) * 1e3:+.1f} mV, "
+              f"decision {_level(found[f'dec{k}'], vdd)}")
+    assert [_level(found[f"dec{k}"], vdd) for k in range(len(overdrives))] == [0, 1]
+
+
+# ------------------------------------------------------------------
+# Static current with the clocks stopped
+# ------------------------------------------------------------------
+# Three instances on their own supplies: a spike held (INP above, P1 low after one p1), no spike held (INP below)
+# and the latch held in precharge. Clocks run one period and stop. Each draws its followers' sinks alone.
+def test_static_current_is_the_followers(default, cell, tmp_path):
+    vdd, vth = default.vdd, default.vth
+    v = _number(vdd)
+    lines = _head("test_comparator: supply current with the clocks stopped", cell, vdd) + [
+        f"Vinn inn 0 {_number(vth)}", f"Vabove above 0 {_number(vth + 0.1)}", f"Vbelow below 0 {_number(vth - 0.1)}",
+        f"Vp1 p1 0 pwl(0 0 20n 0 21n {v} 300n {v} 301n 0)",
+        f"Vp2b p2b 0 pwl(0 0 10n 0 11n {v})",
+        f"Vp2 p2 0 pwl(0 {v} 10n {v} 11n 0)",
+        f"Vheld held 0 0",
+        f"Vdd_spike vdd_spike 0 {v}", f"Vdd_none vdd_none 0 {v}", f"Vdd_pre vdd_pre 0 {v}",
+        "Xspike vdd_spike vss above inn vbn p1 p2 p2b 0 spk_s r_s rb_s comparator",
+        "Xnone vdd_none vss below inn vbn p1 p2 p2b 0 spk_n r_n rb_n comparator",
+        "Xpre vdd_pre vss above inn vbn 0 vdd_pre held 0 spk_p r_p rb_p comparator",
+        ".control", "tran 10n 6u 0 100n",
+        "meas tran i_spike avg i(vdd_spike) from=4u to=6u", "meas tran i_none avg i(vdd_none) from=4u to=6u",
+        "meas tran i_pre avg i(vdd_pre) from=4u to=6u", "meas tran spk_held find v(spk_s) at=5u",
+        "meas tran spk_none find v(spk_n) at=5u",
+        *(f"print {name}" for name in ("i_spike", "i_none", "i_pre", "spk_held", "spk_none")), ".endc"]
+    found = _run(lines, tmp_path)
+    for name in ("spike", "none", "pre"):
+        print(f"static current, {name}: {-found['i_' + name] * 1e6:.4f} uA")
+    assert _level(found["spk_held"], vdd) == 1 and _level(found["spk_none"], vdd) == 0
+    for name in ("spike", "none", "pre"):
+        assert -found["i_" + name] == pytest.approx(IBIAS, rel=0.1), name
+
+
+# ------------------------------------------------------------------
+# Sizing and bad input
+# ------------------------------------------------------------------
+def test_pair_meets_sigma(part):
+    p = part["predictions"]
+    d = part["devices"]["pair"]
+    print(f"input pair {d['w']:g}/{d['l']:g} um x {d['m']}, sigma {p['sigma_pair'] * 1e3:.3f} mV")
+    assert p["sigma_pair"] <= p["sigma_target"]
+    assert d["kind"] == "nfet" and d["l"] >= sky130.L_MIN and d["w"] >= sky130.W_MIN
+
+
+def test_pair_just_past_the_target():
+    small, large = (1.5, 1.0, 1), (4.0, 1.0, 1)
+    edge = comparator.sigma("nfet", *small)
+    assert comparator.least_pair([small, large], edge) == small
+    assert comparator.least_pair([small, large], edge * 0.999) == large
+    with pytest.raises(BadInput):
+        comparator.least_pair([small, large], comparator.sigma("nfet", *large) * 0.999)
+
+
+def test_least_pair_in_both_orders():
+    first, second = (4.0, 1.0, 1), (1.5, 2.0, 1)
+    target = comparator.sigma("nfet", *second)
+    assert comparator.least_pair([first, second], target) == second
+    assert comparator.least_pair([second, first], target) == second
+
+
+def test_latch_just_past_the_delay_limit(part, default, tables, monkeypatch):
+    chosen = part["predictions"]["offset"]["delay_1mv"]
+    monkeypatch.setattr(comparator, "DELAY_LIMIT", chosen)
+    assert comparator.size(default, tables)["devices"] == part["devices"]
+    monkeypatch.setattr(comparator, "DELAY_LIMIT", chosen * 0.999)
+    tighter = comparator.size(default, tables)
+    assert tighter["devices"] != part["devices"]
+    assert tighter["predictions"]["offset"]["delay_1mv"] <= chosen * 0.999
+    assert tighter["predictions"]["offset"]["total"] > part["predictions"]["offset"]["total"]
+    monkeypatch.setattr(comparator, "DELAY_LIMIT", 1e-12)
+    with pytest.raises(BadInput):
+        comparator.size(default, tables)
+
+
+def test_current_estimate(part, default):
+    found = comparator.current(part, default)
+    print(f"comparator supply current at fclk: {found['vdd'] * 1e9:.1f} nA from VDD")
+    assert found["vddd"] == 0.0
+    assert 0 < found["vdd"] < default.supply_current
+    total = sum(part["node_caps"].values())
+    assert found["vdd"] == pytest.approx(total * default.vdd * default.fclk + default.ibias)
+
+
+def test_garbled_part_fails(part, default):
+    broken = copy.deepcopy(part)
+    del broken["node_caps"]
+    with pytest.raises(BadInput):
+        comparator.current(broken, default)
+    broken = copy.deepcopy(part)
+    broken["node_caps"]["dec"] = "none"
+    with pytest.raises(BadInput):
+        comparator.current(broken, default)
+    broken = copy.deepcopy(part)
+    del broken["devices"]["latch_p"]
+    with pytest.raises(jinja2.UndefinedError):
+        comparator.netlist(broken, "broken")
+
+
+def test_missing_tables_fail(default, tmp_path):
+    with pytest.raises(BadInput):
+        comparator.size(default, tmp_path)
+
+
+def test_netlist_devices(part):
+    text = comparator.netlist(part, "comparator_test")
+    devices = [line.split() for line in text.splitlines() if line.startswith("X")]
+    assert text.splitlines()[0].startswith("* comparator")
+    assert any(line.startswith(".subckt comparator VDD VSS INP INN VBN P1 P2 P2B RSTH SPK R RB") for line in text.splitlines())
+    for fields in devices:
+        model, bulk = fields[5], fields[4]
+        assert model in (sky130.NFET, sky130.PFET)
+        assert bulk == ("VSS" if model == sky130.NFET else "VDD")

@@ -1,0 +1,343 @@
+# ------------------------------------------------------------------
+# comparator.py: sizing of the clocked comparator and spike logic
+# ------------------------------------------------------------------
+
+import itertools
+import math
+
+from ..errors import BadInput
+from ..kit import sky130
+from ..tables import OutsideTable
+from .ota import Tables
+
+# ------------------------------------------------------------------
+# Mismatch and candidates
+# ------------------------------------------------------------------
+# Pelgrom coefficients of the kit, sigma of a pair's VTH difference times sqrt(W L) ("Design review of the
+# architecture", section "Lesser findings")
+A_VT_N     = 8.2e-3    # V um
+A_VT_P     = 12e-3     # V um
+ROW_SIGMA  = 4e-3      # V, threshold sigma of the whole neuron
+# The input pair is held to half the row's sigma, to leave room for the latch devices' mismatch (estimated
+# below and reported with the pair's) and for the rest of the neuron.
+PAIR_SHARE = 0.5
+PAIR_UNITS = (1, 2, 3, 4)
+
+# latch devices: W and L candidates (um), and the least-offset choice's bound on the 1 mV decision delay
+LATCH_W     = (1.5, 4.0)
+LATCH_L     = (0.5, 1.0)
+DELAY_LIMIT = 2e-9     # s, a fifth of the 10 ns gap before p1
+
+# devices besides the pair and the latch: kind, W (um), L (um), m
+FIXED = {
+    "tail":      ("nfet", 4.0, 0.5, 1),
+    "precharge": ("pfet", 0.6, 0.5, 1),
+    "logic_n":   ("nfet", 0.6, 0.5, 1),
+    "stack_n":   ("nfet", 1.5, 0.5, 1),
+    "logic_p":   ("pfet", 1.5, 0.5, 1),
+    "stack_p":   ("pfet", 1.5, 0.5, 1),
+    "follower":  ("nfet", 10.0, 2.0, 1),
+    "sink":      ("nfet", 0.6, 2.0, 1),
+}
+# The followers keep the latch's kickback, about 90 fC an edge, off MEM and VTH: taken straight on MEM it
+# dipped the membrane by 1.25 V at each decision. Each sink mirrors one unit of the OTA's bias diode.
+
+# ------------------------------------------------------------------
+# Loads and switched nodes
+# ------------------------------------------------------------------
+OUTPUT_LOAD = 20e-15   # F on each of SPK, R and RB, assumed
+# Drain junctions are left out of the schematic (ad = as = 0), so the delay reads no junction. The supply
+# current counts them at 0.6 fF per um of W: the nfet's area and sidewall terms of the kit over a 0.5 um drain at
+# zero bias, taken for both kinds.
+DRAIN_PER_UM = 0.6e-15
+
+# nodes charged once a period while firing: drains (group, count), gates (group, count), output load
+NODES = {
+    "ap or an": ({"latch_n": 1, "latch_p": 1, "precharge": 1},
+                 {"latch_n": 1, "latch_p": 1, "logic_n": 1, "logic_p": 1}, 0),
+    "xp":       ({"pair": 1, "precharge": 1, "latch_n": 1}, {}, 0),
+    "xn":       ({"pair": 1, "precharge": 1, "latch_n": 1}, {}, 0),
+    "tail":     ({"tail": 1, "pair": 2}, {}, 0),
+    "sp or sn": ({"logic_n": 1, "logic_p": 1}, {"stack_p": 1, "logic_n": 1}, 0),
+    "dec":      ({"logic_n": 2, "stack_p": 1}, {"stack_p": 2, "logic_n": 1, "logic_p": 1, "stack_n": 2}, 0),
+    "decb":     ({"logic_n": 2, "stack_p": 1}, {"stack_p": 2, "logic_n": 1, "stack_n": 1}, 0),
+    "setb":     ({"logic_p": 3, "stack_n": 1}, {"logic_p": 1, "stack_n": 1}, 0),
+    "clrb":     ({"stack_p": 1, "stack_n": 1, "logic_n": 1}, {"logic_p": 1, "stack_n": 1}, 0),
+    "SPK":      ({"logic_p": 2, "stack_n": 1}, {"logic_p": 1, "stack_n": 1}, 1),
+    "spkb":     ({"logic_p": 2, "stack_n": 1}, {"logic_p": 1, "stack_n": 1}, 0),
+    "RB":       ({"stack_p": 1, "stack_n": 1, "logic_n": 1}, {"logic_p": 1, "logic_n": 1}, 1),
+    "R":        ({"logic_p": 1, "logic_n": 1}, {}, 1),
+}
+
+# ports driven by other cells: gates (group, count)
+INPUTS = {
+    "INP":  {"follower": 1},
+    "INN":  {"follower": 1},
+    "P1":   {"logic_p": 1, "stack_p": 2, "stack_n": 3},
+    "P2B":  {"tail": 1, "precharge": 4},
+    "RSTH": {"logic_p": 1, "logic_n": 3, "stack_p": 2},
+}
+
+
+# ------------------------------------------------------------------
+# Input pair
+# ------------------------------------------------------------------
+def sigma(kind, w, l, m):
+    coefficient = A_VT_N if kind == "nfet" else A_VT_P
+    return coefficient / math.sqrt(w * l * m)
+
+
+# least area, then shorter L, then fewer units
+def least_pair(candidates, target):
+    meeting = [c for c in candidates if sigma("nfet", *c) <= target]
+    if not meeting:
+        raise BadInput(f"no input pair among {len(candidates)} candidates reaches a sigma of {target * 1e3:.2f} mV")
+    return min(meeting, key=lambda c: (c[0] * c[1] * c[2], c[1], c[2], c[0]))
+
+
+def pair_candidates(tables):
+    n = tables("nfet", "tt")
+    return list(itertools.product(n.widths, [float(l) for l in n.grid["l"]], PAIR_UNITS))
+
+
+# ------------------------------------------------------------------
+# Decision delay
+# ------------------------------------------------------------------
+# Hand estimate of the StrongARM latch from its clock's (ev) edge to the falling output at VDD/2 (ideal edge):
+#   tail       pair current 2 I at common mode VTH equals the tail's at VGS = VDD, by bisection on the tail node
+#   phase 0    the tail node falls from its precharged level on C_s:      t_0 = C_s (V_s0 - V_s) / 2 I
+#   phase a    xp and xn fall by the latch nfet's VTH on C_x:             t_a = C_x VTH_n / I
+#   phase b    outputs and x nodes fall by the latch pfet's VTH:           t_b = (C_x + C_out) VTH_p / I
+#   imbalance  dI from the tables at VTH +- dV/2, so 100 mV is read large-signal
+#   start      dV_0 = dI (t_a + t_b) / (C_x + C_out), at most VDD/2
+#   regenerate t_r = C_out / (gm_n + gm_p) ln(VDD/2 / dV_0), both at VGS = VDS = VDD/2
+#   slew       t_r is at least (C_x + C_out)(VDD/2 - VTH_p) / I, the winning side's fall to VDD/2 on its current
+#   caps       cgg, cgs and cgd of the tables at the devices' levels, without drain junctions as in the schematic
+# In p2 the pair charges the tail node in weak inversion. V_s0 is taken where the pair's current would move
+# C_s by one volt in half a period, because the node keeps rising slowly until P2B.
+PRECHARGE_SWING = 1.0    # V over half a period, the tail node's precharged level
+VSB_TOP         = 1.8    # V, the tables' highest VSB, where a higher tail node is read
+VGS_LEAST       = 0.3    # V, the pair's least VGS in the tail's bisection
+
+
+def _device(part, group):
+    d = part["devices"][group]
+    return d["kind"], d["w"], d["l"], d["m"]
+
+
+def _quantity(tables, process, part, group, name, vgs, vds, vsb=0.0):
+    kind, w, l, m = _device(part, group)
+    try:
+        return tables(kind, process).lookup(name, l, vgs, vds, vsb, w=w) * w * m
+    except OutsideTable as error:
+        raise BadInput(f"comparator {group}: {error}") from None
+
+
+def tail_point(tables, process, vdd, part, common):
+    low, high = 0.05, common - VGS_LEAST
+    for _ in range(40):
+        node = 0.5 * (low + high)
+        pair = 2 * _quantity(tables, process, part, "pair", "id", common - node, vdd - node, min(node, VSB_TOP))
+        tail = _quantity(tables, process, part, "tail", "id", vdd, node)
+        low, high = (node, high) if pair > tail else (low, node)
+    node = 0.5 * (low + high)
+    return node, _quantity(tables, process, part, "tail", "id", vdd, node) / 2
+
+
+def capacitances(tables, process, vdd, part):
+    half = vdd / 2
+    c_x = (_quantity(tables, process, part, "pair", "cgd", 1.0, half, 0.0)
+           + _quantity(tables, process, part, "latch_n", "cgs", half, half)
+           + _quantity(tables, process, part, "precharge", "cgd", 0.0, half))
+    c_out = (_quantity(tables, process, part, "latch_n", "cgg", half, half)
+             + _quantity(tables, process, part, "latch_p", "cgg", half, half)
+             + _quantity(tables, process, part, "logic_n", "cgg", half, half)
+             + _quantity(tables, process, part, "logic_p", "cgg", half, half)
+             + _quantity(tables, process, part, "latch_n", "cgd", half, half)
+             + _quantity(tables, process, part, "latch_p", "cgd", half, half)
+             + _quantity(tables, process, part, "precharge", "cgd", 0.0, half))
+    return c_x, c_out
+
+
+def tail_capacitance(tables, process, vdd, part, common, node):
+    vsb = min(node, VSB_TOP)
+    return (2 * _quantity(tables, process, part, "pair", "cgs", common - node, vdd - node, vsb)
+            + _quantity(tables, process, part, "tail", "cgd", vdd, node))
+
+
+def precharged_tail(tables, process, vdd, fclk, part, common, c_s):
+    kind, w, l, m = _device(part, "pair")
+    table = tables(kind, process)
+    density = c_s * PRECHARGE_SWING * 2 * fclk / (2 * w * m)
+    level = common / 2
+    for _ in range(20):
+        vsb = min(level, VSB_TOP)
+        level = common - table.vgs_for("id", density, l, vdd - level, vsb, w=w)
+    return level
+
+
+def decision_delay(tables, process, vdd, fclk, part, common, overdrive):
+    node, current = tail_point(tables, process, vdd, part, common)
+    c_x, c_out = capacitances(tables, process, vdd, part)
+    c_s = tail_capacitance(tables, process, vdd, part, common, node)
+    start_level = precharged_tail(tables, process, vdd, fclk, part, common, c_s)
+    t_0 = c_s * max(start_level - node, 0.0) / (2 * current)
+    vth_n = tables("nfet", process).lookup("vth", part["devices"]["latch_n"]["l"], vdd / 2, vdd / 2, 0.0,
+                                           w=part["devices"]["latch_n"]["w"])
+    vth_p = tables("pfet", process).lookup("vth", part["devices"]["latch_p"]["l"], vdd / 2, vdd / 2, 0.0,
+                                           w=part["devices"]["latch_p"]["w"])
+    t_a = c_x * vth_n / current
+    t_b = (c_x + c_out) * vth_p / current
+    vsb = min(node, VSB_TOP)
+    d_i = (_quantity(tables, process, part, "pair", "id", common + overdrive / 2 - node, vdd - node, vsb)
+           - _quantity(tables, process, part, "pair", "id", common - overdrive / 2 - node, vdd - node, vsb))
+    start = min(d_i * (t_a + t_b) / (c_x + c_out), vdd / 2)
+    gm = (_quantity(tables, process, part, "latch_n", "gm", vdd / 2, vdd / 2)
+          + _quantity(tables, process, part, "latch_p", "gm", vdd / 2, vdd / 2))
+    t_r = max(c_out / gm * math.log(vdd / 2 / start), (c_x + c_out) * (vdd / 2 - vth_p) / current)
+    return {"delay": t_0 + t_a + t_b + t_r, "t_0": t_0, "t_a": t_a, "t_b": t_b, "t_r": t_r, "tail_node": node,
+            "tail_start": start_level, "current": 2 * current, "c_s": c_s, "c_x": c_x, "c_out": c_out,
+            "start": start}
+
+
+# Input-referred offset: the latch nfets' VTH difference acts when they turn on, at the end of phase a, and the
+# latch pfets' at the end of phase b. Each is divided by the pair's gain to the x nodes or outputs by then:
+#   G_a = gm t_a / C_x,  G_b = gm (t_a + t_b) / (C_x + C_out),  gm of one pair device at the tail's level
+def offset(tables, process, vdd, fclk, part, common):
+    delay = decision_delay(tables, process, vdd, fclk, part, common, 1e-3)
+    node = delay["tail_node"]
+    gm = _quantity(tables, process, part, "pair", "gm", common - node, vdd - node, min(node, VSB_TOP))
+    gain_a = gm * delay["t_a"] / delay["c_x"]
+    gain_b = gm * (delay["t_a"] + delay["t_b"]) / (delay["c_x"] + delay["c_out"])
+    found = {"pair": sigma(*_device(part, "pair")),
+             "latch_n": sigma(*_device(part, "latch_n")) / gain_a,
+             "latch_p": sigma(*_device(part, "latch_p")) / gain_b,
+             "follower": sigma(*_device(part, "follower"))}
+    found["total"] = math.sqrt(sum(v * v for v in found.values()))
+    found.update(gain_a=gain_a, gain_b=gain_b, delay_1mv=delay["delay"])
+    return found
+
+
+# ------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------
+def _entry(kind, w, l, m):
+    return {"kind": kind, "w": w, "l": l, "m": m}
+
+
+# latch devices of the least offset within DELAY_LIMIT at tt
+def choose_latch(tables, spec, devices, common):
+    tt = sky130.CORNERS["tt"]
+    best = None
+    for wn, ln, wp, lp in itertools.product(LATCH_W, LATCH_L, LATCH_W, LATCH_L):
+        part = {"devices": {**devices, "latch_n": _entry("nfet", wn, ln, 1), "latch_p": _entry("pfet", wp, lp, 1)}}
+        found = offset(tables, tt["process"], tt["vdd"], spec.fclk, part, common)
+        if found["delay_1mv"] > DELAY_LIMIT:
+            continue
+        key = (found["total"], wn * ln + wp * lp, wn, ln, wp, lp)
+        if best is None or key < best[0]:
+            best = (key, part["devices"])
+    if best is None:
+        raise BadInput(f"no latch among {len(LATCH_W) ** 2 * len(LATCH_L) ** 2} candidates decides 1 mV within "
+                       f"{DELAY_LIMIT * 1e9:g} ns")
+    return best[1]
+
+
+# VTH less the followers' VGS at half of IBIAS, with their source as VSB
+def follower_level(tables, spec, fixed):
+    follower = fixed["follower"]
+    density = spec.ibias / 2 / (follower["w"] * follower["m"])
+    level = spec.vth - 1.0
+    for _ in range(8):
+        level = spec.vth - tables("nfet", "tt").vgs_for("id", density, follower["l"], spec.vdd - level,
+                                                        min(level, VSB_TOP), w=follower["w"])
+    return level
+
+
+# sink: W and L of one unit of the OTA's bias diode, which the sinks mirror
+def size(spec, tables_folder, sink=None):
+    tables = tables_folder if isinstance(tables_folder, Tables) else Tables(tables_folder)
+    target = PAIR_SHARE * ROW_SIGMA
+    w, l, m = least_pair(pair_candidates(tables), target)
+    fixed = {g: _entry(*x) for g, x in FIXED.items()}
+    if sink is not None:
+        fixed["sink"] = _entry("nfet", float(sink["w"]), float(sink["l"]), 1)
+    common = follower_level(tables, spec, fixed)
+    devices = choose_latch(tables, spec, {"pair": _entry("nfet", w, l, m), **fixed}, common)
+    part = {"devices": devices, "common": common}
+
+    # predictions at tt
+    tt = sky130.CORNERS["tt"]
+    delays = {f"{round(d * 1e3):d}mV": decision_delay(tables, tt["process"], tt["vdd"], spec.fclk, part, common, d)
+              for d in (1e-3, 100e-3)}
+    part["predictions"] = {
+        "sigma_pair":   sigma("nfet", w, l, m),
+        "sigma_target": target,
+        "offset":       offset(tables, tt["process"], tt["vdd"], spec.fclk, part, common),
+        "delay":        delays,
+        "input_caps":   input_caps(tables, part, spec),
+    }
+    part["output_load"] = OUTPUT_LOAD
+    part["node_caps"] = node_caps(tables, part, spec.vdd)
+    return part
+
+
+def report(part):
+    p = part["predictions"]
+    lines = ["comparator (W/L um x m): " + ", ".join(f"{g} {d['w']:g}/{d['l']:g}x{d['m']}"
+                                                  for g, d in part["devices"].items())]
+    o = p["offset"]
+    lines.append(f"  offset sigma at the input: pair {o['pair'] * 1e3:.2f} mV (target {p['sigma_target'] * 1e3:.2f} mV), "
+                 f"followers {o['follower'] * 1e3:.2f} mV, latch nfets {o['latch_n'] * 1e3:.2f} mV, "
+                 f"latch pfets {o['latch_p'] * 1e3:.2f} mV, "
+                 f"total {o['total'] * 1e3:.2f} mV (row {ROW_SIGMA * 1e3:g} mV)")
+    lines.append("  decision delay at tt: " + ", ".join(f"{k} {v['delay'] * 1e9:.2f} ns"
+                                                        for k, v in p["delay"].items()))
+    return lines
+
+
+def netlist(part, point):
+    from ..netlist import environment
+
+    template = environment().get_template("cells/comparator.spice.j2")
+    return template.render(point=point, devices=part["devices"],
+                           kit_device={"nfet": sky130.NFET, "pfet": sky130.PFET})
+
+
+# ------------------------------------------------------------------
+# Supply current
+# ------------------------------------------------------------------
+def _gate(tables, process, part, group, vdd):
+    return _quantity(tables, process, part, group, "cgg", vdd / 2, vdd / 2)
+
+
+def _drain(tables, process, part, group, vdd):
+    _, w, _, m = _device(part, group)
+    return _quantity(tables, process, part, group, "cgd", vdd / 2, vdd / 2) + DRAIN_PER_UM * w * m
+
+
+def node_caps(tables, part, vdd, process="tt"):
+    found = {}
+    for name, (drains, gates, loaded) in NODES.items():
+        c = sum(k * _drain(tables, process, part, g, vdd) for g, k in drains.items())
+        c += sum(k * _gate(tables, process, part, g, vdd) for g, k in gates.items())
+        found[name] = c + loaded * part.get("output_load", OUTPUT_LOAD)
+    return found
+
+
+def input_caps(tables, part, spec):
+    return {port: sum(k * _gate(tables, "tt", part, g, spec.vdd) for g, k in gates.items())
+            for port, gates in INPUTS.items()}
+
+
+# Upper bound: every node listed is charged from VDD once a period, at full swing. The cell's input gates are
+# counted by the cells that drive them.
+def current(part, spec):
+    try:
+        caps = [float(c) for c in part["node_caps"].values()]
+    except (KeyError, TypeError, AttributeError, ValueError) as error:
+        raise BadInput(f"comparator current needs the sized part's node_caps: {error!r}") from None
+    if not caps or not all(c > 0 and math.isfinite(c) for c in caps):
+        raise BadInput(f"comparator node_caps must be positive and finite, not {caps}")
+    # the two followers' sinks, half of IBIAS each, run all the time
+    return {"vdd": sum(caps) * spec.vdd * spec.fclk + spec.ibias, "vddd": 0.0}
