@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from ulucap import benches, ngspice, netlist
-from ulucap import lower_limit_bench as bench
+from ulucap.benches import lower_limit as bench
 from ulucap import spec as specs
 from ulucap.errors import BadInput, Infeasible, UlucapError
 from ulucap.kit import sky130

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from ulucap import benches, clock_bench, ngspice
+from ulucap import benches, ngspice
+from ulucap.benches import clock as clock_bench
 from ulucap import spec as specs
 from ulucap.errors import BadInput
 from ulucap.kit import sky130

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from ulucap import benches, clock_bench, ngspice
+from ulucap import benches, ngspice
+from ulucap.benches import clock as clock_bench
 from ulucap.errors import UlucapError
 from ulucap.kit import sky130
 

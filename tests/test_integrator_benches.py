@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from ulucap import benches, integrator_benches, ngspice
+from ulucap import benches, ngspice
+from ulucap.benches.inputs import KIT
 from ulucap.errors import UlucapError
 from ulucap.kit import sky130
 
@@ -40,8 +41,9 @@ def design(spec=None, **predictions):
 
 
 def context(name, case, found=None, **options):
-    return integrator_benches.context(found or design(), name, [CASES / f"{case}.spice"],
-                                      model_lib=options.get("model_lib"), spice_options=options.get("spice_options"))
+    return benches.integrator_bench(name).context(found or design(), [CASES / f"{case}.spice"],
+                                                  model_lib=options.get("model_lib"),
+                                                  spice_options=options.get("spice_options"))
 
 
 def run(tmp_path, name, case, found=None, **options):
@@ -153,7 +155,7 @@ def test_leak_of_known_tau(tmp_path, case, c_r):
 def test_leak_with_kit_switches_at_two_reltols(tmp_path):
     taus = []
     for reltol in ("1e-5", "1e-6"):
-        figures = run(tmp_path / reltol, "leak", "leak_kit_switches", model_lib=integrator_benches.KIT,
+        figures = run(tmp_path / reltol, "leak", "leak_kit_switches", model_lib=KIT,
                       spice_options=f"reltol={reltol}")
         print(f"reltol {reltol}: tau {figures['tau_us']:.0f} us, rest {figures['rest_v']:.2f} V")
         taus.append(figures["tau_us"])
@@ -313,7 +315,7 @@ def test_deck_limits(name, key, value, refused):
 @pytest.mark.parametrize("name, dut", [("leak", "no_such_dut"), ("nothing", "integrator")])
 def test_unknown_bench_or_dut_is_refused(name, dut):
     with pytest.raises(UlucapError, match=dut if name == "leak" else name):
-        integrator_benches.context(design(), name, [CASES / "weight_up.spice"], dut=dut, model_lib=None)
+        benches.integrator_bench(name).context(design(), [CASES / "weight_up.spice"], dut=dut, model_lib=None)
 
 
 def test_unknown_dut_fails_in_the_template():
@@ -362,8 +364,8 @@ def test_clock_plan():
 # ramp, 0.5 ns before the switches' threshold, where the neuron's reads p2 at half the supply.
 def run_neuron(tmp_path, name, case, found=None):
     netlists = [CASES / f"{case}.spice", CASES / "neuron_wrapper.spice"]
-    deck = benches.render(name, integrator_benches.context(found or design(), name, netlists, dut="lif_neuron",
-                                                          model_lib=None))
+    deck = benches.render(name, benches.integrator_bench(name).context(found or design(), netlists, dut="lif_neuron",
+                                                                      model_lib=None))
     return ngspice.values(ngspice.run(deck, tmp_path / f"{name}_{case}_neuron", sky130.spiceinit_lines()))
 
 
@@ -383,8 +385,8 @@ def test_neuron_reads_as_the_integrator(tmp_path, name, case, figure, tolerance)
 
 
 def test_neuron_deck_lines():
-    found = integrator_benches.context(design(), "settle", [CASES / "settle_inside.spice"], dut="lif_neuron",
-                                       model_lib=None)
+    found = benches.integrator_bench("settle").context(design(), [CASES / "settle_inside.spice"], dut="lif_neuron",
+                                                       model_lib=None)
     lines = benches.render("settle", found).splitlines()
     assert "xdut vdd vss vddd clk rst vin vcm vth ibias spike lif_neuron" in lines
     assert any(line.startswith("meas tran begin_t when v(xdut.p2)=") for line in lines)
@@ -405,7 +407,7 @@ def test_supply_needs_the_neuron():
 
 
 def test_supply_needs_50_cycles():
-    found = integrator_benches.context(design(), "supply", [CASES / "supply_known.spice"], dut="lif_neuron",
-                                       model_lib=None)
+    found = benches.integrator_bench("supply").context(design(), [CASES / "supply_known.spice"], dut="lif_neuron",
+                                                       model_lib=None)
     with pytest.raises(UlucapError, match="at least 50 cycles"):
         benches.render("supply", dict(found, cycles=49))

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from ulucap import integrator_benches, relations
+from ulucap import relations
+from ulucap.benches import integrator as integrator_benches
 from ulucap.errors import UlucapError
 from ulucap.sizing import integrator
 

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from ulucap import benches, ngspice, psrr_bench
+from ulucap import benches, ngspice
+from ulucap.benches import psrr as psrr_bench
 from ulucap.errors import UlucapError
 from ulucap.kit import sky130
 

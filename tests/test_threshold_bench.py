@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from ulucap import benches, ngspice, threshold_bench
+from ulucap import benches, ngspice
+from ulucap.benches import threshold as threshold_bench
 from ulucap.errors import UlucapError
 from ulucap.kit import sky130
 

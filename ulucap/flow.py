@@ -10,7 +10,9 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from . import benches, clock_bench, integrator_benches, lower_limit_bench, netlist, psrr_bench, threshold_bench
+from . import benches, netlist
+from .benches import clock, lower_limit, ota_dc, psrr, threshold
+from .benches.inputs import KIT
 from .checks import couplings
 from .errors import BadInput, UlucapError
 from .layout import build as layout_build
@@ -109,7 +111,8 @@ def build(spec, args):
     folder = Path(args.out) / spec.name
     netlists(design, folder)
     cell = (folder / "netlist/ota_fc.spice").resolve()
-    _write(folder / "benches/ota_dc.sp", benches.render("ota_dc", ota.bench_context(design, cell, _limit_levels(design))))
+    _write(folder / "benches/ota_dc.sp",
+           benches.render(ota_dc.NAME, ota_dc.context(design, cell, _limit_levels(design))))
     layout_build.every_cell(design, folder / "layout")
     print(f"wrote {folder}/netlist, {folder}/benches and {folder}/layout")
 
@@ -159,19 +162,19 @@ def predict(spec, args):
     schematic = [(folder / f"netlist/{cell}.spice").resolve() for cell in CELLS + ("integrator",)]
     for name in INTEGRATOR:
         _write(folder / f"benches/{name}.sp",
-               benches.render(name, integrator_benches.context(design, name, schematic)))
+               benches.render(name, benches.integrator_bench(name).context(design, schematic)))
     whole = [(folder / f"netlist/{cell}.spice").resolve() for cell in CELLS + ("lif_neuron",)]
     for name in NEURON:
         _write(folder / f"benches/lif_{name}.sp",
-               benches.render(name, integrator_benches.context(design, name, whole, dut="lif_neuron")))
-    _write(folder / "benches/clock.sp", benches.render("clock", clock_bench.context(design, netlists=whole,
-                                                                                      model_lib=clock_bench.KIT)))
-    _write(folder / "benches/psrr.sp", benches.render("psrr", psrr_bench.context(design, netlists=whole,
-                                                                                   model_lib=psrr_bench.KIT)))
+               benches.render(name, benches.integrator_bench(name).context(design, whole, dut="lif_neuron")))
+    _write(folder / "benches/clock.sp",
+           benches.render(clock.NAME, clock.context(design, netlists=whole, model_lib=KIT)))
+    _write(folder / "benches/psrr.sp",
+           benches.render(psrr.NAME, psrr.context(design, netlists=whole, model_lib=KIT)))
     _write(folder / "benches/lif_lower_limit.sp",
-           benches.render("lower_limit", lower_limit_bench.context(design, whole, dut="lif_neuron", model_lib=lower_limit_bench.KIT)))
+           benches.render(lower_limit.NAME, lower_limit.context(design, whole, dut="lif_neuron", model_lib=KIT)))
     _write(folder / "benches/threshold.sp",
-           benches.render("threshold", threshold_bench.context(design, netlists=whole, model_lib=threshold_bench.KIT)))
+           benches.render(threshold.NAME, threshold.context(design, netlists=whole, model_lib=KIT)))
     for line in integrator.report(part):
         print(line)
     print(f"wrote {folder / 'design.json'} and {folder}/benches")

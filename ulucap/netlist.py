@@ -2,30 +2,19 @@
 # netlist.py: cell netlists from Jinja2 templates
 # ------------------------------------------------------------------
 
-from pathlib import Path
-
-import jinja2
-
 from .kit import sky130
-
-TEMPLATES = Path(__file__).parent / "templates"
-
-
-def environment():
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
-                              keep_trailing_newline=True)
+from .render import environment
+from .sizing import clamp, clkgen, comparator, ota, shifters
+from .sizing.switches import SWITCHES
 
 
 # subcircuit ota_fc of a sized design
 def ota_fc(design):
-    template = environment().get_template("cells/ota_fc.spice.j2")
-    return template.render(**design, kit_device={"nfet": sky130.NFET, "pfet": sky130.PFET})
+    return ota.netlist(design)
 
 
 # subcircuit switches of a sized design
 def switches(design):
-    from .sizing.switches import SWITCHES
-
     sizes = design["integrator"]["switches"]
     gates = [(name, {"a": a, "b": b, "n": n, "p": p}) for name, (a, b, n, p) in SWITCHES.items()]
     template = environment().get_template("cells/switches.spice.j2")
@@ -48,8 +37,6 @@ def integrator(design):
 
 # subcircuit lif_neuron with the subcircuits of its level shifters, clock generator, comparator and clamp
 def lif_neuron(design):
-    from .sizing import clamp, clkgen, comparator, shifters
-
     part, point = design["neuron"], design["point"]
     parts = "".join(module.netlist(part[name], point) for name, module in
                     (("shifters", shifters), ("clkgen", clkgen), ("comparator", comparator), ("clamp", clamp)))

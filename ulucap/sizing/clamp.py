@@ -8,6 +8,7 @@ import math
 
 from ..errors import BadInput, Infeasible
 from ..kit import sky130
+from ..render import environment
 from ..tables import OutsideTable
 from .ota import L_WEAK, W_MIN, Tables, _series
 
@@ -341,8 +342,6 @@ def current(part, spec):
 
 
 def netlist(part, point):
-    from ..netlist import environment
-
     template = environment().get_template("cells/clamp.spice.j2")
     p = part["predictions"]
     return template.render(point=point, devices=part["devices"], ports=PORTS,

@@ -4,8 +4,11 @@
 
 import math
 
+import jinja2
+
 from ..errors import BadInput, Infeasible
 from ..kit import sky130
+from .. import render
 from .ota import Tables
 
 # ------------------------------------------------------------------
@@ -309,11 +312,8 @@ def current(part, spec):
 
 
 def netlist(part, point, templates=None):
-    from .. import netlist as netlists
-
-    environment = netlists.environment()
+    environment = render.environment()
     if templates is not None:
-        import jinja2
         environment.loader = jinja2.FileSystemLoader(str(templates))
     template = environment.get_template("cells/clkgen.spice.j2")
     return template.render(point=point, nfet=sky130.NFET, pfet=sky130.PFET,

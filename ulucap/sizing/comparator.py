@@ -7,6 +7,7 @@ import math
 
 from ..errors import BadInput, Infeasible
 from ..kit import sky130
+from ..render import environment
 from .. import pelgrom
 from ..tables import OutsideTable
 from .ota import Tables
@@ -482,8 +483,6 @@ def report(part):
 
 
 def netlist(part, point):
-    from ..netlist import environment
-
     template = environment().get_template("cells/comparator.spice.j2")
     return template.render(point=point, devices=part["devices"],
                            kit_device={"nfet": sky130.NFET, "pfet": sky130.PFET})

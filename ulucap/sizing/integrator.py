@@ -6,8 +6,10 @@ import math
 from pathlib import Path
 
 from .. import benches, ngspice, relations
+from ..benches import drift
 from ..errors import UlucapError
 from ..kit import sky130
+from ..render import environment
 
 FREQUENCY  = 1e6      # Hz, ac drive of node_caps
 NODES      = ("a", "b", "x", "m")
@@ -65,17 +67,15 @@ def parasitics(table, c_load):
 # around a linear amplifier of the OTA's G_m and A0: the charge-split model of the switches' sizing misses it
 # (tests/test_switches.py), and an amplifier much faster than the OTA splits S2's charge otherwise.
 def switch_charge(design, extracted, folder, c_f):
-    from .. import integrator_benches, netlist
-
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     g_m = design["operating_points"]["tt"]["gm1"]
     a0 = design["simulated_a0_tt"] or design["predicted_a0_tt"]
     cell = folder / "integrator_linear.spice"
-    cell.write_text(netlist.environment().get_template("cells/integrator_linear.spice.j2")
+    cell.write_text(environment().get_template("cells/integrator_linear.spice.j2")
                     .render(gm=g_m, r_out=a0 / g_m))
     netlists = [str(Path(n).resolve()) for n in extracted] + [str(cell.resolve())]
-    deck = benches.render("drift", integrator_benches.context(design, "drift", netlists))
+    deck = benches.render(drift.NAME, drift.context(design, netlists))
     found = ngspice.values(ngspice.run(deck, folder / "drift", sky130.spiceinit_lines()))
     if "d_uv" not in found or abs(found["d_uv"]) >= 1e5:
         raise UlucapError(f"the drift bench around the linear amplifier read no change a step; see {folder}")

@@ -9,8 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import benches, ngspice
+from ..benches import ota_dc
 from ..errors import Infeasible, UlucapError
 from ..kit import sky130
+from ..render import environment
 from ..tables import WIDTHS, Table
 
 # ------------------------------------------------------------------
@@ -431,14 +434,12 @@ def _simulated(spec, result, run_folder, index):
 
 
 def simulate_tt(spec, result, folder):
-    from .. import benches, netlist, ngspice
-
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     draft = design(spec, result, 0.0)
     cell = folder / "ota_fc.spice"
-    cell.write_text(netlist.ota_fc(draft))
-    deck = benches.render("ota_dc", bench_context(draft, cell.resolve()))
+    cell.write_text(netlist(draft))
+    deck = benches.render(ota_dc.NAME, ota_dc.context(draft, cell.resolve()))
     values = ngspice.values(ngspice.run(deck, folder, sky130.spiceinit_lines()))
     gains = [values.get(f"gain_db_{k}") for k in range(1, len(draft["levels"]) + 1)]
     if any(g is None or g < 0 for g in gains) or "ota_current_ua" not in values:
@@ -495,8 +496,7 @@ def report(design):
     return lines
 
 
-def bench_context(design, netlist_path, limit_levels=()):
-    return {"model_lib": str(sky130.model_lib()), "netlist": str(netlist_path), "vcm": design["vcm"],
-            "limit_levels": list(limit_levels),
-            "ibias": design["ibias"], "c_load": design["c_load"], "levels": design["levels"],
-            "weight": design["spec"]["weight"], "fclk": design["spec"]["fclk"], "tau_request": design["spec"]["tau_leak"]}
+# subcircuit ota_fc of a sized design
+def netlist(design):
+    template = environment().get_template("cells/ota_fc.spice.j2")
+    return template.render(**design, kit_device={"nfet": sky130.NFET, "pfet": sky130.PFET})

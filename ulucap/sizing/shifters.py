@@ -8,6 +8,7 @@ import numbers
 
 from ..errors import BadInput, Infeasible
 from ..kit import sky130
+from ..render import environment
 from ..tables import WIDTHS
 from .ota import Tables
 
@@ -386,8 +387,6 @@ def _devices(part, cell):
 
 
 def netlist(part, point):
-    from ..netlist import environment
-
     text = []
     for cell in CELLS:
         template = environment().get_template(f"cells/{cell}.spice.j2")

@@ -1,14 +1,16 @@
 # ------------------------------------------------------------------
-# lower_limit_bench.py: context of the lower-limit bench
+# lower_limit.py: context of the lower-limit bench
 # ------------------------------------------------------------------
 
 import math
 
-from .errors import UlucapError
-from .integrator_benches import DUTS, EARLY, EDGE, GAP, KIT, RUN_MAX_STEP
-from .kit import sky130
+from ..errors import UlucapError
+from . import inputs
+from .inputs import KIT, number, positive
+from .integrator import DUTS, EARLY, EDGE, GAP, RUN_MAX_STEP
 
-NAME = "lower_limit"
+NAME  = "lower_limit"
+BENCH = "the lower-limit bench"
 
 # input sequence
 INHIBIT_STEPS = 50       # full inhibitory steps, VIN = VCM - input_max
@@ -20,28 +22,6 @@ RISE          = 5e-3     # V, MEM's first rise that is counted
 
 # read figures
 FIGURES = ("floor_v", "rise_steps", "model_steps", "x_dev_mv", "least_v")
-
-
-# ------------------------------------------------------------------
-# design.json
-# ------------------------------------------------------------------
-
-def _read(design, *keys):
-    found = design
-    for depth, key in enumerate(keys):
-        if not isinstance(found, dict) or key not in found:
-            raise UlucapError(f"design.json has no {'.'.join(keys[:depth + 1])}, which the lower-limit bench needs")
-        found = found[key]
-    if isinstance(found, bool) or not isinstance(found, (int, float)) or not math.isfinite(found):
-        raise UlucapError(f"design.json gives {'.'.join(keys)} = {found!r}, not a finite number")
-    return float(found)
-
-
-def _positive(design, *keys):
-    value = _read(design, *keys)
-    if value <= 0:
-        raise UlucapError(f"design.json gives {'.'.join(keys)} = {value!r}, which must be positive")
-    return value
 
 
 # ------------------------------------------------------------------
@@ -63,23 +43,14 @@ def context(design, netlists, dut="integrator", model_lib=KIT, spice_options=Non
     """
     if dut not in DUTS:
         raise UlucapError(f"the lower-limit bench has no device under test {dut!r}; it knows {', '.join(DUTS)}")
-    if isinstance(netlists, (str, bytes)) or not hasattr(netlists, "__iter__"):
-        netlists = [netlists]
-    netlists = [str(path) for path in netlists]
-    if not netlists:
-        raise UlucapError("the lower-limit bench needs the netlist that holds the device under test")
-    if model_lib == KIT:
-        model_lib = sky130.model_lib()
-    if corner is not None and corner not in sky130.CORNERS:
-        raise UlucapError(f"no corner {corner!r}; the corners are {', '.join(sky130.CORNERS)}")
-    facts = sky130.CORNERS[corner or "tt"]
+    found, facts = inputs.deck(BENCH, netlists, model_lib, corner, spice_options)
 
     # design figures
-    vdd, vcm = _positive(design, "vdd"), _positive(design, "vcm")
-    weight = _positive(design, "integrator", "weight_design")
-    input_max = _positive(design, "spec", "input_max")
-    vth = _positive(design, "spec", "vth")
-    c_load = _read(design, "c_load")
+    vdd, vcm = positive(design, BENCH, "vdd"), positive(design, BENCH, "vcm")
+    weight = positive(design, BENCH, "integrator", "weight_design")
+    input_max = positive(design, BENCH, "spec", "input_max")
+    vth = positive(design, BENCH, "spec", "vth")
+    c_load = number(design, BENCH, "c_load")
     if vth <= vcm:
         raise UlucapError(f"design.json gives spec.vth = {vth} V, at or below vcm = {vcm} V")
     if c_load < 0:
@@ -89,15 +60,14 @@ def context(design, netlists, dut="integrator", model_lib=KIT, spice_options=Non
                           f"from vcm = {vcm} V")
     scale = facts["vdd"] / vdd if corner else 1.0
 
-    found = {"model_lib": None if model_lib is None else str(model_lib), "netlists": netlists,
-             "spice_options": spice_options, "dut": dut, "process": facts["process"],
-             "temp": facts["temp"] if corner else None, "vdd": vdd * scale, "vcm": vcm,
-             "ibias": _positive(design, "ibias"), "c_load": c_load, "fclk": _positive(design, "spec", "fclk"),
-             "vth": vth, "weight_design": weight, "inhibit_input": input_max, "weak_input": WEAK_INPUT,
-             "inhibit_steps": INHIBIT_STEPS, "excite_steps": excite_steps, "rise": RISE,
-             "model_steps": model_steps(weight), "edge": EDGE, "gap": GAP, "early": EARLY, "max_step": RUN_MAX_STEP}
+    found.update({"dut": dut, "vdd": vdd * scale, "vcm": vcm, "ibias": positive(design, BENCH, "ibias"),
+                  "c_load": c_load, "fclk": positive(design, BENCH, "spec", "fclk"), "vth": vth,
+                  "weight_design": weight, "inhibit_input": input_max, "weak_input": WEAK_INPUT,
+                  "inhibit_steps": INHIBIT_STEPS, "excite_steps": excite_steps, "rise": RISE,
+                  "model_steps": model_steps(weight), "edge": EDGE, "gap": GAP, "early": EARLY,
+                  "max_step": RUN_MAX_STEP})
     if dut == "lif_neuron":
-        found["vddd"] = _positive(design, "spec", "vddd") * scale
+        found["vddd"] = positive(design, BENCH, "spec", "vddd") * scale
     return found
 
 

@@ -1,17 +1,19 @@
 # ------------------------------------------------------------------
-# threshold_bench.py: context and figures of the threshold bench
+# threshold.py: context and figures of the threshold bench
 # ------------------------------------------------------------------
 
 import math
 import re
 
-from .errors import UlucapError
-from .kit import sky130
-from .ngspice import NUMBER
+from ..errors import UlucapError
+from ..kit import sky130
+from ..ngspice import NUMBER
+from . import inputs
+from .inputs import DUT_LINE, number, positive
 
-DUT_LINE = "xdut vdd vss vddd clk rst vin vcm vth ibias spike lif_neuron"
-PROBES   = {"mem": "xdut.mem", "p2": "xdut.p2"}
-KIT      = "kit"
+NAME   = "threshold"
+BENCH  = "the threshold bench"
+PROBES = {"mem": "xdut.mem", "p2": "xdut.p2"}
 
 # clock and reads
 EDGE     = 1e-9      # s, CLK rise and fall; MEM is read this long before CLK rises, at the end of p2
@@ -51,28 +53,6 @@ FIGURES     = ("d_uv", "weight", "rest_pct", "cycles", "pass1_mv", "vfire_mv", "
 
 
 # ------------------------------------------------------------------
-# design.json
-# ------------------------------------------------------------------
-
-def _number(design, *keys):
-    found = design
-    for depth, key in enumerate(keys):
-        if not isinstance(found, dict) or key not in found:
-            raise UlucapError(f"design.json has no {'.'.join(keys[:depth + 1])}, which the threshold bench needs")
-        found = found[key]
-    if isinstance(found, bool) or not isinstance(found, (int, float)) or not math.isfinite(found):
-        raise UlucapError(f"design.json gives {'.'.join(keys)} = {found!r}, not a finite number")
-    return float(found)
-
-
-def _positive(design, *keys):
-    value = _number(design, *keys)
-    if value <= 0:
-        raise UlucapError(f"design.json gives {'.'.join(keys)} = {value!r}, which must be positive")
-    return value
-
-
-# ------------------------------------------------------------------
 # context of the deck
 # ------------------------------------------------------------------
 
@@ -85,24 +65,15 @@ def context(design, netlists=(), model_lib=None, corner=None, spice_options=None
     typical supplies, as signoff sets them per corner. offset is the comparator's expected systematic offset
     (V), the centre of pass 1's window less VTH.
     """
-    if isinstance(netlists, (str, bytes)) or not hasattr(netlists, "__iter__"):
-        netlists = [netlists]
-    netlists = [str(path) for path in netlists]
-    if not netlists:
-        raise UlucapError("the threshold bench needs the netlist that holds the device under test")
-    if model_lib == KIT:
-        model_lib = sky130.model_lib()
-    if corner is not None and corner not in sky130.CORNERS:
-        raise UlucapError(f"no corner {corner!r}; the corners are {', '.join(sky130.CORNERS)}")
-    facts = sky130.CORNERS[corner or "tt"]
-    vdd = facts["vdd"] if corner else _positive(design, "vdd")
+    found, facts = inputs.deck(BENCH, netlists, model_lib, corner, spice_options)
+    vdd = facts["vdd"] if corner else positive(design, BENCH, "vdd")
 
-    vcm = _positive(design, "vcm")
-    vth = _positive(design, "spec", "vth")
+    vcm = positive(design, BENCH, "vcm")
+    vth = positive(design, BENCH, "spec", "vth")
     if vth <= vcm:
         raise UlucapError(f"design.json gives spec.vth = {vth} V, at or below vcm = {vcm} V")
-    weight = _positive(design, "integrator", "weight_design")
-    r = _number(design, "integrator", "predictions", "r")
+    weight = positive(design, BENCH, "integrator", "weight_design")
+    r = number(design, BENCH, "integrator", "predictions", "r")
     if not 0 < r < 1:
         raise UlucapError(f"design.json gives integrator.predictions.r = {r!r}, which must lie between 0 and 1")
     if isinstance(offset, bool) or not isinstance(offset, (int, float)) or not math.isfinite(offset):
@@ -117,16 +88,15 @@ def context(design, netlists=(), model_lib=None, corner=None, spice_options=None
     medium_cycles = math.ceil(2 * half_window / MEDIUM_STEP - 1e-9) + 1
     fine_limit = math.ceil(FINE_BRACKET * MEDIUM_STEP / FINE_STEP - 1e-9) + FINE_SPARE
 
-    return {"model_lib": None if model_lib is None else str(model_lib), "netlists": netlists,
-            "spice_options": spice_options, "process": facts["process"],
-            "temp": facts["temp"] if corner else None, "dut_line": dut_line, "probes": PROBES,
-            "vdd": vdd, "vddd": VDDD * vdd / sky130.CORNERS["tt"]["vdd"], "fclk": _positive(design, "spec", "fclk"),
-            "vcm": vcm, "vth": vth, "ibias": _positive(design, "ibias"), "edge": EDGE, "max_step": max_step,
-            "weight": weight, "r": r, "weight_tolerance": WEIGHT_TOLERANCE, "steady_steps": STEADY_STEPS,
-            "coarse_input": COARSE_INPUT, "coarse_cycles": coarse_cycles, "landing": landing,
-            "medium_step": MEDIUM_STEP, "medium_cycles": medium_cycles,
-            "fine_step": FINE_STEP, "fine_min": FINE_LIMITS[0], "fine_max": FINE_LIMITS[1],
-            "fine_spare": FINE_SPARE, "fine_limit": fine_limit, "cycle_budget": CYCLE_BUDGET}
+    found.update({"dut_line": dut_line, "probes": PROBES, "vdd": vdd, "vddd": VDDD * vdd / sky130.CORNERS["tt"]["vdd"],
+                  "fclk": positive(design, BENCH, "spec", "fclk"), "vcm": vcm, "vth": vth,
+                  "ibias": positive(design, BENCH, "ibias"), "edge": EDGE, "max_step": max_step,
+                  "weight": weight, "r": r, "weight_tolerance": WEIGHT_TOLERANCE, "steady_steps": STEADY_STEPS,
+                  "coarse_input": COARSE_INPUT, "coarse_cycles": coarse_cycles, "landing": landing,
+                  "medium_step": MEDIUM_STEP, "medium_cycles": medium_cycles,
+                  "fine_step": FINE_STEP, "fine_min": FINE_LIMITS[0], "fine_max": FINE_LIMITS[1],
+                  "fine_spare": FINE_SPARE, "fine_limit": fine_limit, "cycle_budget": CYCLE_BUDGET})
+    return found
 
 
 # ------------------------------------------------------------------

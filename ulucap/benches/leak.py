@@ -1,0 +1,26 @@
+# ------------------------------------------------------------------
+# leak.py: context of the leak bench
+# ------------------------------------------------------------------
+
+from . import integrator
+from .inputs import KIT, positive
+
+NAME = "leak"
+
+CYCLES = 200
+
+# start levels, as shares of the swing from VCM to VTH
+HIGH = 0.75
+LOW  = 0.25
+
+
+def context(design, netlists, dut="integrator", model_lib=KIT, spice_options=None):
+    """Context of the leak bench on DUT; the arguments are those of integrator.common."""
+    found = integrator.common(design, netlists, dut, model_lib, spice_options)
+    steps, input_high = integrator.preset(design, found, HIGH)
+    found.update({"preset_steps": steps, "input_high": input_high, "input_low": input_high * LOW / HIGH,
+                  "cycles": CYCLES,
+                  "tau_predicted": positive(design, integrator.BENCH, "integrator", "predictions", "tau_s"),
+                  "tau_request": positive(design, integrator.BENCH, "spec", "tau_leak"),
+                  "max_step": integrator.RUN_MAX_STEP})
+    return found

@@ -1,0 +1,14 @@
+# ------------------------------------------------------------------
+# render.py: Jinja2 environment of the cell templates
+# ------------------------------------------------------------------
+
+from pathlib import Path
+
+import jinja2
+
+TEMPLATES = Path(__file__).parent / "templates"
+
+
+def environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)

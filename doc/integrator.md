@@ -188,9 +188,10 @@ rest level inside its swing.
 ## 7. Benches
 
 The benches weight, settle, leak and drift (ulucap/templates/benches) are plain ngspice decks rendered from
-design.json by ulucap/integrator_benches.py. They instantiate the integrator, drive it from {vdd} with ideal
-clocks (edges of 1 ns, gaps of 10 ns, p1e falling 5 ns before p1, reset in the first p1), put c_load on MEM, and
-read MEM at the end of p2. They will run on lif_neuron unchanged in method, with its own device line.
+design.json by the bench modules of the same names in ulucap/benches, with the clocks and common context of
+ulucap/benches/integrator.py. They instantiate the integrator, drive it from {vdd} with ideal clocks (edges of
+1 ns, gaps of 10 ns, p1e falling 5 ns before p1, reset in the first p1), put c_load on MEM, and read MEM at the
+end of p2. They will run on lif_neuron unchanged in method, with its own device line.
 
 | Bench | Method | Prints |
 |-------|--------|--------|
