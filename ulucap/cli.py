@@ -51,6 +51,11 @@ def _check_guard(args):
     guard_ring.main(args)
 
 
+def _costs(args):
+    from . import costs
+    costs.main(args)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="ulucap", description=DESCRIPTION)
     verbs = top.add_subparsers(dest="verb", required=True)
@@ -78,6 +83,10 @@ def parser():
     centroid.add_argument("path")
     centroid.add_argument("--cell", default="cap_array")
     centroid.set_defaults(run=_check_centroid)
+    costs = verbs.add_parser("costs", help="core-seconds of the ngspice runs of a sign-off folder, as Markdown")
+    costs.add_argument("folder", help="build/signoff/NAME")
+    costs.add_argument("--runs", action="store_true", help="a row a run as well")
+    costs.set_defaults(run=_costs)
     return top
 
 

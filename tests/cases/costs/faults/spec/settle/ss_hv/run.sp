@@ -1,0 +1,11 @@
+* settle bench at ss_hv
+* ------------------------------------------------------------------
+* run.sp: settle at ss_hv, as the sign-off run writes it
+* ------------------------------------------------------------------
+V1 a 0 1
+R1 a 0 1k
+.control
+op
+rusage totalcputime
+.endc
+.end

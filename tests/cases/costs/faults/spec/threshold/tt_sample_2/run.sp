@@ -1,0 +1,11 @@
+* threshold bench at tt_sample_2
+* ------------------------------------------------------------------
+* run.sp: threshold at tt_sample_2, as the sign-off run writes it
+* ------------------------------------------------------------------
+V1 a 0 1
+R1 a 0 1k
+.control
+op
+rusage totalcputime
+.endc
+.end

@@ -1,0 +1,11 @@
+* clock bench at ss_lv
+* ------------------------------------------------------------------
+* run.sp: clock at ss_lv, as the sign-off run writes it
+* ------------------------------------------------------------------
+V1 a 0 1
+R1 a 0 1k
+.control
+op
+rusage totalcputime
+.endc
+.end
