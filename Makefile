@@ -51,13 +51,16 @@ check-centroid: $(BIN)/ulucap
 crossings: $(BIN)/ulucap
 	$(BIN)/python -m ulucap.crossings signoff/lif_neuron.toml --point $(BUILD)/$(POINT) --doc doc/ota_fc.md --jobs $(JOBS)
 
+# pytest takes the tables swept above, checked against their index, rather than sweeping its own
 pytest: $(BIN)/ulucap
 	@date "+== pytest starts at %T"
-	$(BIN)/pytest -q -n $(JOBS)
+	ULUCAP_TABLES=$(abspath $(TABLES)) $(BIN)/pytest -q -n $(JOBS)
 
-signoff:
+# the core-seconds of every ngspice run follow the neuron's sign-off
+signoff: $(BIN)/ulucap
 	@date "+== signoff starts at %T"
 	signoff run -v signoff/lif_neuron.toml
+	$(BIN)/python -m ulucap costs $(BUILD)/signoff/lif_neuron-$(POINT)
 	signoff run signoff/sc_synapse.toml
 
 pending:

@@ -36,8 +36,31 @@ def _locked(path):
             fcntl.flock(handle, fcntl.LOCK_UN)
 
 
+# Tables swept by `make tables` in the same run, passed by path; their index must be that of a full sweep by
+# today's code, so a stale or reduced table is refused rather than read (design review DR-23).
+def _swept(folder):
+    from ulucap import kit as kits
+    from ulucap import tables
+
+    folder = Path(folder)
+    index_path = folder / "index.json"
+    assert index_path.is_file(), f"ULUCAP_TABLES={folder} holds no index.json"
+    index = json.loads(index_path.read_text())
+    kit = kits.get("sky130")
+    wanted = {"generated_by": "ulucap tables", "kit": kit.NAME, "widths_um": list(tables.FULL.w),
+              "axes": list(tables.AXES), "grids": {axis: list(getattr(tables.FULL, axis)) for axis in tables.AXES},
+              "corners": {process: {"temp_c": kit.TABLE_CORNERS[process]} for process in tables.FULL.processes}}
+    for key, value in wanted.items():
+        assert index.get(key) == value, f"{index_path}: {key} is not that of a full sweep by this code"
+    missing = [name for name in list(index.get("files", {}).values()) + ["pelgrom.json"] if not (folder / name).is_file()]
+    assert not missing, f"{folder} lacks {', '.join(missing)}"
+    return folder
+
+
 @pytest.fixture(scope="session")
 def full_tables(tmp_path_factory):
+    if os.environ.get("ULUCAP_TABLES"):
+        return _swept(os.environ["ULUCAP_TABLES"])
     shared = _shared_folder(tmp_path_factory)
     folder, done = shared / "full_tables", shared / "full_tables.done"
     with _locked(shared / "full_tables.lock"):

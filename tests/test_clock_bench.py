@@ -95,13 +95,29 @@ def test_deck_reads_the_lead_engineers_probes_and_parameters():
     for probe in ("p1", "p1e", "p2", "p1b", "p2b"):
         assert f"v(xdut.{probe})" in deck
     assert ".param vdd=3.3 vddd=1.8 fclk=1000000" in deck
-    assert "tran 1e-10 " in deck
+    assert "tran 5e-09 $&stop 0 5e-09" in deck
     assert ".lib" not in deck and ".temp" not in deck
 
 
-def test_time_step_past_the_limit_is_refused():
-    with pytest.raises(UlucapError, match="0.1 ns or less"):
-        benches.render("clock", clock_bench.context(DESIGN, netlists=["x.spice"], max_step=0.11e-9))
+# the bench's own tolerance, after the configuration's line, and the run's cost at the end of .control
+def test_deck_sets_its_own_tolerance():
+    deck = benches.render("clock", clock_bench.context(DESIGN, netlists=["lif_neuron.spice"],
+                                                       spice_options="reltol=1e-3"))
+    lines = deck.splitlines()
+    options = [line for line in lines if line.startswith(".option")]
+    assert options == [".options reltol=1e-3", ".options reltol=1e-4 trtol=7"]
+    assert lines.index(options[-1]) < lines.index(".control")
+    assert lines[lines.index(".endc") - 1] == "rusage totalcputime"
+
+
+@pytest.mark.parametrize("max_step, refused", [(5e-9, False), (5.1e-9, True)])
+def test_time_step_past_the_limit_is_refused(max_step, refused):
+    context = clock_bench.context(DESIGN, netlists=["x.spice"], max_step=max_step)
+    if refused:
+        with pytest.raises(UlucapError, match="5 ns or less"):
+            benches.render("clock", context)
+    else:
+        assert benches.render("clock", context).splitlines()[-1] == ".end"
 
 
 def test_fewer_than_four_periods_are_refused():

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from ulucap import crossings
+from ulucap import benches, crossings
+from ulucap.benches import ota_dc
 from ulucap.crossings import BEGIN, END, Crossing, Row
 from ulucap.errors import BadInput, UlucapError
 from ulucap.kit import sky130
@@ -49,8 +50,8 @@ def row(gains, crossing=SIX[0], a0=1e4):
 
 
 def macro_context(netlist):
-    return {"model_lib": None, "netlist": str(netlist), "vcm": 1.2, "ibias": 1e-6, "c_load": 2e-13,
-            "levels": list(LEVELS), "weight": 0.1, "fclk": 1e6, "tau_request": 0.1}
+    return {"model_lib": None, "netlist": str(netlist), "tolerance": ota_dc.TOLERANCE, "vcm": 1.2, "ibias": 1e-6,
+            "c_load": 2e-13, "levels": list(LEVELS), "weight": 0.1, "fclk": 1e6, "tau_request": 0.1}
 
 
 # ------------------------------------------------------------------
@@ -106,6 +107,13 @@ def test_header_of_ss_cold(tmp_path):
     assert lines.index(".param vdd=3.3") < max(k for k, line in enumerate(lines) if line == ".param vddd=1.62")
     assert lines[-1] == ".end"
     assert lines.count(".end") == 1
+
+
+# the bench's own tolerance comes after the crossing's options, so it holds whatever the configuration sets
+def test_bench_tolerance_follows_the_crossing_options(tmp_path):
+    text = benches.render(crossings.BENCH, macro_context(CASES / "gain_80db.spice"))
+    lines = crossings.deck(SIX[0], text, fake_kit(tmp_path), "reltol=1e-3").splitlines()
+    assert lines.index(".option seed=1 reltol=1e-3") < lines.index(".options reltol=1e-5 trtol=1")
 
 
 def test_missing_kit_file_fails(tmp_path):

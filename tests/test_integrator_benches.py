@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_integrator_benches.py: weight, settle, leak, drift on macromodels
+# test_integrator_benches.py: weight, settle, leak, drift, supply on macromodels
 # ------------------------------------------------------------------
 
 import copy
@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from ulucap import benches, ngspice
+from ulucap.benches import integrator, leak
 from ulucap.benches.inputs import KIT
 from ulucap.errors import UlucapError
 from ulucap.kit import sky130
@@ -21,6 +22,17 @@ MID_SWING = SWING / 2
 PERIOD    = 1e-6        # s
 C_F       = 1e-12       # F, every macromodel's C_f
 INTEGRATOR = ("weight", "settle", "leak", "drift")
+NEURON     = INTEGRATOR + ("supply",)
+DUTS       = ("integrator", "lif_neuron")
+
+# lif_neuron around a macromodel, and the nets of its .ic start inside it: the macromodel's X, and in the settle
+# cases the integrating node ahead of MEM's lag
+WRAPPER = CASES / "neuron_wrapper.spice"
+WRAPPED = {"settle_inside": ("xint.core", "xint.x"), "settle_outside": ("xint.core", "xint.x")}
+
+# ngspice's ideal switches stop on 'Timestep too small' at reltol 1e-5, and at reltol 1e-3 the wrapper's clocks move
+# the weight by 0.3 %, so the macromodels built on them run at reltol 1e-4; the kit's switches run at the benches' own.
+MACROMODEL = {"reltol": 1e-4, "trtol": 7}
 
 DESIGN = {"vdd": 3.3, "vcm": VCM, "ibias": 1e-6, "c_load": 2e-13,
           "spec": {"fclk": 1 / PERIOD, "vth": VTH, "input_max": 0.5, "tau_leak": 0.1, "vddd": 1.8},
@@ -40,15 +52,29 @@ def design(spec=None, **predictions):
     return found
 
 
-def context(name, case, found=None, **options):
-    return benches.integrator_bench(name).context(found or design(), [CASES / f"{case}.spice"],
-                                                  model_lib=options.get("model_lib"),
-                                                  spice_options=options.get("spice_options"))
+# The supply cases are whole lif_neurons; every other case on lif_neuron sits in the wrapper.
+def context(name, case, found=None, dut="integrator", model_lib=None, **overrides):
+    netlists = [CASES / f"{case}.spice"]
+    wrapped = dut == "lif_neuron" and not case.startswith("supply")
+    if wrapped:
+        netlists.append(WRAPPER)
+    plan = benches.integrator_bench(name).context(found or design(), netlists, dut=dut, model_lib=model_lib)
+    if wrapped:
+        plan["start_nets"] = WRAPPED.get(case, ("mem", "xint.x"))
+    plan.update(overrides)
+    return plan
 
 
-def run(tmp_path, name, case, found=None, **options):
-    deck = benches.render(name, context(name, case, found, **options))
-    return ngspice.values(ngspice.run(deck, tmp_path / f"{name}_{case}", sky130.spiceinit_lines()))
+def run(tmp_path, name, case, found=None, dut="integrator", **options):
+    if options.get("model_lib") is None:
+        options = {**MACROMODEL, **options}
+    deck = benches.render(name, context(name, case, found, dut, **options))
+    return ngspice.values(ngspice.run(deck, tmp_path / f"{name}_{case}_{dut}", sky130.spiceinit_lines()))
+
+
+# ten times tighter in reltol and trtol
+def tighter(tolerance):
+    return {key: value / 10 for key, value in tolerance.items()}
 
 
 # ------------------------------------------------------------------
@@ -59,6 +85,7 @@ class Ideal:
     """MEM - VCM after each p2 of the four-switch integrator: OTA gain a0, input offset v_os, C_r on B."""
 
     def __init__(self, a0, c_s, v_os=0.0, c_r=0.0):
+        self.a0, self.v_os, self.share = a0, v_os, (c_s + c_r) / C_F
         total = C_F * (a0 + 1) + c_s + c_r
         self.r = C_F * (a0 + 1) / total
         self.weight = a0 * c_s / total
@@ -66,8 +93,12 @@ class Ideal:
         self.reset = a0 * v_os / (a0 + 1)
         self.rest = self.drift / (1 - self.r)
 
-    def trace(self, inputs):
-        level, found = self.reset, []
+    # MEM - VCM once the OTA holds X again after an .ic start at LEVEL with X and B at VCM, in p2
+    def released(self, level):
+        return (level + (1 + self.share) * self.v_os) / (1 + (1 + self.share) / self.a0)
+
+    def trace(self, inputs, level=None):
+        level, found = self.reset if level is None else level, []
         for v_in in inputs:
             level = self.r * level + self.weight * v_in + self.drift
             found.append(level)
@@ -78,13 +109,18 @@ class Ideal:
 # weight
 # ------------------------------------------------------------------
 
-# C_s of 102.1 fF and 97.9 fF against the design's 0.1, with OTA offsets of each sign that must cancel
+# C_s of 102.1 fF and 97.9 fF against the design's 0.1, with OTA offsets of each sign that must cancel. On
+# lif_neuron MEM starts at mid-swing with X at VCM, and the offset moves both as the OTA takes X back.
+@pytest.mark.parametrize("dut", DUTS)
 @pytest.mark.parametrize("case, c_s, v_os", [("weight_up", 102.1e-15, 5e-3), ("weight_down", 97.9e-15, -5e-3)])
-def test_weight_of_known_w(tmp_path, case, c_s, v_os):
-    figures = run(tmp_path, "weight", case)
-    plan = context("weight", case)
+def test_weight_of_known_w(tmp_path, case, c_s, v_os, dut):
+    figures = run(tmp_path, "weight", case, dut=dut)
+    plan = context("weight", case, dut=dut)
     ideal = Ideal(1e6, c_s, v_os)
-    start = ideal.trace([plan["preset_input"]] * plan["preset_steps"])[-1]
+    if dut == "integrator":
+        start = ideal.trace([plan["preset_input"]] * plan["preset_steps"])[-1]
+    else:
+        start = ideal.trace([0.0], ideal.released(MID_SWING))[-1]
     assert figures["weight"] == pytest.approx(ideal.weight, rel=1e-4)
     assert figures["weight_err_pct"] == pytest.approx(100 * (ideal.weight / 0.1 - 1), abs=0.01)
     assert figures["pred_err_pct"] == pytest.approx(100 * (ideal.weight / 0.101 - 1), abs=0.01)
@@ -116,11 +152,13 @@ def test_weight_trace_just_inside_and_past_the_swing(tmp_path, case, end, inside
 # settle
 # ------------------------------------------------------------------
 
-# MEM follows the step with 10 ns, less a tail of 0.9 or 1.1 times the band that ends 300 ns after it; the switch
-# closes 0.5 ns into p2's rising edge.
-@pytest.mark.parametrize("case, known_ns", [("settle_inside", 0.5 + 10 * math.log(1e4)), ("settle_outside", 300.5)])
-def test_settle_tail_just_inside_and_outside_the_band(tmp_path, case, known_ns):
-    figures = run(tmp_path, "settle", case)
+# MEM follows the step with 10 ns, less a tail of 0.9 or 1.1 times the band that ends 300 ns after it. With ideal
+# clocks the switch closes 0.5 ns into p2's rising edge; on lif_neuron the bench reads p2 at the switch's threshold.
+@pytest.mark.parametrize("dut", DUTS)
+@pytest.mark.parametrize("case, known_ns", [("settle_inside", 10 * math.log(1e4)), ("settle_outside", 300.0)])
+def test_settle_tail_just_inside_and_outside_the_band(tmp_path, case, known_ns, dut):
+    figures = run(tmp_path, "settle", case, dut=dut)
+    known_ns += 0.5 if dut == "integrator" else 0.0
     assert figures["step_mv"] == pytest.approx(50.0, abs=0.01)
     assert figures["settle_ns"] == pytest.approx(known_ns, abs=1.0)
     assert figures["pred_err_pct"] == pytest.approx(100 * (figures["settle_ns"] / 100 - 1), abs=1e-3)
@@ -131,12 +169,14 @@ def test_settle_tail_just_inside_and_outside_the_band(tmp_path, case, known_ns):
 # ------------------------------------------------------------------
 
 # OTA gain 30 and C_s 100 fF give tau = -T / ln r of 310.5 us, and 282.3 us with 10 fF on B (DR-4); an offset of
-# 5 mV puts the rest level at VCM + 30 x 5 mV, 15 % of the swing.
+# 5 mV puts the rest level at VCM + 30 x 5 mV, 15 % of the swing. On lif_neuron the start levels hold within 2 mV
+# of Ideal.released, because this OTA of 100 uS finishes taking X back after p2 opens.
+@pytest.mark.parametrize("dut", DUTS)
 @pytest.mark.parametrize("case, c_r", [("leak_a0_30", 0.0), ("leak_cr_10f", 10e-15)])
-def test_leak_of_known_tau(tmp_path, case, c_r):
+def test_leak_of_known_tau(tmp_path, case, c_r, dut):
     found = design(spec={"tau_leak": 320e-6})
-    figures = run(tmp_path, "leak", case, found)
-    plan = context("leak", case, found)
+    figures = run(tmp_path, "leak", case, found, dut=dut)
+    plan = context("leak", case, found, dut=dut)
     ideal = Ideal(30, 100e-15, 5e-3, c_r)
     tau_us = -1e6 * PERIOD / math.log(ideal.r)
     assert tau_us == pytest.approx(310.50 if c_r == 0 else 282.32, abs=0.01)
@@ -147,17 +187,24 @@ def test_leak_of_known_tau(tmp_path, case, c_r):
     assert figures["rest_v"] == pytest.approx(VCM + 0.15, abs=1e-3)
     assert figures["rest_pct"] == pytest.approx(15.0, abs=0.1)
     for figure, preset in (("high_v", plan["input_high"]), ("low_v", plan["input_low"])):
-        assert figures[figure] == pytest.approx(VCM + ideal.trace([preset] * plan["preset_steps"])[-1], abs=2e-4)
+        if dut == "integrator":
+            level = ideal.trace([preset] * plan["preset_steps"])[-1]
+            assert figures[figure] == pytest.approx(VCM + level, abs=2e-4)
+        else:
+            level = ideal.trace([0.0], ideal.released(plan["preset_steps"] * plan["weight_design"] * preset))[-1]
+            assert figures[figure] == pytest.approx(VCM + level, abs=2e-3)
 
 
 # Kit transmission gates, ideal capacitors and an OTA of gain 1e4: tau is near (A0 + 1) T / w = 100.01 ms, less
-# for the gates' junctions on B and X (DR-4), and must not depend on reltol (DR-3).
-def test_leak_with_kit_switches_at_two_reltols(tmp_path):
+# for the gates' junctions on B and X (DR-4), and must not move at ten times tighter tolerance (DR-3).
+@pytest.mark.parametrize("dut, tolerance", [("integrator", integrator.INTEGRATOR_TOLERANCE),
+                                            ("lif_neuron", leak.TOLERANCE)])
+def test_leak_with_kit_switches_at_its_tolerance_and_ten_times_tighter(tmp_path, dut, tolerance):
     taus = []
-    for reltol in ("1e-5", "1e-6"):
-        figures = run(tmp_path / reltol, "leak", "leak_kit_switches", model_lib=KIT,
-                      spice_options=f"reltol={reltol}")
-        print(f"reltol {reltol}: tau {figures['tau_us']:.0f} us, rest {figures['rest_v']:.2f} V")
+    for options in (tolerance, tighter(tolerance)):
+        label = "_".join(f"{key}{value:g}" for key, value in options.items())
+        figures = run(tmp_path / label, "leak", "leak_kit_switches", dut=dut, model_lib=KIT, **options)
+        print(f"{label}: tau {figures['tau_us']:.0f} us, rest {figures['rest_v']:.2f} V")
         taus.append(figures["tau_us"])
     assert taus[0] == pytest.approx(taus[1], rel=0.02)
     assert taus[1] == pytest.approx(100.01e3, rel=0.10)
@@ -167,20 +214,26 @@ def test_leak_with_kit_switches_at_two_reltols(tmp_path):
 # drift
 # ------------------------------------------------------------------
 
-# OTA gain 1000 and offsets of +-2 mV: d = +-199.78 uV a step at VCM and a rest level 2 V either side of VCM
+# OTA gain 1000 and offsets of +-2 mV: d = +-199.78 uV a step at VCM and a rest level 2 V either side of VCM. On
+# lif_neuron the drift runs from the level that the warm-up leaves.
+@pytest.mark.parametrize("dut", DUTS)
 @pytest.mark.parametrize("case, v_os", [("drift_up", 2e-3), ("drift_down", -2e-3)])
-def test_drift_of_each_sign(tmp_path, case, v_os):
+def test_drift_of_each_sign(tmp_path, case, v_os, dut):
     ideal = Ideal(1000, 100e-15, v_os)
     found = design(r=ideal.r, rest_v=VCM + ideal.rest)
-    figures = run(tmp_path, "drift", case, found)
-    plan = context("drift", case, found)
-    levels = ideal.trace([plan["preset_input"]] * plan["preset_steps"] + [0.0] * plan["steps"])
-    start = levels[plan["preset_steps"] - 1]
-    drift_uv = 1e6 * (levels[-1] - start) / plan["steps"]
+    figures = run(tmp_path, "drift", case, found, dut=dut)
+    plan = context("drift", case, found, dut=dut)
     assert ideal.rest == pytest.approx(1000 * v_os, rel=1e-9)
-    assert drift_uv == pytest.approx(149.15 if v_os > 0 else -248.64, abs=0.05)
-    assert figures["start_v"] == pytest.approx(VCM + start, abs=1e-4)
-    assert figures["drift_uv"] == pytest.approx(drift_uv, abs=0.2)
+    if dut == "integrator":
+        levels = ideal.trace([plan["preset_input"]] * plan["preset_steps"] + [0.0] * plan["steps"])
+        start = levels[plan["preset_steps"] - 1]
+        assert 1e6 * (levels[-1] - start) / plan["steps"] == pytest.approx(149.15 if v_os > 0 else -248.64, abs=0.05)
+        assert figures["start_v"] == pytest.approx(VCM + start, abs=1e-4)
+    else:
+        start = ideal.trace([0.0], ideal.released(MID_SWING))[-1]
+        levels = ideal.trace([0.0] * plan["steps"], start)
+        assert figures["start_v"] == pytest.approx(VCM + start, abs=1e-4)
+    assert figures["drift_uv"] == pytest.approx(1e6 * (levels[-1] - start) / plan["steps"], abs=0.2)
     assert figures["d_uv"] == pytest.approx(1e6 * ideal.drift, abs=0.2)
     assert figures["rest_pct"] == pytest.approx(math.copysign(200.0, v_os), abs=0.2)
     assert figures["rest_err_pct"] == pytest.approx(0.0, abs=0.2)
@@ -330,14 +383,14 @@ def test_deck_lines(name):
     assert lines[-1] == ".end"
     assert lines.index(".param vdd=3.3") < lines.index("Vdd vdd 0 {vdd}")
     assert f".include {CASES / 'weight_up.spice'}" in lines
-    assert not any(line.lower().startswith((".lib", ".options", ".temp")) for line in lines)
+    assert not any(line.lower().startswith((".lib", ".temp")) for line in lines)
     clocks = [line for line in lines if line.split()[:1] in (["Vp1"], ["Vp1b"], ["Vp1e"], ["Vp1eb"], ["Vp2"], ["Vp2b"], ["Vr"], ["Vrb"])]
     assert len(clocks) == 8 and all("{vdd}" in line for line in clocks)
     if name in ("settle", "drift"):
         assert "xdut vdd vss vin vcm mem ibias p1 p1b p1e p1eb p2 p2b r rb integrator" in lines
-    kit = benches.render(name, context(name, "weight_up", model_lib="models/kit.lib", spice_options="reltol=1e-6"))
+    kit = benches.render(name, context(name, "weight_up", model_lib="models/kit.lib"))
     assert [line for line in kit.splitlines() if line.startswith((".lib", ".options"))] == \
-        [".lib models/kit.lib tt", ".options reltol=1e-6"]
+        [".lib models/kit.lib tt", ".options reltol=1e-05 trtol=1"]
 
 
 # p1 and p2 never high together, p1e falls before p1, and MEM is read before p2 falls
@@ -360,15 +413,8 @@ def test_clock_plan():
 
 # The macromodel of each case inside a lif_neuron whose phases come from CLK (tests/cases/integrator/
 # neuron_wrapper.spice): the figure must equal the integrator's with ideal clocks, within what the later p2
-# edge and the 200 fF load of the wrapper move it. The integrator's settle counts from the start of p2's 1 ns
-# ramp, 0.5 ns before the switches' threshold, where the neuron's reads p2 at half the supply.
-def run_neuron(tmp_path, name, case, found=None):
-    netlists = [CASES / f"{case}.spice", CASES / "neuron_wrapper.spice"]
-    deck = benches.render(name, benches.integrator_bench(name).context(found or design(), netlists, dut="lif_neuron",
-                                                                      model_lib=None))
-    return ngspice.values(ngspice.run(deck, tmp_path / f"{name}_{case}_neuron", sky130.spiceinit_lines()))
-
-
+# edge, the 200 fF load of the wrapper and the .ic start move it. The integrator's settle counts from the start
+# of p2's 1 ns ramp, 0.5 ns before the switches' threshold, where the neuron's reads p2 at half the supply.
 @pytest.mark.parametrize("name, case, figure, tolerance", [
     ("weight", "weight_up", "weight_err_pct", 0.05),
     ("weight", "weight_down", "weight_err_pct", 0.05),
@@ -379,24 +425,67 @@ def run_neuron(tmp_path, name, case, found=None):
 ])
 def test_neuron_reads_as_the_integrator(tmp_path, name, case, figure, tolerance):
     alone = run(tmp_path, name, case)
-    inside = run_neuron(tmp_path, name, case)
+    inside = run(tmp_path, name, case, dut="lif_neuron")
     print(f"{name} {case}: {figure} {alone[figure]:.4f} alone, {inside[figure]:.4f} in lif_neuron")
     assert inside[figure] == pytest.approx(alone[figure], abs=tolerance)
 
 
 def test_neuron_deck_lines():
-    found = benches.integrator_bench("settle").context(design(), [CASES / "settle_inside.spice"], dut="lif_neuron",
-                                                       model_lib=None)
-    lines = benches.render("settle", found).splitlines()
+    lines = benches.render("settle", context("settle", "settle_inside", dut="lif_neuron")).splitlines()
     assert "xdut vdd vss vddd clk rst vin vcm vth ibias spike lif_neuron" in lines
     assert any(line.startswith("meas tran begin_t when v(xdut.p2)=") for line in lines)
     assert not any(line.startswith(("Vp1", "Vp2", "Vr ")) for line in lines)
+    assert "Vrst rst 0 0" in lines
+    assert ".ic v(xdut.xint.core)=1.7 v(xdut.xint.x)=1.2" in lines
+
+
+# A net of the .ic start that the netlist lacks fails the run, where ngspice alone would skip it; with the right
+# nets the same cases read their known answers above.
+@pytest.mark.parametrize("name, case", [("weight", "weight_up"), ("settle", "settle_inside"), ("leak", "leak_a0_30"),
+                                        ("drift", "drift_up"), ("supply", "supply_known")])
+@pytest.mark.parametrize("missing", [0, 1])
+def test_missing_start_net_fails(tmp_path, name, case, missing):
+    nets = list(context(name, case, dut="lif_neuron")["start_nets"])
+    nets[missing] = "no_such_net"
+    with pytest.raises(UlucapError, match="ngspice failed"):
+        run(tmp_path, name, case, dut="lif_neuron", start_nets=tuple(nets))
+
+
+@pytest.mark.parametrize("name", NEURON)
+@pytest.mark.parametrize("key", ["vddd", "warm_up", "start_nets", "reltol", "trtol"])
+def test_missing_neuron_context_key_fails(name, key):
+    found = context(name, "supply_known", dut="lif_neuron")
+    del found[key]
+    with pytest.raises(UlucapError, match=key):
+        benches.render(name, found)
+
+
+# Each deck names reltol and trtol on its own .options line, after the cells, so that it overrides the sign-off
+# configuration's line. The integrator's decks keep reltol 1e-5 and trtol 1; on lif_neuron weight and supply have
+# the tolerance that their runs at ten times tighter allow, and settle, leak and drift that of their missed rows.
+@pytest.mark.parametrize("name, dut, line", [
+    ("weight", "integrator", ".options reltol=1e-05 trtol=1"),
+    ("settle", "integrator", ".options reltol=1e-05 trtol=1"),
+    ("leak",   "integrator", ".options reltol=1e-05 trtol=1"),
+    ("drift",  "integrator", ".options reltol=1e-05 trtol=1"),
+    ("weight", "lif_neuron", ".options reltol=0.001 trtol=7"),
+    ("settle", "lif_neuron", ".options reltol=1e-05 trtol=1"),
+    ("leak",   "lif_neuron", ".options reltol=1e-05 trtol=1"),
+    ("drift",  "lif_neuron", ".options reltol=1e-05 trtol=1"),
+    ("supply", "lif_neuron", ".options reltol=0.001 trtol=7"),
+])
+def test_options_line(name, dut, line):
+    case = "supply_known" if dut == "lif_neuron" else "weight_up"
+    lines = benches.render(name, context(name, case, dut=dut)).splitlines()
+    assert [each for each in lines if each.lower().startswith((".option", "option"))] == [line]
+    assert lines.index(line) > max(index for index, each in enumerate(lines) if each.startswith(".include"))
+    assert lines[lines.index(".endc") - 1] == "rusage totalcputime"
 
 
 # 10 uA from VDD, 5 uA from VDDD and IBIAS's 1 uA, with SPIKE every 20 periods or never
 @pytest.mark.parametrize("case, supply, spikes", [("supply_known", 16.0, 2), ("supply_silent", 1000, 0)])
 def test_supply_of_known_currents(tmp_path, case, supply, spikes):
-    found = run_neuron(tmp_path, "supply", case)
+    found = run(tmp_path, "supply", case, dut="lif_neuron")
     assert found["spikes"] == spikes
     assert found["supply_ua"] == pytest.approx(supply, rel=1e-3)
 
@@ -407,7 +496,6 @@ def test_supply_needs_the_neuron():
 
 
 def test_supply_needs_50_cycles():
-    found = benches.integrator_bench("supply").context(design(), [CASES / "supply_known.spice"], dut="lif_neuron",
-                                                       model_lib=None)
+    found = context("supply", "supply_known", dut="lif_neuron")
     with pytest.raises(UlucapError, match="at least 50 cycles"):
         benches.render("supply", dict(found, cycles=49))

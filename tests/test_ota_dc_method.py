@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from ulucap import benches, ngspice
+from ulucap.benches import ota_dc
 from ulucap.errors import UlucapError
 from ulucap.kit import sky130
 
@@ -15,11 +16,13 @@ CASES = Path(__file__).parent / "cases" / "ota_dc"
 LEVELS = [round(1.2 + 0.1 * k, 3) for k in range(12)]  # V, VCM to VTH plus one step
 GM     = 100e-6                                         # S, macromodels' gm
 G0, G1 = 1e-9, 9e-9 / 1.1                               # S and S/V, gout of least_at_*
+DESIGN = {"vcm": 1.2, "ibias": 5e-6, "c_load": 1e-12, "levels": LEVELS,
+          "spec": {"weight": 0.1, "fclk": 1e6, "tau_leak": 0.1}}
 
 
 def context(netlist, **changes):
-    found = {"model_lib": None, "netlist": str(netlist), "vcm": 1.2, "ibias": 5e-6, "c_load": 1e-12,
-             "levels": LEVELS, "weight": 0.1, "fclk": 1e6, "tau_request": 0.1}
+    found = {"model_lib": None, "netlist": str(netlist), "tolerance": ota_dc.TOLERANCE, "vcm": 1.2, "ibias": 5e-6,
+             "c_load": 1e-12, "levels": LEVELS, "weight": 0.1, "fclk": 1e6, "tau_request": 0.1}
     found.update(changes)
     return found
 
@@ -104,14 +107,23 @@ def test_deck_lines():
     assert [line for line in kit.splitlines() if line.lower().startswith(".lib")] == [".lib models/kit.lib tt"]
 
 
+# the deck's own tolerance after the cell, and the run's cost at the end of .control
+def test_deck_sets_its_own_tolerance():
+    netlist = CASES / "gain_60db.spice"
+    lines = benches.render("ota_dc", ota_dc.context(DESIGN, netlist)).splitlines()
+    assert [line for line in lines if line.lower().startswith(".option")] == [".options reltol=1e-5 trtol=1"]
+    assert lines.index(f".include {netlist}") < lines.index(".options reltol=1e-5 trtol=1") < lines.index(".control")
+    assert lines[lines.index(".endc") - 1] == "rusage totalcputime"
+
+
 @pytest.mark.parametrize("changes", [{"levels": [1.2]}, {"levels": []}])
 def test_too_few_levels_fail(changes):
     with pytest.raises(UlucapError, match="levels"):
         benches.render("ota_dc", context(CASES / "gain_60db.spice", **changes))
 
 
-@pytest.mark.parametrize("key", ["model_lib", "netlist", "vcm", "ibias", "c_load", "levels", "weight", "fclk",
-                                 "tau_request"])
+@pytest.mark.parametrize("key", ["model_lib", "netlist", "tolerance", "vcm", "ibias", "c_load", "levels", "weight",
+                                 "fclk", "tau_request"])
 def test_missing_key_fails(key):
     found = context(CASES / "gain_60db.spice")
     del found[key]

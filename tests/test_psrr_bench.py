@@ -32,10 +32,11 @@ def psrr(k):
 
 
 # ------------------------------------------------------------------
-# known ripple gains
+# known ripple gains, in both senses of the ripple's phase
 # ------------------------------------------------------------------
 
-@pytest.mark.parametrize("case, k", [("ripple_gain", 0.02), ("ripple_gain", 0.003), ("ripple_held", -0.003)])
+@pytest.mark.parametrize("case, k", [("ripple_gain", 0.02), ("ripple_gain", -0.02), ("ripple_gain", 0.003),
+                                     ("ripple_gain", -0.003), ("ripple_held", 0.003), ("ripple_held", -0.003)])
 def test_psrr_of_known_ripple_gain(tmp_path, case, k):
     figures = run(tmp_path, case, k=k)
     assert figures["psrr_db"] == pytest.approx(psrr(k), abs=TOLERANCE)
@@ -104,26 +105,52 @@ def test_deck_reads_mem_of_the_neuron_fed_from_vdd():
     assert "Vdd   vdd  0 sin({vdd} {ripple} 100000)" in deck
     assert ".param vdd=3.3 vddd=1.8" in deck
     assert "save v(xdut.mem)" in deck
-    assert deck.count("tran 1e-06 1.4e-05 9.99e-07 1e-08") == 3
+    assert deck.count("tran 1e-06 1.2e-05 9.99e-07 1e-08") == 3
+    assert "Vin vin 0 pwl(0 1.2 7.5e-07 1.2 7.51e-07 {1.2+kick} 1.75e-06 {1.2+kick} 1.751e-06 1.2)" in deck
     assert ".lib" not in deck and ".temp" not in deck
 
 
 def test_deck_at_a_corner_takes_its_process_temperature_and_supplies():
-    context = psrr_bench.context(DESIGN, netlists=["lif_neuron.spice"], model_lib="models.lib", corner="ss_lv",
-                                 spice_options="reltol=1e-5 trtol=1")
+    context = psrr_bench.context(DESIGN, netlists=["lif_neuron.spice"], model_lib="models.lib", corner="ss_lv")
     deck = benches.render("psrr", context)
     assert ".lib models.lib ss" in deck and ".temp 85" in deck
     assert ".param vdd=2.97 vddd=1.62" in deck
-    assert ".options reltol=1e-5 trtol=1" in deck
 
 
-@pytest.mark.parametrize("startup, ripples, message", [
-    (3, 1, "start-up must hold the kick"),
-    (4, 0, "whole ripple periods"),
+# signoff's own options line comes before the cells, so the bench's must follow them and name both parameters
+@pytest.mark.parametrize("spice_options", [None, "reltol=1e-3"])
+def test_deck_sets_its_own_tolerance_after_the_cells(spice_options):
+    context = psrr_bench.context(DESIGN, netlists=["lif_neuron.spice"], spice_options=spice_options)
+    lines = benches.render("psrr", context).split("\n")
+    options = [i for i, line in enumerate(lines) if line.startswith(".options")]
+    assert lines[options[-1]] == ".options reltol=1e-5 trtol=1"
+    assert options[-1] > lines.index(".include lif_neuron.spice")
+    assert len(options) == (1 if spice_options is None else 2)
+
+
+def test_control_ends_with_the_cost_line():
+    lines = benches.render("psrr", psrr_bench.context(DESIGN, netlists=["x.spice"])).rstrip("\n").split("\n")
+    assert lines[-3:] == ["rusage totalcputime", ".endc", ".end"]
+
+
+@pytest.mark.parametrize("startup, kick_period, ripples, message", [
+    (2, 0, 1, "kick must follow the reset"),
+    (1, 1, 1, "start-up must hold the kick"),
+    (3, 3, 1, "start-up must hold the kick"),
+    (2, 1, 0, "whole ripple periods"),
 ])
-def test_run_lengths_past_their_limits_are_refused(startup, ripples, message):
+def test_run_lengths_past_their_limits_are_refused(startup, kick_period, ripples, message):
+    context = psrr_bench.context(DESIGN, netlists=["x.spice"], startup=startup, kick_period=kick_period,
+                                 ripples=ripples)
     with pytest.raises(UlucapError, match=message):
-        benches.render("psrr", psrr_bench.context(DESIGN, netlists=["x.spice"], startup=startup, ripples=ripples))
+        benches.render("psrr", context)
+
+
+@pytest.mark.parametrize("startup, kick_period, ripples, stop", [(2, 1, 1, "1.2e-05"), (4, 3, 2, "2.4e-05")])
+def test_run_lengths_at_their_limits_are_taken(startup, kick_period, ripples, stop):
+    context = psrr_bench.context(DESIGN, netlists=["x.spice"], startup=startup, kick_period=kick_period,
+                                 ripples=ripples)
+    assert benches.render("psrr", context).count(f"tran 1e-06 {stop} 9.99e-07 1e-08") == 3
 
 
 @pytest.mark.parametrize("fclk, whole", [(3e5, True), (2e5, False), (1.05e6, False), (1e6, True)])

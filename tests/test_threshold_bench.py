@@ -93,13 +93,23 @@ def test_threshold_just_inside_the_window(tmp_path, case, offset):
     ("never_fires", "no spike in pass 1"),
     ("swapped_phases", "p2 is low where run A reads MEM"),
     ("fine_stalls", "no spike in pass 2"),
-    ("replay_differs", "pass 2 fired at decision 16 while it repeated pass 1, which fired at 19"),
+    ("replay_differs", "pass 2 fired at decision 1, at or below pass 1's last read below firing, 2.2"),
+    ("drop_past", "pass 2 fired at decision 1, at or below pass 1's last read below firing, 2.2"),
 ])
 def test_no_firing_level_fails(tmp_path, case, reason):
     text = run(tmp_path, case)
     assert "vfire_mv" not in ngspice.values(text)
     with pytest.raises(UlucapError, match=reason):
         threshold_bench.figures(text)
+
+
+# pass 2's offset 1.20 mV below pass 1's: its second read, 2.20910 V, fires just above pass 1's last read below
+# firing, 2.20889 V
+def test_pass_two_fires_just_above_pass_one(tmp_path):
+    figures = threshold_bench.figures(run(tmp_path, "drop_in"))
+    assert figures["pass1_mv"] == pytest.approx(2213.89, abs=0.01)
+    assert figures["vfire_mv"] == pytest.approx(2209.10, abs=0.01)
+    assert 0 < figures["vfire_mv"] - 1e3 * (VTH + 8.80e-3) <= figures["step_uv"] / 1e3
 
 
 def test_window_edges():
@@ -127,33 +137,20 @@ def test_weight_just_inside_and_past_its_tolerance(tmp_path, ratio, fires):
             threshold_bench.figures(text)
 
 
-# A predicted leak 1 - r off the macromodel's moves the fine step by that error times MEM - VCM, about 1 V.
-@pytest.mark.parametrize("fine_step, leak_error, fires", [
-    (0.35e-3, 0.14e-3, True),
-    (0.35e-3, 0.16e-3, False),
-    (0.2e-3, 2e-6, True),
-    (0.2e-3, -2e-6, False),
+# Pass 1's last step sets the fine input through run A's weight, read at VIN 1 V over VCM. An input compressed
+# by b (1/V) makes that weight 1 - b of the small-signal one, which moves the fine step by about -4.65 mV b.
+@pytest.mark.parametrize("case, fires", [
+    ("bend_up_in", True),
+    ("bend_up_past", False),
+    ("bend_down_in", True),
+    ("bend_down_past", False),
 ])
-def test_fine_step_just_inside_and_past_its_limits(tmp_path, fine_step, leak_error, fires):
-    found = design(r=R_TRUE - leak_error)
-    plan = context("offset_up")
-    fine_limit = math.ceil(threshold_bench.FINE_BRACKET * plan["medium_step"] / fine_step) + plan["fine_spare"]
-    text = run(tmp_path, "offset_up", found, fine_step=fine_step, fine_limit=fine_limit)
+def test_fine_step_just_inside_and_past_its_limits(tmp_path, case, fires):
+    text = run(tmp_path, case)
     if fires:
         assert 200 <= threshold_bench.figures(text)["step_uv"] <= 500
     else:
         with pytest.raises(UlucapError, match="net step at the firing decision"):
-            threshold_bench.figures(text)
-
-
-# Pass 1's coarse input for offset_up is (VTH - 21 mV - VCM - 5 mV) / 11 less d, over w: 0.8806 V over VCM.
-@pytest.mark.parametrize("coarse_input, fires", [(0.885, True), (0.875, False)])
-def test_coarse_input_just_inside_and_past_its_limit(tmp_path, coarse_input, fires):
-    text = run(tmp_path, "offset_up", coarse_input=coarse_input)
-    if fires:
-        assert threshold_bench.figures(text)["vfire_mv"] > 1e3 * (VTH + 10e-3)
-    else:
-        with pytest.raises(UlucapError, match="pass 1 would need VIN 0.88"):
             threshold_bench.figures(text)
 
 
@@ -205,16 +202,52 @@ def test_deck_lines():
     lines = benches.render("threshold", threshold_bench.context(DESIGN, netlists=["lif_neuron.spice"])).splitlines()
     assert lines[0].startswith("threshold: ") and lines[-1] == ".end"
     assert "xdut vdd vss vddd clk rst vin vcm vth ibias spike lif_neuron" in lines
-    assert "save v(xdut.mem) v(xdut.p2) v(spike)" in lines
+    assert "save v(xdut.mem) v(xdut.x) v(xdut.p2) v(spike) v(watch)" in lines
+    assert ".ic v(xdut.mem)={thr_mem} v(xdut.x)={thr_x}" in lines
     assert "Vdd   vdd   0 {vdd}" in lines and ".param vdd=3.3 vddd=1.8" in lines
-    assert not any(line.startswith((".lib", ".temp", ".options")) for line in lines)
+    assert not any(line.startswith((".lib", ".temp")) for line in lines)
     # signoff draws each sample's mismatch, so the deck sets no seed and asks for no statistical models
     assert not any(word in line.lower() for line in lines for word in ("seed", "_mm", "mc_mm_switch"))
-    assert sum(line.strip() == "reset" for line in lines) == 2
+    assert sum(line.strip() == "reset" for line in lines) == 3
     kit = benches.render("threshold", threshold_bench.context(DESIGN, netlists=["x.spice"], model_lib="models/kit.lib",
                                                               corner="ss_lv", spice_options="reltol=1e-5"))
     assert [line for line in kit.splitlines() if line.startswith((".lib", ".temp", ".options", ".param vdd"))] == \
-        [".param vdd=2.97 vddd=1.62", ".lib models/kit.lib ss", ".temp 85", ".options reltol=1e-5"]
+        [".param vdd=2.97 vddd=1.62", ".lib models/kit.lib ss", ".temp 85", ".options reltol=1e-5",
+         ".options reltol=1e-4 trtol=3"]
+
+
+# Run A's tolerance, set after the reset that starts it, and that of run 0 and the passes, in the deck's own
+# options line
+def test_deck_options():
+    lines = [line.strip() for line in
+             benches.render("threshold", threshold_bench.context(DESIGN, netlists=["x.spice"])).splitlines()]
+    runs = [k for k, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(runs) == 4
+    assert lines[runs[1] - 2:runs[1]] == ["reset", "option reltol=1e-5 trtol=1"]
+    assert [line for line in lines if line.startswith("option ")] == ["option reltol=1e-5 trtol=1"]
+    # each pass's reset restores the deck's options after run A's
+    for start, end in zip(runs[1:], runs[2:]):
+        assert "reset" in lines[start:end]
+    assert [line for line in lines if line.startswith(".options")] == [".options reltol=1e-4 trtol=3"]
+    assert lines.index(".options reltol=1e-4 trtol=3") < lines.index(".control")
+    assert lines[-3:] == ["rusage totalcputime", ".endc", ".end"]
+
+
+@pytest.mark.parametrize("options, refused", [
+    ("reltol=3e-5 trtol=0.7", False),
+    ("RELTOL=1e-4 TRTOL=3", False),
+    ("reltol=1e-4", True),
+    ("trtol=3", True),
+    ("", True),
+    (None, True),
+])
+def test_pass_options_must_name_both(options, refused):
+    if refused:
+        with pytest.raises(UlucapError, match="must name reltol and trtol"):
+            threshold_bench.context(DESIGN, netlists=["x.spice"], pass_options=options)
+    else:
+        deck = benches.render("threshold", threshold_bench.context(DESIGN, netlists=["x.spice"], pass_options=options))
+        assert f".options {options}" in deck.splitlines()
 
 
 @pytest.mark.parametrize("key, value, refused", [
@@ -223,7 +256,7 @@ def test_deck_lines():
     ("fine_step", 0.5e-3, False),
     ("fine_step", 0.51e-3, True),
     ("medium_step", 0.35e-3, True),
-    ("coarse_cycles", 0, True),
+    ("steady_steps", 1, True),
 ])
 def test_deck_limits(key, value, refused):
     found = dict(context("offset_up"), **{key: value})
@@ -234,12 +267,11 @@ def test_deck_limits(key, value, refused):
         assert benches.render("threshold", found).splitlines()[-1] == ".end"
 
 
-# the three runs' most clock periods against the budget of 120
+# the four runs' most clock periods against the budget of 40
 def test_cycle_budget():
     found = context("offset_up")
-    worst = (found["steady_steps"] + 1 + 2 * (found["coarse_cycles"] + found["medium_cycles"]) - 1
-             + found["fine_limit"])
-    assert worst <= 120
+    worst = 0.5 + found["steady_steps"] + 1 + 1 + found["medium_cycles"] + 1 + found["fine_limit"]
+    assert worst <= 40
     benches.render("threshold", dict(found, cycle_budget=worst))
     with pytest.raises(UlucapError, match="more than"):
         benches.render("threshold", dict(found, cycle_budget=worst - 1))

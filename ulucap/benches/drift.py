@@ -10,10 +10,13 @@ NAME = "drift"
 
 STEPS = 50
 
+# tolerance on lif_neuron, that of the row's first sign-off because rest_level misses
+TOLERANCE = {"reltol": 1e-5, "trtol": 1}
 
-def context(design, netlists, dut="integrator", model_lib=KIT, spice_options=None):
+
+def context(design, netlists, dut="integrator", model_lib=KIT):
     """Context of the drift bench on DUT; the arguments are those of integrator.common."""
-    found = integrator.common(design, netlists, dut, model_lib, spice_options)
+    found = integrator.common(design, netlists, dut, model_lib, TOLERANCE)
     steps, preset_input = integrator.preset(design, found, integrator.MID)
     r = number(design, integrator.BENCH, "integrator", "predictions", "r")
     if not 0 < r < 1:

@@ -9,14 +9,17 @@ NAME = "leak"
 
 CYCLES = 200
 
+# tolerance on lif_neuron, that of the row's first sign-off because leak_agreement misses
+TOLERANCE = {"reltol": 1e-5, "trtol": 1}
+
 # start levels, as shares of the swing from VCM to VTH
 HIGH = 0.75
 LOW  = 0.25
 
 
-def context(design, netlists, dut="integrator", model_lib=KIT, spice_options=None):
+def context(design, netlists, dut="integrator", model_lib=KIT):
     """Context of the leak bench on DUT; the arguments are those of integrator.common."""
-    found = integrator.common(design, netlists, dut, model_lib, spice_options)
+    found = integrator.common(design, netlists, dut, model_lib, TOLERANCE)
     steps, input_high = integrator.preset(design, found, HIGH)
     found.update({"preset_steps": steps, "input_high": input_high, "input_low": input_high * LOW / HIGH,
                   "cycles": CYCLES,

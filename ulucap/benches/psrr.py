@@ -15,14 +15,18 @@ RIPPLE      = 10e-3     # V, amplitude
 RIPPLE_FREQ = 100e3     # Hz
 
 # run lengths, clock periods
-STARTUP     = 4         # before the first read, reset and kick included
-KICK_PERIOD = 2         # the kicked run's one excitatory sample
+STARTUP     = 2         # before the first read, reset and kick included
+KICK_PERIOD = 1         # the kicked run's one excitatory sample, after the reset's period
 RIPPLES     = 1         # ripple periods read
 
 # clock and input
 EDGE     = 1e-9         # s, CLK and RST edges, and the time before CLK rises at which MEM is read
 MAX_STEP = 10e-9        # s
 KICK     = 0.05         # V over VCM on VIN for one period of the kicked run
+
+# tolerance
+# The row misses on the schematic, so the bench keeps reltol 1e-5 and trtol 1 whatever the configuration sets.
+TOLERANCE = "reltol=1e-5 trtol=1"
 
 # floor and levels
 # The floor is twenty times the 100 kHz component of the kicked run against the quiet one, so a component
@@ -37,7 +41,7 @@ def _positive(design, *keys):
 
 
 def context(design, netlists=(), model_lib=None, corner=None, spice_options=None, dut_line=DUT_LINE,
-            startup=STARTUP, ripples=RIPPLES, max_step=MAX_STEP):
+            startup=STARTUP, kick_period=KICK_PERIOD, ripples=RIPPLES, max_step=MAX_STEP):
     """Context of the psrr bench on DUT_LINE, whose cells NETLISTS hold.
 
     model_lib is "kit" for the kit's model library, None for none (macromodels), or a path. corner names one
@@ -65,7 +69,8 @@ def context(design, netlists=(), model_lib=None, corner=None, spice_options=None
     found.update({"dut_line": dut_line, "probe": PROBE, "vdd": vdd, "vddd": vddd, "fclk": fclk, "vcm": vcm,
                   "vth": vth, "ibias": _positive(design, "ibias"), "ripple": RIPPLE, "ripple_freq": RIPPLE_FREQ,
                   "per_ripple": round(per_ripple), "startup": startup, "read": ripples * round(per_ripple),
-                  "kick": KICK, "kick_period": KICK_PERIOD, "edge": EDGE, "max_step": max_step,
+                  "kick": KICK, "kick_period": kick_period,
+                  "tolerance": TOLERANCE, "edge": EDGE, "max_step": max_step,
                   "floor_factor": FLOOR_FACTOR, "floor_least": FLOOR_LEAST,
                   "window": LEVEL_TOLERANCE * (vth - vcm)})
     return found

@@ -13,10 +13,13 @@ NAME = "settle"
 MAX_STEP = 1e-9     # s
 LEAD     = 2e-9     # s, MEM before the step is read this long before p2 rises
 
+# tolerance on lif_neuron, that of the row's first sign-off because settling_agreement misses
+TOLERANCE = {"reltol": 1e-5, "trtol": 1}
 
-def context(design, netlists, dut="integrator", model_lib=KIT, spice_options=None):
+
+def context(design, netlists, dut="integrator", model_lib=KIT):
     """Context of the settle bench on DUT; the arguments are those of integrator.common."""
-    found = integrator.common(design, netlists, dut, model_lib, spice_options)
+    found = integrator.common(design, netlists, dut, model_lib, TOLERANCE)
     swing, input_max = found["vth"] - found["vcm"], positive(design, integrator.BENCH, "spec", "input_max")
     step = found["weight_design"] * input_max
     if step > integrator.MID * swing:

@@ -7,17 +7,23 @@ from .inputs import KIT, positive
 
 NAME = "weight"
 
-STEPS  = 16
-TRAVEL = 0.4     # N w a of each weight trace, as a share of the swing from VCM to VTH
+# steps N of each trace, on the integrator and on lif_neuron; two are the fewest that a slope is fitted over
+STEPS        = 16
+NEURON_STEPS = 2
+TRAVEL       = 0.4     # largest N w a of each trace, as a share of the swing from VCM to VTH
+
+# tolerance on lif_neuron, the loosest that a run ten times tighter at the worst corner allows
+TOLERANCE = {"reltol": 1e-3, "trtol": 7}
 
 
-def context(design, netlists, dut="integrator", model_lib=KIT, spice_options=None):
+def context(design, netlists, dut="integrator", model_lib=KIT):
     """Context of the weight bench on DUT; the arguments are those of integrator.common."""
-    found = integrator.common(design, netlists, dut, model_lib, spice_options)
+    found = integrator.common(design, netlists, dut, model_lib, TOLERANCE)
     steps, preset_input = integrator.preset(design, found, integrator.MID)
+    count = STEPS if dut == "integrator" else NEURON_STEPS
     amplitude = min(positive(design, integrator.BENCH, "spec", "input_max"),
-                    TRAVEL * (found["vth"] - found["vcm"]) / (STEPS * found["weight_design"]))
-    found.update({"preset_steps": steps, "preset_input": preset_input, "steps": STEPS, "amplitude": amplitude,
+                    TRAVEL * (found["vth"] - found["vcm"]) / (count * found["weight_design"]))
+    found.update({"preset_steps": steps, "preset_input": preset_input, "steps": count, "amplitude": amplitude,
                   "weight_predicted": positive(design, integrator.BENCH, "integrator", "predictions", "weight"),
                   "max_step": integrator.RUN_MAX_STEP})
     return found

@@ -4,18 +4,21 @@
 * The phases come from CLK as a clock generator makes them: each rising edge 10 ns after CLK's edge, p1e
 * falling with CLK and p1 5 ns after it, edges of about 2 ns. RST closes the reset switch; SPIKE stays low.
 .subckt lif_neuron vdd vss vddd clk rst vin vcm vth ibias spike
+* a step over about 50 mV; ngspice's u() stops the kit's switches on 'Timestep too small' at trtol 0.1
+.func rise(v) {0.5 + 0.5 * tanh(v / 0.05)}
+
 * CLK at VDD level and its copies 5 ns and 10 ns late
-Bck   ck    vss v = v(vdd) * u(v(clk) - 0.5 * v(vddd))
+Bck   ck    vss v = v(vdd) * rise(v(clk) - 0.5 * v(vddd))
 Tck5  ck    vss ck5  vss z0=50 td=5n
 Rck5  ck5   vss 50
 Tck10 ck    vss ck10 vss z0=50 td=10n
 Rck10 ck10  vss 50
 
 * phases, smoothed through 2 ns
-Bp1e  p1e_r vss v = v(vdd) * u(v(ck) - 0.5 * v(vdd)) * u(v(ck10) - 0.5 * v(vdd))
-Bp1   p1_r  vss v = max(v(p1e_r), v(vdd) * u(v(ck5) - 0.5 * v(vdd)) * u(v(ck10) - 0.5 * v(vdd)))
-Bp2   p2_r  vss v = v(vdd) * u(0.5 * v(vdd) - v(ck)) * u(0.5 * v(vdd) - v(ck10))
-Bres  r_r   vss v = v(vdd) * u(v(rst) - 0.5 * v(vddd))
+Bp1e  p1e_r vss v = v(vdd) * rise(v(ck) - 0.5 * v(vdd)) * rise(v(ck10) - 0.5 * v(vdd))
+Bp1   p1_r  vss v = max(v(p1e_r), v(vdd) * rise(v(ck5) - 0.5 * v(vdd)) * rise(v(ck10) - 0.5 * v(vdd)))
+Bp2   p2_r  vss v = v(vdd) * rise(0.5 * v(vdd) - v(ck)) * rise(0.5 * v(vdd) - v(ck10))
+Bres  r_r   vss v = v(vdd) * rise(v(rst) - 0.5 * v(vddd))
 Rp1e  p1e_r p1e 2k
 Cp1e  p1e   vss 1p
 Rp1   p1_r  p1  2k

@@ -11,10 +11,11 @@ S2 b   x   p2  vss ideal
 SR x   core r  vss ideal
 .model ideal sw vt=1.65 vh=0 ron=10 roff=1e14
 
-* ideal integrator, w = 0.1
+* ideal integrator, w = 0.1; the OTA drives the core through 10 kohm, so that an .ic can hold the core
 Cs   a    b   100f
 Cf   x    core 1p
-Eota core vcm vcm x 1e6
+Eota out  vcm  vcm x 1e6
+Rota out  core 10k
 
 * MEM: the core through 10 ns, less 0.9e-3 of each step for the 300 ns after it
 Elag  lag_in vss core vss 1

@@ -8,4 +8,7 @@ Rvdd   vdd   vss 330k
 Rvddd  vddd  vss 360k
 Rbias  ibias vss 1meg
 Vspike spike vss pulse(0 1.8 19.5u 1n 1n 1u 20u)
+* MEM and X, the nets of the bench's .ic start
+Rmem   mem   vss 1meg
+Rx     x     vss 1meg
 .ends lif_neuron

@@ -7,4 +7,7 @@ Rvdd   vdd   vss 330k
 Rvddd  vddd  vss 360k
 Rbias  ibias vss 1meg
 Vspike spike vss 0
+* MEM and X, the nets of the bench's .ic start
+Rmem   mem   vss 1meg
+Rx     x     vss 1meg
 .ends lif_neuron

@@ -1,11 +1,12 @@
 * ------------------------------------------------------------------
 * neuron_model.spice: lif_neuron of planted offsets, ideal elements
 * ------------------------------------------------------------------
-* Each case file sets planted_vos, the OTA's input offset, planted_offset, the comparator's, planted_rise and
-* planted_swap. The net step at VIN = VCM is then d = A0 C_s V_os / (C_f (A0 + 1) + C_s), with A0 = 1e4, and the
-* neuron fires at the first end of p2 where MEM exceeds VTH + planted_offset, having risen by more than
-* planted_rise in that period. SPIKE lasts one period, and MEM is reset to VCM in the p1 that follows a firing
-* decision. planted_swap = 1 swaps p1 and p2.
+* Each case file sets planted_vos, the OTA's input offset, planted_offset, the comparator's, planted_rise,
+* planted_swap and planted_bend. The net step at VIN = VCM is then d = A0 C_s V_os / (C_f (A0 + 1) + C_s), with
+* A0 = 1e4, and the neuron fires at the first end of p2 where MEM exceeds VTH + planted_offset, having risen by
+* more than planted_rise in that period. SPIKE lasts one period, and MEM is reset to VCM in the p1 that follows a
+* firing decision. planted_swap = 1 swaps p1 and p2. C_s samples VIN - VCM compressed by planted_bend times its
+* magnitude in volts.
 .subckt lif_neuron vdd vss vddd clk rst vin vcm vth ibias spike
 * CLK at VDD level and its copy 10 ns late
 Bck   ck    vss v = v(vdd) * u(v(clk) - 0.5 * v(vddd))
@@ -23,7 +24,8 @@ Rp2   p2_r  p2  2k
 Cp2   p2    vss 1p
 
 * integrator: ideal switches, C_s 100 fF, C_f 1 pF, OTA of gain 1e4 with its offset
-S1    vin   a     p1  vss ideal
+Bbend bent  vss   v = v(vcm) + (v(vin) - v(vcm)) * (1 - {planted_bend} * abs(v(vin) - v(vcm)))
+S1    bent  a     p1  vss ideal
 S4    a     vcm   p2  vss ideal
 S3    b     vcm   p1  vss ideal
 S2    b     x     p2  vss ideal

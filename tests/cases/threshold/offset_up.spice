@@ -2,4 +2,4 @@
 * offset_up.spice: comparator offset +10 mV, OTA offset +5 mV
 * ------------------------------------------------------------------
 * Known answer: d = +499.95 uV a step; the neuron fires at the first end of p2 with MEM above VTH + 10 mV.
-.param planted_offset=10m planted_vos=5m planted_rise=-1 planted_swap=0
+.param planted_offset=10m planted_vos=5m planted_rise=-1 planted_swap=0 planted_bend=0

@@ -3,4 +3,4 @@
 * ------------------------------------------------------------------
 * Known answer: d = +499.95 uV a step; the threshold VTH - 22 mV lies outside pass 1's window of
 * VTH - 21 mV to VTH + 29 mV (expected offset 0), so the bench finds no firing level.
-.param planted_offset=-22m planted_vos=5m planted_rise=-1 planted_swap=0
+.param planted_offset=-22m planted_vos=5m planted_rise=-1 planted_swap=0 planted_bend=0

@@ -2,11 +2,17 @@
 {# drift.sp.j2: drift per step and rest level at VIN = VCM             #}
 {# ------------------------------------------------------------------ #}
 {% macro n(value) %}{{ "%.10g" | format(value) }}{% endmacro %}
-{% from "_neuron.sp.j2" import neuron %}
+{% from "_neuron.sp.j2" import neuron, start_saves, start_reads %}
 drift: MEM change per step at VIN = VCM over N steps from mid-swing, and the rest level it gives
 {% set period = 1 / fclk %}
 {% set half   = period / 2 %}
-{% set change = (preset_steps - 0.25) * period %}
+{% set before = warm_up if dut == "lif_neuron" else preset_steps %}
+{% if dut == "lif_neuron" %}
+{% set origin, first = 0, warm_up %}
+{% else %}
+{% set origin, first = period - edge, preset_steps - 1 %}
+{% endif %}
+{% set change = (before - 0.25) * period %}
 {% set target = vcm + preset_steps * weight_design * preset_input %}
 {% set runs   = [("xdut", "", preset_input, 0)] %}
 * models and cells
@@ -16,9 +22,7 @@ drift: MEM change per step at VIN = VCM over N steps from mid-swing, and the res
 {% for netlist in netlists %}
 .include {{ netlist }}
 {% endfor %}
-{% if spice_options %}
-.options {{ spice_options }}
-{% endif %}
+.options reltol={{ n(reltol) }} trtol={{ n(trtol) }}
 
 * supplies and references
 .param vdd={{ n(vdd) }}
@@ -44,23 +48,37 @@ Vp2b  p2b  0 pulse({vdd} 0 {{ n(half + gap) }} {{ n(edge) }} {{ n(edge) }} {{ n(
 Vr    r    0 pulse({vdd} 0 {{ n(half - edge) }} {{ n(edge) }} {{ n(edge) }} 1 2)
 Vrb   rb   0 pulse(0 {vdd} {{ n(half - edge) }} {{ n(edge) }} {{ n(edge) }} 1 2)
 {% elif dut == "lif_neuron" %}
-{{ neuron(runs, vddd, vth, ibias, period, edge) }}
+{{ neuron(runs, vddd, vth, ibias, period, edge, [target], vcm, start_nets) }}
 {% set probes = [runs[0][0] ~ ".mem"] %}
 {% else %}
 {{ fail("bench drift: no device under test %r; the bench knows integrator and lif_neuron" % (dut,)) }}
 {% endif %}
 
+{% if dut == "integrator" %}
 * input: preset, then VCM
 {% for run in runs %}
 Vin{{ run[1] }} vin{{ run[1] }} 0 pwl(0 {{ n(vcm + run[2]) }} {{ n(change) }} {{ n(vcm + run[2]) }} {{ n(change + edge) }} {{ n(vcm + run[3]) }})
 {% endfor %}
+{% else %}
+* input: VCM from the start
+Vin vin 0 dc {{ n(vcm) }}
+{% endif %}
 
 .control
+{% if dut == "lif_neuron" %}
+* MEM at each end of p2, read as CLK starts to rise
+* ngspice keeps no point at a later tran start, so linearize would extrapolate the first read; the neuron's run
+* is kept from its .ic start.
+{% else %}
 * MEM at each end of p2
-save v({{ probes[0] }})
-tran {{ n(period) }} {{ n((preset_steps + steps) * period) }} {{ n(period - edge) }} {{ n(max_step) }}
+{% endif %}
+save v({{ probes[0] }}){{ start_saves(runs, start_nets) if dut == "lif_neuron" else "" }}
+tran {{ n(period) }} {{ n((before + steps) * period) }} {{ n(origin) }} {{ n(max_step) }}
+{% if dut == "lif_neuron" %}
+{{ start_reads(runs, start_nets) }}
+{% endif %}
 linearize v({{ probes[0] }})
-let trace = v({{ probes[0] }})[{{ preset_steps - 1 }},{{ preset_steps - 1 + steps }}]
+let trace = v({{ probes[0] }})[{{ first }},{{ first + steps }}]
 
 * In the recurrence M' = r M + (1 - r) VCM + d, the rest level is the mean level plus the mean change / (1 - r).
 let start = trace[0]
@@ -95,5 +113,6 @@ echo "d_uv = $&d_uv"
 echo "rest_v = $&rest"
 echo "rest_pct = $&rest_pct"
 echo "rest_err_pct = $&rest_err"
+rusage totalcputime
 .endc
 .end

@@ -2,14 +2,21 @@
 {# leak.sp.j2: finite-gain leak and rest level of the integrator       #}
 {# ------------------------------------------------------------------ #}
 {% macro n(value) %}{{ "%.10g" | format(value) }}{% endmacro %}
-{% from "_neuron.sp.j2" import neuron %}
+{% from "_neuron.sp.j2" import neuron, start_saves, start_reads %}
 leak: leak time constant and rest level from two traces at VIN = VCM from two start levels
 {% if cycles < 200 %}
 {{ fail("bench leak: the fit needs at least 200 cycles; got %r" % (cycles,)) }}
 {% endif %}
 {% set period = 1 / fclk %}
 {% set half   = period / 2 %}
-{% set change = (preset_steps - 0.25) * period %}
+{% set before = warm_up if dut == "lif_neuron" else preset_steps %}
+{% if dut == "lif_neuron" %}
+{% set origin, first = 0, warm_up %}
+{% else %}
+{% set origin, first = period - edge, preset_steps - 1 %}
+{% endif %}
+{% set change = (before - 0.25) * period %}
+{% set starts = [vcm + preset_steps * weight_design * input_high, vcm + preset_steps * weight_design * input_low] %}
 {% set runs   = [("xhigh", "_high", input_high, 0), ("xlow", "_low", input_low, 0)] %}
 * models and cells
 {% if model_lib is not none %}
@@ -18,9 +25,7 @@ leak: leak time constant and rest level from two traces at VIN = VCM from two st
 {% for netlist in netlists %}
 .include {{ netlist }}
 {% endfor %}
-{% if spice_options %}
-.options {{ spice_options }}
-{% endif %}
+.options reltol={{ n(reltol) }} trtol={{ n(trtol) }}
 
 * supplies and references
 .param vdd={{ n(vdd) }}
@@ -50,34 +55,50 @@ Vp2b  p2b  0 pulse({vdd} 0 {{ n(half + gap) }} {{ n(edge) }} {{ n(edge) }} {{ n(
 Vr    r    0 pulse({vdd} 0 {{ n(half - edge) }} {{ n(edge) }} {{ n(edge) }} 1 2)
 Vrb   rb   0 pulse(0 {vdd} {{ n(half - edge) }} {{ n(edge) }} {{ n(edge) }} 1 2)
 {% elif dut == "lif_neuron" %}
-{{ neuron(runs, vddd, vth, ibias, period, edge) }}
+{{ neuron(runs, vddd, vth, ibias, period, edge, starts, vcm, start_nets) }}
 {% set probes = [runs[0][0] ~ ".mem", runs[1][0] ~ ".mem"] %}
 {% else %}
 {{ fail("bench leak: no device under test %r; the bench knows integrator and lif_neuron" % (dut,)) }}
 {% endif %}
 
+{% if dut == "integrator" %}
 * inputs: preset, then VCM
 {% for run in runs %}
 Vin{{ run[1] }} vin{{ run[1] }} 0 pwl(0 {{ n(vcm + run[2]) }} {{ n(change) }} {{ n(vcm + run[2]) }} {{ n(change + edge) }} {{ n(vcm + run[3]) }})
 {% endfor %}
+{% else %}
+* inputs: VCM from the start
+{% for run in runs %}
+Vin{{ run[1] }} vin{{ run[1] }} 0 dc {{ n(vcm) }}
+{% endfor %}
+{% endif %}
 
 .control
+{% if dut == "lif_neuron" %}
+* MEM at each end of p2, read as CLK starts to rise
+* ngspice keeps no point at a later tran start, so linearize would extrapolate the first read; the neuron's run
+* is kept from its .ic start.
+{% else %}
 * MEM at each end of p2
-save v({{ probes[0] }}) v({{ probes[1] }})
-tran {{ n(period) }} {{ n((preset_steps + cycles) * period) }} {{ n(period - edge) }} {{ n(max_step) }}
+{% endif %}
+save v({{ probes[0] }}) v({{ probes[1] }}){{ start_saves(runs, start_nets) if dut == "lif_neuron" else "" }}
+tran {{ n(period) }} {{ n((before + cycles) * period) }} {{ n(origin) }} {{ n(max_step) }}
+{% if dut == "lif_neuron" %}
+{{ start_reads(runs, start_nets) }}
+{% endif %}
 linearize v({{ probes[0] }}) v({{ probes[1] }})
-let high = v({{ probes[0] }})[{{ preset_steps - 1 }},{{ preset_steps - 1 + cycles }}]
-let low = v({{ probes[1] }})[{{ preset_steps - 1 }},{{ preset_steps - 1 + cycles }}]
+let high = v({{ probes[0] }})[{{ first }},{{ first + cycles }}]
+let low = v({{ probes[1] }})[{{ first }},{{ first + cycles }}]
 let count = vector({{ cycles + 1 }})
 let centred = count - mean(count)
 let difference = high - low
 
 * levels reached
 let reached = 1
-if abs(high[0] - {{ n(vcm + preset_steps * weight_design * input_high) }}) > {{ n(level_tolerance * (vth - vcm)) }}
+if abs(high[0] - {{ n(starts[0]) }}) > {{ n(level_tolerance * (vth - vcm)) }}
   let reached = 0
 end
-if abs(low[0] - {{ n(vcm + preset_steps * weight_design * input_low) }}) > {{ n(level_tolerance * (vth - vcm)) }}
+if abs(low[0] - {{ n(starts[1]) }}) > {{ n(level_tolerance * (vth - vcm)) }}
   let reached = 0
 end
 if low[0] < {{ n(vcm) }}
@@ -125,5 +146,6 @@ echo "tau_err_pct = $&tau_err"
 echo "tau_req_err_pct = $&tau_req_err"
 echo "rest_v = $&rest"
 echo "rest_pct = $&rest_pct"
+rusage totalcputime
 .endc
 .end

@@ -25,6 +25,9 @@ lower_limit: N full inhibitory steps, then weak excitation; MEM's floor, its fir
 {% if spice_options %}
 .options {{ spice_options }}
 {% endif %}
+* The bench's own tolerance comes last and names both parameters, because an .options line leaves every
+* parameter it does not name at the value of the lines before it.
+.options {{ tolerance }}
 {% if temp is not none %}
 .temp {{ temp }}
 {% endif %}
@@ -95,5 +98,6 @@ echo "floor_v = $&floor_v"
 echo "rise_steps = $&rise_steps"
 echo "model_steps = $&model_steps"
 echo "x_dev_mv = $&x_dev_mv"
+rusage totalcputime
 .endc
 .end

@@ -10,6 +10,9 @@ ota_dc: open-loop DC gain of ota_fc over the output swing, in a DC servo loop
 .lib {{ model_lib }} tt
 {% endif %}
 .include {{ netlist }}
+* The bench's own tolerance names both parameters, because an .options line leaves every parameter it does not
+* name at the value of the lines before it.
+.options {{ tolerance }}
 
 * supplies, inputs and load
 .param vdd=3.3
@@ -111,5 +114,6 @@ end
 echo "a0_harmonic = $&a0"
 echo "tau_leak_ms = $&tau_ms"
 echo "tau_req_err_pct = $&tau_err"
+rusage totalcputime
 .endc
 .end

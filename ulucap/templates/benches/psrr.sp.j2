@@ -16,8 +16,11 @@ let {{ name }}_residual = sqrt(mean((y - fitted) * (y - fitted)))
 {% endif %}
 {% endmacro %}
 psrr: {{ "%g" % (ripple_freq / 1e3) }} kHz component on MEM of a {{ "%g" % (ripple * 1e3) }} mV ripple on VDD, with VIN at VCM
-{% if startup < kick_period + 2 %}
-{{ fail("bench psrr: the start-up must hold the kick and one period after it; got %d periods" % (startup,)) }}
+{% if kick_period < 1 %}
+{{ fail("bench psrr: the kick must follow the reset in the first clock period; got period %d" % (kick_period,)) }}
+{% endif %}
+{% if startup <= kick_period %}
+{{ fail("bench psrr: the start-up must hold the kick in period %d before the read; got %d periods" % (kick_period, startup)) }}
 {% endif %}
 {% if read < per_ripple or read % per_ripple != 0 %}
 {{ fail("bench psrr: the read must span whole ripple periods of %d clock periods; got %d" % (per_ripple, read)) }}
@@ -41,6 +44,9 @@ psrr: {{ "%g" % (ripple_freq / 1e3) }} kHz component on MEM of a {{ "%g" % (ripp
 {% if spice_options %}
 .options {{ spice_options }}
 {% endif %}
+* The bench's own tolerance comes last and names both parameters, because an .options line leaves every
+* parameter it does not name at the value of the lines before it.
+.options {{ tolerance }}
 
 * supplies, references and bias; IBIAS is drawn from VDD
 Vdd   vdd  0 sin({vdd} {ripple} {{ n(ripple_freq) }})
@@ -138,5 +144,6 @@ echo "floor_uv = $&floor_uv"
 echo "residual_uv = $&residual_uv"
 echo "mem_v = $&mem_v"
 echo "excursion_v = $&excursion"
+rusage totalcputime
 .endc
 .end

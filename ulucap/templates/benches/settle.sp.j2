@@ -2,15 +2,16 @@
 {# settle.sp.j2: settling of the largest step inside the swing        #}
 {# ------------------------------------------------------------------ #}
 {% macro n(value) %}{{ "%.10g" | format(value) }}{% endmacro %}
-{% from "_neuron.sp.j2" import neuron %}
+{% from "_neuron.sp.j2" import neuron, start_saves, start_reads %}
 settle: settling of the largest step from a level inside the swing, to 0.1 % of the step
 {% if max_step > 2e-9 %}
 {{ fail("bench settle: the largest time step must be 2 ns or less; got %g s" % (max_step,)) }}
 {% endif %}
 {% set period = 1 / fclk %}
 {% set half   = period / 2 %}
-{% set begin  = preset_steps * period + half + gap %}
-{% set end    = (preset_steps + 1) * period - edge %}
+{% set before = warm_up if dut == "lif_neuron" else preset_steps %}
+{% set begin  = before * period + half + gap %}
+{% set end    = (before + 1) * period - edge %}
 {% set target = vcm + preset_steps * weight_design * input_max %}
 {% set runs   = [("xdut", "", input_max, input_max)] %}
 * models and cells
@@ -20,9 +21,7 @@ settle: settling of the largest step from a level inside the swing, to 0.1 % of 
 {% for netlist in netlists %}
 .include {{ netlist }}
 {% endfor %}
-{% if spice_options %}
-.options {{ spice_options }}
-{% endif %}
+.options reltol={{ n(reltol) }} trtol={{ n(trtol) }}
 
 * supplies and references
 .param vdd={{ n(vdd) }}
@@ -48,21 +47,27 @@ Vp2b  p2b  0 pulse({vdd} 0 {{ n(half + gap) }} {{ n(edge) }} {{ n(edge) }} {{ n(
 Vr    r    0 pulse({vdd} 0 {{ n(half - edge) }} {{ n(edge) }} {{ n(edge) }} 1 2)
 Vrb   rb   0 pulse(0 {vdd} {{ n(half - edge) }} {{ n(edge) }} {{ n(edge) }} 1 2)
 {% elif dut == "lif_neuron" %}
-{{ neuron(runs, vddd, vth, ibias, period, edge) }}
+{{ neuron(runs, vddd, vth, ibias, period, edge, [target], vcm, start_nets) }}
 {% set probes = [runs[0][0] ~ ".mem"] %}
 {% else %}
 {{ fail("bench settle: no device under test %r; the bench knows integrator and lif_neuron" % (dut,)) }}
 {% endif %}
 
+{% if dut == "integrator" %}
 * input: the largest step
 Vin vin 0 dc {{ n(vcm + input_max) }}
+{% else %}
+* input: warm-up at VCM, then the largest step
+Vin vin 0 pwl(0 {{ n(vcm) }} {{ n((before - 0.25) * period) }} {{ n(vcm) }} {{ n((before - 0.25) * period + edge) }} {{ n(vcm + input_max) }})
+{% endif %}
 
 .control
 * MEM over the measured p2
-save v({{ probes[0] }}){% if dut == "lif_neuron" %} v(xdut.p2){% endif %}
+save v({{ probes[0] }}){% if dut == "lif_neuron" %} v(xdut.p2){{ start_saves(runs, start_nets) }}{% endif %}
 
-tran {{ n(max_step) }} {{ n((preset_steps + 1) * period) }} {{ n(begin - half / 2) }} {{ n(max_step) }}
+tran {{ n(max_step) }} {{ n((before + 1) * period) }} {{ n(begin - half / 2) }} {{ n(max_step) }}
 {% if dut == "lif_neuron" %}
+{{ start_reads(runs, start_nets) }}
 * p2 from the neuron's own clock generator, at half the nominal supply
 meas tran begin_t when v(xdut.p2)={{ n(vdd / 2) }} rise=1 from={{ n(begin - gap) }}
 {% else %}
@@ -100,5 +105,6 @@ let step_mv = 1000 * step
 echo "step_mv = $&step_mv"
 echo "settle_ns = $&settle"
 echo "pred_err_pct = $&pred_err"
+rusage totalcputime
 .endc
 .end

@@ -2,7 +2,7 @@
 {# supply.sp.j2: mean supply current while firing                     #}
 {# ------------------------------------------------------------------ #}
 {% macro n(value) %}{{ "%.10g" | format(value) }}{% endmacro %}
-{% from "_neuron.sp.j2" import neuron %}
+{% from "_neuron.sp.j2" import neuron, start_saves, start_reads %}
 supply: mean current of VDD, VDDD and IBIAS with VIN at VCM + input_max, the highest firing rate
 {% if cycles < 50 %}
 {{ fail("bench supply: the mean needs at least 50 cycles; got %r" % (cycles,)) }}
@@ -16,9 +16,7 @@ supply: mean current of VDD, VDDD and IBIAS with VIN at VCM + input_max, the hig
 {% for netlist in netlists %}
 .include {{ netlist }}
 {% endfor %}
-{% if spice_options %}
-.options {{ spice_options }}
-{% endif %}
+.options reltol={{ n(reltol) }} trtol={{ n(trtol) }}
 
 * supplies and references
 .param vdd={{ n(vdd) }}
@@ -28,7 +26,7 @@ Vcm vcm 0 {{ n(vcm) }}
 
 * device under test; IBIAS is drawn from VDD, so I(VDD) holds it
 {% if dut == "lif_neuron" %}
-{{ neuron(runs, vddd, vth, ibias, period, edge) }}
+{{ neuron(runs, vddd, vth, ibias, period, edge, [vcm], vcm, start_nets) }}
 {% else %}
 {{ fail("bench supply: no device under test %r; the bench knows lif_neuron" % (dut,)) }}
 {% endif %}
@@ -37,19 +35,19 @@ Vcm vcm 0 {{ n(vcm) }}
 Vin vin 0 dc {{ n(vcm + input_max) }}
 
 .control
-save i(vdd) i(vddd) v(spike)
-tran {{ n(max_step) }} {{ n((cycles + 1) * period) }} 0 {{ n(max_step) }}
-
-* mean currents after the first period, which holds the reset
-meas tran i_vdd avg i(vdd) from={{ n(period) }} to={{ n((cycles + 1) * period) }}
-meas tran i_vddd avg i(vddd) from={{ n(period) }} to={{ n((cycles + 1) * period) }}
+save i(vdd) i(vddd) v(spike){{ start_saves(runs, start_nets) }}
+tran {{ n(max_step) }} {{ n((warm_up + cycles) * period) }} 0 {{ n(max_step) }}
+{{ start_reads(runs, start_nets) }}
+* mean currents after the warm-up period
+meas tran i_vdd avg i(vdd) from={{ n(warm_up * period) }} to={{ n((warm_up + cycles) * period) }}
+meas tran i_vddd avg i(vddd) from={{ n(warm_up * period) }} to={{ n((warm_up + cycles) * period) }}
 let vdd_ua = -1e6 * i_vdd
 let vddd_ua = -1e6 * i_vddd
 
 * spikes: SPIKE read at the middle of each p2
 let spikes = 0
-let k = 1
-while k <= {{ cycles }}
+let k = {{ warm_up }}
+while k < {{ warm_up + cycles }}
   let at = (k + 0.75) * {{ n(period) }}
   meas tran level find v(spike) at=$&at
   if level > {{ n(vddd / 2) }}
@@ -67,5 +65,6 @@ echo "vdd_ua = $&vdd_ua"
 echo "vddd_ua = $&vddd_ua"
 echo "spikes = $&spikes"
 echo "supply_ua = $&supply"
+rusage totalcputime
 .endc
 .end

@@ -2,16 +2,23 @@
 {# weight.sp.j2: step weight of the integrator from mid-swing          #}
 {# ------------------------------------------------------------------ #}
 {% macro n(value) %}{{ "%.10g" | format(value) }}{% endmacro %}
-{% from "_neuron.sp.j2" import neuron %}
+{% from "_neuron.sp.j2" import neuron, start_saves, start_reads %}
 weight: step weight from N steps at VCM + a and at VCM - a, both from mid-swing
 {% if steps * weight_design * amplitude > 0.5 * (vth - vcm) %}
 {{ fail("bench weight: N w a = %g V leaves the swing of %g V from mid-swing" % (steps * weight_design * amplitude, vth - vcm)) }}
 {% endif %}
 {% set period = 1 / fclk %}
 {% set half   = period / 2 %}
-{% set change = (preset_steps - 0.25) * period %}
+{% set before = warm_up if dut == "lif_neuron" else preset_steps %}
+{% if dut == "lif_neuron" %}
+{% set origin, first = 0, warm_up %}
+{% else %}
+{% set origin, first = period - edge, preset_steps - 1 %}
+{% endif %}
+{% set change = (before - 0.25) * period %}
 {% set target = vcm + preset_steps * weight_design * preset_input %}
-{% set runs   = [("xplus", "_plus", preset_input, amplitude), ("xminus", "_minus", preset_input, -amplitude)] %}
+{% set preset = preset_input if dut == "integrator" else 0 %}
+{% set runs   = [("xplus", "_plus", preset, amplitude), ("xminus", "_minus", preset, -amplitude)] %}
 * models and cells
 {% if model_lib is not none %}
 .lib {{ model_lib }} tt
@@ -19,9 +26,7 @@ weight: step weight from N steps at VCM + a and at VCM - a, both from mid-swing
 {% for netlist in netlists %}
 .include {{ netlist }}
 {% endfor %}
-{% if spice_options %}
-.options {{ spice_options }}
-{% endif %}
+.options reltol={{ n(reltol) }} trtol={{ n(trtol) }}
 
 * supplies and references
 .param vdd={{ n(vdd) }}
@@ -49,24 +54,33 @@ Vp2b  p2b  0 pulse({vdd} 0 {{ n(half + gap) }} {{ n(edge) }} {{ n(edge) }} {{ n(
 Vr    r    0 pulse({vdd} 0 {{ n(half - edge) }} {{ n(edge) }} {{ n(edge) }} 1 2)
 Vrb   rb   0 pulse(0 {vdd} {{ n(half - edge) }} {{ n(edge) }} {{ n(edge) }} 1 2)
 {% elif dut == "lif_neuron" %}
-{{ neuron(runs, vddd, vth, ibias, period, edge) }}
+{{ neuron(runs, vddd, vth, ibias, period, edge, [target, target], vcm, start_nets) }}
 {% set probes = [runs[0][0] ~ ".mem", runs[1][0] ~ ".mem"] %}
 {% else %}
 {{ fail("bench weight: no device under test %r; the bench knows integrator and lif_neuron" % (dut,)) }}
 {% endif %}
 
-* inputs: preset, then VCM + a and VCM - a
+* inputs: {{ "preset" if dut == "integrator" else "warm-up at VCM" }}, then VCM + a and VCM - a
 {% for run in runs %}
 Vin{{ run[1] }} vin{{ run[1] }} 0 pwl(0 {{ n(vcm + run[2]) }} {{ n(change) }} {{ n(vcm + run[2]) }} {{ n(change + edge) }} {{ n(vcm + run[3]) }})
 {% endfor %}
 
 .control
+{% if dut == "lif_neuron" %}
+* MEM at each end of p2, read as CLK starts to rise
+* ngspice keeps no point at a later tran start, so linearize would extrapolate the first read; the neuron's run
+* is kept from its .ic start.
+{% else %}
 * MEM at each end of p2
-save v({{ probes[0] }}) v({{ probes[1] }})
-tran {{ n(period) }} {{ n((preset_steps + steps) * period) }} {{ n(period - edge) }} {{ n(max_step) }}
+{% endif %}
+save v({{ probes[0] }}) v({{ probes[1] }}){{ start_saves(runs, start_nets) if dut == "lif_neuron" else "" }}
+tran {{ n(period) }} {{ n((before + steps) * period) }} {{ n(origin) }} {{ n(max_step) }}
+{% if dut == "lif_neuron" %}
+{{ start_reads(runs, start_nets) }}
+{% endif %}
 linearize v({{ probes[0] }}) v({{ probes[1] }})
-let plus = v({{ probes[0] }})[{{ preset_steps - 1 }},{{ preset_steps - 1 + steps }}]
-let minus = v({{ probes[1] }})[{{ preset_steps - 1 }},{{ preset_steps - 1 + steps }}]
+let plus = v({{ probes[0] }})[{{ first }},{{ first + steps }}]
+let minus = v({{ probes[1] }})[{{ first }},{{ first + steps }}]
 
 * least-squares slopes
 let count = vector({{ steps + 1 }})
@@ -109,5 +123,6 @@ echo "plus_end_v = $&plus_end"
 echo "minus_end_v = $&minus_end"
 echo "weight_err_pct = $&weight_err"
 echo "pred_err_pct = $&pred_err"
+rusage totalcputime
 .endc
 .end

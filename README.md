@@ -59,6 +59,10 @@ of the corners, outside CI, written into doc/ota_fc.md), `make pending` and `mak
 specs/NAME.toml, and `JOBS=N` sets how many ngspice runs and test workers run at once (the default is the
 core count).
 
+`ulucap costs build/signoff/NAME` prints the core-seconds of the ngspice runs of a sign-off run as a Markdown
+table for the CI budget (a row a bench and a row a fault, and with `--runs` a row a run), and `make signoff`
+prints it after each `signoff run`.
+
 ## 4. Requirements
 
 - Python 3.11 with numpy, scipy, sympy, jinja2, spicelib, pytest and pytest-xdist (the venv installs them from
