@@ -462,7 +462,8 @@ def test_missing_neuron_context_key_fails(name, key):
 
 # Each deck names reltol and trtol on its own .options line, after the cells, so that it overrides the sign-off
 # configuration's line. The integrator's decks keep reltol 1e-5 and trtol 1; on lif_neuron weight and supply have
-# the tolerance that their runs at ten times tighter allow, and settle, leak and drift that of their missed rows.
+# the tolerance that their runs at ten times tighter allow, settle and drift that of their missed rows, and leak
+# reltol 1e-5 (DR-3) with the default trtol, which its kit-switch test holds within 2 %.
 @pytest.mark.parametrize("name, dut, line", [
     ("weight", "integrator", ".options reltol=1e-05 trtol=1"),
     ("settle", "integrator", ".options reltol=1e-05 trtol=1"),
@@ -470,7 +471,7 @@ def test_missing_neuron_context_key_fails(name, key):
     ("drift",  "integrator", ".options reltol=1e-05 trtol=1"),
     ("weight", "lif_neuron", ".options reltol=0.001 trtol=7"),
     ("settle", "lif_neuron", ".options reltol=1e-05 trtol=1"),
-    ("leak",   "lif_neuron", ".options reltol=1e-05 trtol=1"),
+    ("leak",   "lif_neuron", ".options reltol=1e-05 trtol=7"),
     ("drift",  "lif_neuron", ".options reltol=1e-05 trtol=1"),
     ("supply", "lif_neuron", ".options reltol=0.001 trtol=7"),
 ])
