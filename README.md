@@ -20,26 +20,31 @@ doc/ota_fc.md, doc/integrator.md and doc/lif_neuron.md.
 
 ## 2. Results of the default point
 
-The figures of the default point (specs/neuron.toml) are listed below. They come from the CI run named in the
-CI budget (doc/ci-budget.md), whose `signoff run signoff/lif_neuron.toml` ended SIGNOFF OPEN with every
-failure on signoff/pending.
+The figures of the default point (specs/neuron.toml) are listed below. They come from the 2-core CI run B of the
+CI budget (doc/ci-budget.md, commit e7b8bc7), whose `signoff run signoff/lif_neuron.toml` ended SIGNOFF OPEN
+with every failure on signoff/pending.
 
 | Figure | Value | Limit |
 |--------|-------|-------|
 | ota_fc, cap_array, switches: drc, lvs, pex | pass | |
 | Areas | ota_fc 4707 um2, cap_array 6456 um2, switches 383 um2 | neuron 15,000 um2 (stretch) |
-| ota_gain, least of the five corners (ss_lv), extracted | 71.00 dB | at least 60 dB |
+| ota_gain, least of the five corners (ss_lv), extracted, down to the clamp's least MEM | 65.82 dB | at least 60 dB |
 | Current of the OTA with its bias from VDD at tt | 8.41 uA | sized to 8.5 uA of the neuron's 15 uA |
-| Leak that the OTA's gain gives at tt (w = 0.1, 1 MHz) | 97.6 ms, -2.37 % on the request of 100 ms | within 10 % (leak_from_gain) |
+| Leak that the OTA's gain gives at tt (w = 0.1, 1 MHz) | -2.37 % on the request of 100 ms | within 10 % (leak_from_gain) |
 | Integrator weight against n_s/n_f, five corners | -0.27 % to -0.35 % | within 2 % (int_weight) |
-| Integrator weight and leak against the prediction at tt | -0.06 % and -0.2 % | within 10 % |
+| Integrator weight and leak against the prediction at tt | -0.06 % and -0.24 % | within 10 % |
 | Integrator leak against the request at tt | 87.1 ms, -12.9 % | none binds; a listed miss |
-| Integrator rest level against the prediction at tt | +1.6 % | within 10 % |
+| Integrator rest level against the prediction at tt | +3.3 % | within 10 % |
 | Integrator settling, five corners | 108 ns to 147 ns (147 ns at ss_hv) | 200 ns (stretch, met) |
-| Integrator settling against the prediction at tt | -22.7 % | within 10 % (stretch, missed) |
-| Integrator rest level, five corners | +120 % to +817 % of the reset-to-threshold swing | within 50 % (stretch, missed) |
+| Integrator settling against the prediction at tt | -22.5 % | within 10 % (stretch, missed) |
+| Integrator rest level, five corners | +120 % to +803 % of the reset-to-threshold swing | within 50 % (stretch, missed) |
+| Neuron on its schematic: weight, settling, supply current, five corners | -0.16 % to -0.004 %; 44 to 95 ns; 11.2 to 12.1 uA | 2 %; 200 ns; 15 uA |
+| Neuron on its schematic: psrr, five corners | 38.05 dB (ff_lv) to 42.03 dB (ss_hv) | at least 40 dB; missed at ff_lv and ff_hv |
+| Neuron on its schematic: threshold sigma, 40 samples at tt | 3.04 mV | at most 4 mV |
+| Neuron on its schematic: leak at tt | 205.6 ms, +135 % on the prediction of 87.3 ms | within 10 % (leak_agreement); missed |
 | Guard-ring and common-centroid checks | pass | |
-| Fault no_guard_ring | caught | |
+| Faults no_overlap, quarter_tail, no_guard_ring | caught | |
+| `.ci/run` on a clean clone | 43.6 minutes on 2 cores | 45 minutes |
 
 The rest level lies above VTH, so the integrator as built drifts to threshold with no input (design review
 DR-1). The gain at each corner and at the crossings is given in doc/ota_fc.md, and the integrator's figures in
@@ -58,6 +63,9 @@ GDS), `make check-centroid` (the capacitor array's common-centroid check), `make
 of the corners, outside CI, written into doc/ota_fc.md), `make pending` and `make clean`. `POINT=NAME` builds
 specs/NAME.toml, and `JOBS=N` sets how many ngspice runs and test workers run at once (the default is the
 core count).
+
+`make pytest` passes the tables of build/tables to pytest (ULUCAP_TABLES), which refuses them unless they are a
+full sweep by the same code; pytest run without ULUCAP_TABLES sweeps its own.
 
 `ulucap costs build/signoff/NAME` prints the core-seconds of the ngspice runs of a sign-off run as a Markdown
 table for the CI budget (a row a bench and a row a fault, and with `--runs` a row a run), and `make signoff`

@@ -2,44 +2,308 @@
 
 ## 1. Runs
 
-The run below is `.ci/run` on a clean clone of commit 135fc18 with an empty HOME and `CI=true`, on
-2026-12-24 on this machine (8 cores), with nothing else running. The stage times come from the time stamps
-that `.ci/run` and `make test` print. pytest passed 807 tests with 6 listed misses (xfailed). The earlier runs
-of this table, at commit c3dea82 (5.6 minutes on 8 cores, 9.8 minutes on 2), came before the neuron's benches.
-No 2-core run was made at 135fc18.
+CI must end within 45 minutes on a machine of 2 cores, which leaves room for the extracted neuron ("Ulucap:
+architecture", section 8). The runs that this page cites are listed below. Each is `.ci/run` on a clean clone
+with an empty HOME and `CI=true`, with the locked files copied read-only beside the clone, on 2026-12-25 on this
+machine (AMD EPYC, 8 cores). The 2-core runs were held to cores 0 and 1 by `taskset -c 0,1`, so `nproc` and JOBS
+gave 2.
+
+| Run | Commit | Cores | Minutes | Result |
+|-----|--------|-------|---------|--------|
+| A | e3ae93f | 2 | 46.6 | exit 0; both `signoff run` SIGNOFF OPEN, every failure on signoff/pending |
+| B | e7b8bc7 | 2 | 43.6 | exit 0; both `signoff run` SIGNOFF OPEN, every failure on signoff/pending; pytest 912 passed, 7 listed misses |
+| C | RUN_C_COMMIT | 8 | RUN_C_MINUTES | RUN_C_RESULT |
+
+Run A had the leak bench at trtol 1 (21.6 core-minutes). Run B differs from it only in the leak bench's trtol
+(section 4) and in the reasons of signoff/pending. At commit 135fc18, whose design cd38ef8 carries, the same CI took 55.3 minutes on 8 cores, and
+the run folders of its sign-off added up to about 186 core-minutes in the benches and 50 in the faults.
 
 ## 2. Stages
 
-The minutes of each stage are given below.
+The minutes of each stage are given below, from the time stamps that `.ci/run` and `make test` print.
 
-| Stage | 8 cores (min) | What runs |
-|-------|---------------|-----------|
-| Debian packages, tools, venv and install | 0.6 | apt only where make, patch or coreutils are missing; `pip install -e ".[test]"` |
-| gm/ID tables and Pelgrom Monte Carlo | 1.5 | `ulucap tables`: 4 mismatch runs, then 24 sweeps, JOBS at once |
-| Size, build and predict the default point | 1.5 | `ulucap build`, `ulucap predict`, the centroid check |
-| pytest | 4.9 | 807 tests on JOBS xdist workers |
-| signoff lif_neuron: drc, lvs, pex | 0.2 | three cells |
-| signoff lif_neuron: benches | 34.8 | ota_dc and the integrator's benches extracted; the neuron's weight, settle, supply, drift, psrr, lower_limit and clock at five corners and threshold over 40 samples, on the schematic |
-| signoff lif_neuron: faults | 12.0 | no_guard_ring, no_overlap, quarter_tail |
-| signoff sc_synapse | 0.1 | the lock and the open rows of the filter |
-| Total | 55.3 | from the start of `.ci/run` to its end |
+| Stage | Run B, 2 cores | Run C, 8 cores | What runs |
+|-------|----------------|----------------|-----------|
+| Debian packages, tools, venv and install | 0.4 | RC1 | apt only where make, patch or coreutils are missing; `pip install -e ".[test]"` |
+| gm/ID tables and Pelgrom Monte Carlo | 1.8 | RC2 | `ulucap tables`: 4 mismatch runs, then 24 sweeps, JOBS at once |
+| Size, build and predict the default point | 1.2 | RC3 | `ulucap build`, `ulucap predict`, the centroid check |
+| pytest | 5.0 | RC4 | 912 tests on JOBS xdist workers |
+| signoff lif_neuron and sc_synapse, costs table, open list | 35.4 | RC5 | lock, drc, lvs and pex 8 s; the benches (spec) 34.7 minutes, 97 runs and 66.4 core-minutes (section 6); the faults 40 s, no_overlap and quarter_tail each one row at five corners (0.8 core-minutes), and no_guard_ring |
+| Total | 43.6 | RC6 | from the start of `.ci/run` to its end |
 
-The architecture's budget ("Ulucap: architecture", section 8) is 60 minutes on 2 cores. The run on 8 cores
-took 55.3 minutes (3316 s) and exited 0, with both `signoff run` commands ending SIGNOFF OPEN. The neuron's benches on the schematic take most of it: one clock period of the whole neuron
-costs 1 to 2 s of one core with reltol=1e-5 and trtol=1, and the threshold bench runs 36 to 45 periods in each
-of its 40 samples. Nothing in CI stops at a time limit of the project's: every ngspice run is bounded by its own
-step and level counts.
+pytest takes the gm/ID tables that `make tables` swept in the same run, passed by path in ULUCAP_TABLES and
+checked against their index (DR-23), where it used to sweep its own. In run A it took 4.3 minutes on 2 cores for
+912 tests.
 
-## 3. What made the pytest stage shorter
+## 3. Cost of extraction
 
-The pytest stage took 6.5 minutes on 8 cores for 174 tests before these changes, with the tests run one after
-another. The changes listed below brought it to 2.5 minutes for those tests (CI run at commit 1d750f4), before
-the integrator's tests were added. No test was dropped and no bound was loosened.
+The plan's budget is set on the extracted neuron: each bench at one corner, and each threshold sample, within 30
+core-seconds. The integrator's weight bench (int_weight) was run at tt on the extracted cells and on their
+schematics, five times each in turn after one warm-up run of each, every run a whole ngspice process with the
+kit's load. The extracted cells took a median of 6.35 s of one core and the schematics 3.45 s; the ratio of the
+pairs is 1.85 (1.62 to 1.93). The benches on the neuron's schematic must therefore fit 30 / 1.85 = 16
+core-seconds a corner or a sample.
 
-| Change | Effect |
-|--------|--------|
-| pytest-xdist with JOBS workers | independent tests run at once |
-| One full table sweep a session, shared by the workers through a file lock | one sweep of about a minute instead of one per worker |
-| One sized default point a session (fixture sized_default) | the default point is sized once |
-| Refusals decided on the floor, the budget or the tables before any ngspice run | the floor and budget refusals read no tables; the reach refusals run no ngspice |
-| Scalar look-ups of the tables interpolated without scipy's interpolator | about 30 us a look-up instead of about 0.3 ms; the sizing of the default point from 2 minutes to 25 seconds, with the same design.json within 1e-9 |
+## 4. Tolerance per bench
+
+signoff writes the configuration's [spice] options on an `.option` line near the top of each run's deck. Every
+bench names its own reltol and trtol on an `.options` line that comes later, and ngspice obeys the later line for
+each parameter that it names; a parameter that the later line leaves out keeps the earlier value. This was shown
+on the int_weight deck at tt: signoff's reltol 1e-3 with the deck's reltol 1e-5 trtol 1 gave 11,787 time points
+and the same weight as reltol 1e-5 trtol 1 alone, and signoff's reltol 1e-5 trtol 1 with the deck's reltol 1e-3
+gave 4,843 points against 4,058 for reltol 1e-3 alone. tests/test_spice_options.py holds both facts, and that
+an `option` command in .control holds for the next run only when it follows `reset`. The configuration sets
+`reltol=1e-3 trtol=7`, the loosest tolerance of any bench.
+
+Each bench's tolerance is listed below. A loosened bench was run at its worst corner at its own tolerance and at
+ten times tighter (reltol and trtol); its figure had to move by less than a tenth of the row's margin or 1 % of
+its limit, whichever is larger. A bench whose row misses, or whose margin is under a tenth of its limit, keeps
+the tolerance of commit cd38ef8 (reltol 1e-5, trtol 1).
+
+| Bench | Row that sets it | reltol, trtol | Check |
+|-------|------------------|---------------|-------|
+| weight | weight, ff_lv | 1e-3, 7 | -0.164 % against -0.040 % at 1e-4, 0.7: moves 0.124 %, bound 0.198 % |
+| supply | supply_current, ss_hv | 1e-3, 7 | 12.146 uA against 11.987 uA at 1e-4, 0.7: moves 0.159 uA, bound 0.301 uA |
+| clock | clock_gap and clock_lead, ff_hv | 1e-4, 7, step 5 ns | gap 7.285 against 7.284 ns, lead 4.086 against 4.076 ns at 1e-5, 0.7 and a step of 0.1 ns: bounds 0.228 and 0.208 ns |
+| threshold, passes 1 and 2 | threshold_sigma, tt | 1e-4, 3 | five samples' vfire move 0.05, 0.05, 0.03, 0.00 and 0.01 mV at 1e-5, 0.3: bound 0.2 mV |
+| threshold, run A | rest_level_mismatch misses | 1e-5, 1 | kept |
+| leak | leak_agreement, tt | 1e-5, 7 | tau 205.6 ms against 203.5 ms at trtol 1 (1.0 %); the kit's gates in the method test 96,576 against 96,507 us at 1e-6, 0.7 (0.07 %, bound 2 %) |
+| settle | settling_agreement misses | 1e-5, 1 | kept |
+| drift | rest_level misses | 1e-5, 1 | kept |
+| psrr | psrr misses | 1e-5, 1 | kept |
+| lower_limit | lower_limit_mem: margin 25.5 mV, under a tenth of 0.7 V | 1e-5, 1 | kept |
+| ota_dc, int_weight, int_settle, int_leak, int_drift | their rows' first sign-off | 1e-5, 1 | kept; together about 2 core-minutes |
+
+The passes' tolerance of the threshold bench was the loosest of four tried. At reltol 3e-4 trtol 7 one of the five
+samples moved 0.27 mV, and at reltol 1e-3 trtol 1 two moved 0.22 and 0.34 mV. vfire is read in fine steps of
+0.35 mV, so a sample whose threshold lies within tens of microvolts of a read can move by a whole step; the test
+passed at the chosen tolerance, with no margin beyond the five samples. The leak bench takes DR-3's reltol 1e-5
+and the default trtol. Its row was not measured at commit cd38ef8, so the rule for a missed row did not set it;
+its tolerance is the one shown with the kit's switches, as DR-3 and DR-20 ask. At reltol 1e-3 the drift bench
+read d at tt as -87 uV a step against +195 uV, and at reltol 1e-4 as +220 uV, which is why a missed row keeps its
+tolerance.
+
+## 5. Short forms
+
+Each bench keeps the definition of "Ulucap: architecture", section 2. The benches on the neuron start from an
+initial condition (`.ic` on MEM and X, RST held low) in place of preset steps, with one warm-up period before the
+first read. The changes are listed below.
+
+| Bench | Form | Core-seconds a corner, schematic (run B) | Over 16 s because |
+|-------|------|------------------------------------------|-------------------|
+| weight | two instances from mid-swing, one warm-up period, then N = 2 steps at VCM + 0.5 V and VCM - 0.5 V | 2.9 to 3.8 | |
+| settle | one instance from mid-swing, one warm-up period at VIN = VCM, then the largest step; time step 1 ns | 6.1 to 7.2 | |
+| supply | one instance from VCM, 50 cycles at VCM + 0.5 V | 17.0 to 20.4 | the 50 cycles of its definition (DR-11) at 0.4 s a period |
+| drift | one instance from mid-swing, one warm-up period, 50 steps | 128.9 to 148.1 | 50 steps of its definition at reltol 1e-5 trtol 1 |
+| leak (tt only) | two instances from a quarter and three quarters of the swing, one warm-up period, 200 cycles | 758.5 | its own line of at most 15 core-minutes (DR-20): 12.6 minutes |
+| psrr | three transients of 12 periods, the kick in period 1, one ripple period read from period 2 | 90.0 to 99.5 | a read of 10 periods, three times, at reltol 1e-5 trtol 1 |
+| threshold, a sample | run A of 3 periods at reltol 1e-5 trtol 1; passes started at their windows by an initial condition | 15.5 to 30.7 (mean 22.7) | run A takes about 10 s at the tight tolerance, and pass 2 up to 19 fine steps |
+| clock | 2 + 4 + 1 periods at a time step of 5 ns | 6.9 to 8.3 | |
+| lower_limit | reset, 50 inhibitory steps, 10 weak steps | 157.2 to 175.6 | 61 periods of its definition at reltol 1e-5 trtol 1 |
+| int_leak (extracted, tt only) | unchanged | 40.0 | 200 cycles of two integrators at reltol 1e-5 trtol 1, over 30 s on the extracted cells |
+| ota_dc, int_weight, int_settle, int_drift (extracted) | unchanged | 0.8 to 7.3 | |
+
+A bench that keeps the tight tolerance costs about 2.7 s of one core a clock period of the neuron, against 0.9 s
+at reltol 1e-4 and 0.45 s at reltol 1e-3. Two instances of the neuron in one transient cost 2.8 times one, and
+three cost 6 times one, so the psrr bench runs its three traces one after the other: three instances in one
+transient cost 246 to 275 core-seconds a corner against 88 to 102.
+
+signoff starts the runs in the order of the specification's rows, not of the configuration's benches, so the leak
+bench starts after the 40 threshold samples. The leak bench has a line of its own, at most 15 core-minutes at
+tt: it takes 12.6 minutes (run B) at reltol 1e-5 trtol 7, and took 21.6 minutes at trtol 1 (run A).
+
+## 6. Core-seconds of the sign-off's runs
+
+The table below is what `ulucap costs build/signoff/lif_neuron-neuron` printed after the sign-off of run B, from
+the elapsed time that each deck prints at its end (ngspice's `rusage totalcputime`, the kit's load included).
+Each run has one thread and one core, so its elapsed time is its core-seconds. A fault reruns one row at five
+corners on a patched copy.
+
+| Bench or fault     | Runs | Least (s) | Greatest (s) |  Sum (s) | Greatest at  |
+| ------------------ | ---: | --------: | -----------: | -------: | ------------ |
+| threshold          |   40 |    15.464 |       30.689 |  906.025 | tt_sample_7  |
+| lower_limit        |    5 |   157.165 |      175.559 |  846.443 | ff_hv        |
+| leak               |    1 |   758.486 |      758.486 |  758.486 | tt           |
+| drift              |    5 |   128.876 |      148.064 |  694.261 | ff_hv        |
+| psrr               |    5 |    89.984 |       99.528 |  478.318 | ff_lv        |
+| supply             |    5 |    16.973 |       20.392 |   93.865 | ss_hv        |
+| int_leak           |    1 |    39.988 |       39.988 |   39.988 | tt           |
+| clock              |    5 |     6.851 |        8.297 |   38.233 | ff_hv        |
+| settle             |    5 |     6.099 |        7.197 |   32.931 | ss_hv        |
+| fault quarter_tail |    5 |     6.214 |        6.959 |   32.680 | settle/ff_hv |
+| int_weight         |    5 |     5.712 |        7.256 |   32.389 | ff_hv        |
+| int_drift          |    5 |     5.242 |        6.285 |   29.209 | ss_hv        |
+| weight             |    5 |     2.928 |        3.846 |   16.934 | ff_hv        |
+| fault no_overlap   |    5 |     2.698 |        3.387 |   15.269 | weight/tt    |
+| int_settle         |    5 |     2.709 |        3.321 |   14.933 | tt           |
+| ota_dc             |    5 |     0.816 |        1.000 |    4.660 | ff_hv        |
+| Total              |  107 |     0.816 |      758.486 | 4034.624 |              |
+
+The 107 runs took 4034.624 core-seconds (67.24 core-minutes).
+Faults with no ngspice run, not counted: no_guard_ring.
+
+The runs of each bench at each corner and sample are listed below (`ulucap costs --runs`).
+
+| Run folder                                | Core-seconds |
+| ----------------------------------------- | -----------: |
+| spec/threshold/tt_sample_7                |       30.689 |
+| spec/threshold/tt_sample_3                |       29.196 |
+| spec/threshold/tt_sample_32               |       28.421 |
+| spec/threshold/tt_sample_24               |       28.320 |
+| spec/threshold/tt_sample_31               |       28.033 |
+| spec/threshold/tt_sample_37               |       27.537 |
+| spec/threshold/tt_sample_33               |       27.448 |
+| spec/threshold/tt_sample_1                |       26.481 |
+| spec/threshold/tt_sample_12               |       26.456 |
+| spec/threshold/tt_sample_22               |       26.445 |
+| spec/threshold/tt_sample_29               |       25.490 |
+| spec/threshold/tt_sample_17               |       25.222 |
+| spec/threshold/tt_sample_30               |       25.112 |
+| spec/threshold/tt_sample_40               |       25.076 |
+| spec/threshold/tt_sample_19               |       24.888 |
+| spec/threshold/tt_sample_23               |       24.863 |
+| spec/threshold/tt_sample_8                |       24.217 |
+| spec/threshold/tt_sample_9                |       24.110 |
+| spec/threshold/tt_sample_2                |       23.976 |
+| spec/threshold/tt_sample_36               |       22.049 |
+| spec/threshold/tt_sample_14               |       21.690 |
+| spec/threshold/tt_sample_38               |       21.465 |
+| spec/threshold/tt_sample_4                |       21.063 |
+| spec/threshold/tt_sample_34               |       20.935 |
+| spec/threshold/tt_sample_39               |       20.604 |
+| spec/threshold/tt_sample_16               |       20.476 |
+| spec/threshold/tt_sample_20               |       20.425 |
+| spec/threshold/tt_sample_21               |       20.151 |
+| spec/threshold/tt_sample_6                |       19.922 |
+| spec/threshold/tt_sample_27               |       19.625 |
+| spec/threshold/tt_sample_25               |       19.529 |
+| spec/threshold/tt_sample_35               |       19.453 |
+| spec/threshold/tt_sample_13               |       18.525 |
+| spec/threshold/tt_sample_28               |       18.343 |
+| spec/threshold/tt_sample_18               |       17.781 |
+| spec/threshold/tt_sample_26               |       17.372 |
+| spec/threshold/tt_sample_11               |       16.579 |
+| spec/threshold/tt_sample_5                |       16.503 |
+| spec/threshold/tt_sample_10               |       16.091 |
+| spec/threshold/tt_sample_15               |       15.464 |
+| spec/lower_limit/ff_hv                    |      175.559 |
+| spec/lower_limit/ss_hv                    |      174.260 |
+| spec/lower_limit/ff_lv                    |      170.339 |
+| spec/lower_limit/tt                       |      169.120 |
+| spec/lower_limit/ss_lv                    |      157.165 |
+| spec/leak/tt                              |      758.486 |
+| spec/drift/ff_hv                          |      148.064 |
+| spec/drift/ff_lv                          |      144.580 |
+| spec/drift/ss_lv                          |      137.451 |
+| spec/drift/tt                             |      135.290 |
+| spec/drift/ss_hv                          |      128.876 |
+| spec/psrr/ff_lv                           |       99.528 |
+| spec/psrr/ss_hv                           |       97.535 |
+| spec/psrr/ff_hv                           |       97.064 |
+| spec/psrr/tt                              |       94.207 |
+| spec/psrr/ss_lv                           |       89.984 |
+| spec/supply/ss_hv                         |       20.392 |
+| spec/supply/ff_lv                         |       19.581 |
+| spec/supply/ff_hv                         |       19.517 |
+| spec/supply/tt                            |       17.402 |
+| spec/supply/ss_lv                         |       16.973 |
+| spec/int_leak/tt                          |       39.988 |
+| spec/clock/ff_hv                          |        8.297 |
+| spec/clock/ff_lv                          |        8.134 |
+| spec/clock/ss_hv                          |        7.780 |
+| spec/clock/ss_lv                          |        7.171 |
+| spec/clock/tt                             |        6.851 |
+| spec/settle/ss_hv                         |        7.197 |
+| spec/settle/tt                            |        6.943 |
+| spec/settle/ff_hv                         |        6.587 |
+| spec/settle/ff_lv                         |        6.105 |
+| spec/settle/ss_lv                         |        6.099 |
+| faults/quarter_tail/run/spec/settle/ff_hv |        6.959 |
+| faults/quarter_tail/run/spec/settle/ss_lv |        6.545 |
+| faults/quarter_tail/run/spec/settle/ff_lv |        6.530 |
+| faults/quarter_tail/run/spec/settle/ss_hv |        6.432 |
+| faults/quarter_tail/run/spec/settle/tt    |        6.214 |
+| spec/int_weight/ff_hv                     |        7.256 |
+| spec/int_weight/tt                        |        6.783 |
+| spec/int_weight/ff_lv                     |        6.564 |
+| spec/int_weight/ss_hv                     |        6.074 |
+| spec/int_weight/ss_lv                     |        5.712 |
+| spec/int_drift/ss_hv                      |        6.285 |
+| spec/int_drift/ff_lv                      |        6.077 |
+| spec/int_drift/ff_hv                      |        5.829 |
+| spec/int_drift/tt                         |        5.776 |
+| spec/int_drift/ss_lv                      |        5.242 |
+| spec/weight/ff_hv                         |        3.846 |
+| spec/weight/ss_hv                         |        3.698 |
+| spec/weight/ff_lv                         |        3.402 |
+| spec/weight/tt                            |        3.060 |
+| spec/weight/ss_lv                         |        2.928 |
+| faults/no_overlap/run/spec/weight/tt      |        3.387 |
+| faults/no_overlap/run/spec/weight/ff_hv   |        3.180 |
+| faults/no_overlap/run/spec/weight/ff_lv   |        3.023 |
+| faults/no_overlap/run/spec/weight/ss_hv   |        2.981 |
+| faults/no_overlap/run/spec/weight/ss_lv   |        2.698 |
+| spec/int_settle/tt                        |        3.321 |
+| spec/int_settle/ss_lv                     |        3.143 |
+| spec/int_settle/ss_hv                     |        2.924 |
+| spec/int_settle/ff_hv                     |        2.836 |
+| spec/int_settle/ff_lv                     |        2.709 |
+| spec/ota_dc/ff_hv                         |        1.000 |
+| spec/ota_dc/ss_hv                         |        0.963 |
+| spec/ota_dc/tt                            |        0.952 |
+| spec/ota_dc/ff_lv                         |        0.929 |
+| spec/ota_dc/ss_lv                         |        0.816 |
+
+## 7. Rows against commit cd38ef8
+
+Each row's figure at its worst corner in run B is compared below with the same figure at commit cd38ef8 (the
+sign-off at commit 9552743, whose design cd38ef8 carries). A figure may move by a tenth of its row's margin or 1 %
+of its limit, whichever is larger.
+
+| Row | Worst corner | cd38ef8 | Run B | Move | Bound |
+|-----|--------------|---------|-------|------|-------|
+| weight/schematic | ff_lv | -0.019 % | -0.164 % | 0.145 % | 0.198 % |
+| weight_agreement/schematic | tt | +0.24 % | +0.12 % | 0.12 % | 0.98 % |
+| settling/schematic | ss_lv | 96.0 ns | 95.2 ns | 0.8 ns | 10.4 ns |
+| supply_current/schematic | ss_hv | 11.99 uA | 12.15 uA | 0.16 uA | 0.30 uA |
+| threshold_sigma/schematic | tt, 40 samples | 3.08 mV | 3.04 mV | 0.04 mV | 0.09 mV |
+| psrr/schematic (missed) | ff_lv | 38.03 dB | 38.05 dB | 0.02 dB | 0.40 dB |
+| settling_agreement/schematic (missed) | tt | -62.3 % | -62.5 % | 0.2 % | missed; the settle bench kept its tolerance |
+| ota_gain, leak_from_gain, int_weight, int_settle, int_leak | every corner | 65.8 dB, -2.37 %, -0.35 %, 147 ns, -0.2 % | 65.8 dB, -2.37 %, -0.35 %, 147 ns, -0.24 % | under a tenth of each margin | |
+| int_rest_agreement | tt | +1.6 % | +3.3 % | 1.7 % | 0.84 % |
+| clock_gap, clock_lead (goals) | ff_hv | 7.28 ns, 4.08 ns | 7.285 ns, 4.086 ns | 0.01 ns | 0.23 ns, 0.21 ns |
+| lower_limit_x, lower_limit_mem (goals) | ss_hv | 0.26 mV, 0.725 V | 0.260 mV, 0.7255 V | under 0.001 | 0.074 mV, 7 mV |
+| rest_level (stretch, missed) | ff_hv | +2784 % | +2779 % | 5 % | missed; the drift bench kept its tolerance |
+| leak_agreement/schematic | tt | not run | +135 % | | new |
+
+int_rest_agreement moved past its bound because its prediction moved, not the bench. `ulucap predict` reads the
+switches' net charge from the drift deck run on the extracted switches around a linear amplifier; that deck now
+names reltol 1e-5 trtol 1, where it ran at ngspice's default reltol 1e-3 before. The charge moved from -36.3 aC to
+-34.5 aC and the predicted rest level from 4.682 V to 4.558 V. int_drift read a rest level of 4.670 V at tt
+(d = +39.7 uV a step) in run B and in a sign-off of the same decks against the earlier prediction, where the row
+read -0.35 %; the +1.6 % of cd38ef8 is the figure that the README gave then. The new prediction is the one at the
+tighter tolerance, and the row holds within its 10 %.
+
+The weight moved most among the neuron's rows, by three quarters of its bound: the weight bench now runs at reltol 1e-3 with N = 2, and
+its run at ten times tighter tolerance reads -0.040 % (section 4). The three faults were caught in runs A and B:
+no_overlap fails weight/schematic, quarter_tail settling/schematic, and no_guard_ring the guard-ring check.
+
+## 8. Misses
+
+The items below are not met, or rest on less than their rule asks.
+
+- Run B took 43.6 minutes on 2 cores, 1.4 minutes inside the 45. Once the neuron is laid out its benches will
+  cost about 1.85 times as much (section 3), so the benches over their cap (section 5) will not fit then.
+- Six benches stay over their cap a corner or a sample: supply, drift, psrr, threshold, lower_limit and, on the
+  extracted integrator, int_leak. Together they take 51.0 of the 66.4 core-minutes of the benches. All but supply
+  keep reltol 1e-5 trtol 1, in whole or in part, because a row of theirs misses or has a small margin; supply,
+  drift and lower_limit run the number of periods that their definitions fix.
+- leak_agreement misses on the schematic: tau 205.6 ms against the predicted 87.3 ms (+135 %), on signoff/pending.
+- The threshold bench's passes meet their tolerance test on five samples with no margin beyond them (section 4).
+- The lower-limit bench's run at ten times tighter tolerance at ss_hv stopped on "Timestep too small" at reltol
+  1e-6 and at trtol 0.1, so it has no pair; it keeps reltol 1e-5 trtol 1 by the rule for a small margin.
+- The weight_agreement row was not run at ten times tighter on its own; the weight bench at tt moved it by 0.08 %
+  between reltol 1e-5 trtol 1 and 1e-3 (bound 0.98 %).
+- The hard-limit macromodel of the lower-limit method test reads rise_steps 4 against its model's 5 at the
+  bench's own tolerance; it read 5 only at ngspice's default reltol. It is a listed miss in tests/test_clamp.py.
+- The configuration lists the leak bench first, but signoff starts it after the threshold samples (section 5).

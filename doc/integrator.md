@@ -203,7 +203,8 @@ end of p2. They will run on lif_neuron unchanged in method, with its own device 
 The two instances of the weight and leak benches share every time step, so the numerical error of each edge
 cancels in their difference. With the runs one after the other, the leak read 17 % to 37 % low at reltol 1e-5
 on a macromodel with the kit's switches, and it agrees within 0.1 % between reltol 1e-5 and 1e-6 as built
-(tests/test_integrator_benches.py). signoff runs every bench at reltol 1e-5 (DR-3).
+(tests/test_integrator_benches.py). The integrator's decks name reltol 1e-5 trtol 1 on their own .options line,
+which ngspice obeys over the configuration's ("Ulucap: CI budget", section 4; DR-3).
 
 Each bench's method is tested on macromodels of known answer (tests/cases/integrator): a known weight of each
 sign, a known tau (also with the kit's switches at reltol 1e-5 and 1e-6, within 2 %), a settling tail just
@@ -212,14 +213,16 @@ inside and just outside the band, and a known drift of each sign.
 ## 8. Measured against predicted
 
 The benches run in `signoff run signoff/lif_neuron.toml` as int_weight, int_settle, int_leak and int_drift, on
-the extracted ota_fc, cap_array and switches. The figures of the default point at tt are listed below.
+the extracted ota_fc, cap_array and switches. The figures of the default point at tt are listed below; the rest level's are those of the 2-core CI run B of
+"Ulucap: CI budget" (commit e7b8bc7), whose prediction reads the switches' charge at reltol 1e-5 trtol 1 (section
+7 there); there the other three read within 0.3 % of the figures below.
 
 | Quantity | Predicted | Measured | Difference | Row |
 |----------|-----------|----------|------------|-----|
 | Weight | 0.09975 | 0.09969 | -0.06 % | int_weight_agreement, within 10 % |
 | Leak time constant | 87.3 ms | 87.1 ms | -0.2 % | int_leak_agreement, within 10 % |
 | Settling time | 167.7 ns | 129.6 ns | -22.7 % | int_settling_agreement (stretch), missed |
-| Rest level | +348 % of the swing | +354 % of the swing | +1.6 % of the distance from VCM | int_rest_agreement, within 10 % |
+| Rest level | +336 % of the swing | +347 % of the swing | +3.3 % of the distance from VCM | int_rest_agreement, within 10 % |
 
 The measured leak is 12.9 % below the spec's request of 100 ms (tau_req_err_pct). The OTA is sized for the
 request in Razavi's form (C_r = C_p = 0, 97.6 ms by the ota_dc bench at tt, row leak_from_gain); C_p and C_r

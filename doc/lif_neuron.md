@@ -106,42 +106,43 @@ The supply bench's figures at every corner are in section 6.
 ## 6. Rows on the schematic
 
 The rows of the specification and the project that signoff judges on the neuron's schematic are listed below,
-from `signoff run -v signoff/lif_neuron.toml` on 2026-12-24 at commit 9552743 (the comparator with its
-preamplifier and the clamp). The prediction of the agreement rows is the one of "Ulucap: switched-capacitor
-integrator", section 6, made on the extracted cells.
+from the sign-off of the 2-core CI run B of "Ulucap: CI budget" (2026-12-25, commit e7b8bc7). The prediction of
+the agreement rows is the one of "Ulucap: switched-capacitor integrator", section 6, made on the extracted cells.
+Each bench's tolerance and short form are given in "Ulucap: CI budget", sections 4 and 5.
 
 | Row | Worst corner | Figure | Limit | Margin |
 |-----|--------------|--------|-------|--------|
-| weight/schematic | ff_lv | -0.019 % | within 2 % | 1.981 % |
-| settling/schematic | ss_lv | 96.0 ns | at most 200 ns | 104.0 ns |
-| supply_current/schematic | ss_hv | 11.99 uA | at most 15 uA | 3.01 uA |
-| threshold_sigma/schematic | tt, 40 samples | 3.08 mV | at most 4 mV | 0.92 mV |
-| psrr/schematic | ff_lv | 38.03 dB | at least 40 dB | missed by 1.97 dB |
-| weight_agreement/schematic | tt | +0.24 % | within 10 % | 9.76 % |
-| settling_agreement/schematic | tt | -62.3 % (63.3 ns against 167.7 ns) | within 10 % | missed |
-| clock_gap (goal on the schematic) | ff_hv | 7.28 ns | at least 5 ns | 2.28 ns |
-| clock_lead (goal on the schematic) | ff_hv | 4.08 ns | at least 2 ns | 2.08 ns |
+| weight/schematic | ff_lv | -0.164 % | within 2 % | 1.836 % |
+| settling/schematic | ss_lv | 95.2 ns | at most 200 ns | 104.8 ns |
+| supply_current/schematic | ss_hv | 12.15 uA | at most 15 uA | 2.85 uA |
+| threshold_sigma/schematic | tt, 40 samples | 3.04 mV | at most 4 mV | 0.96 mV |
+| psrr/schematic | ff_lv | 38.05 dB | at least 40 dB | missed by 1.95 dB |
+| weight_agreement/schematic | tt | +0.12 % | within 10 % | 9.88 % |
+| settling_agreement/schematic | tt | -62.5 % (62.9 ns against 167.7 ns) | within 10 % | missed |
+| leak_agreement/schematic | tt | +135 % (205.6 ms against 87.3 ms) | within 10 % | missed |
+| clock_gap (goal on the schematic) | ff_hv | 7.29 ns | at least 5 ns | 2.29 ns |
+| clock_lead (goal on the schematic) | ff_hv | 4.09 ns | at least 2 ns | 2.09 ns |
 | lower_limit_x (goal on the schematic) | ss_hv | 0.26 mV | at most 1 mV | 0.74 mV |
-| lower_limit_mem (goal on the schematic) | ss_hv | 0.725 V | at least 0.7 V | 25 mV |
-| rest_level (stretch) | ff_hv | +2784 % | within 50 % | missed |
-| rest_level_mismatch (stretch) | tt, 40 samples | +1452 % +- 27700 % (3 sigma) | within 50 % | missed |
+| lower_limit_mem (goal on the schematic) | ss_hv | 0.7255 V | at least 0.7 V | 25.5 mV |
+| rest_level (stretch) | ff_hv | +2779 % | within 50 % | missed |
+| rest_level_mismatch (stretch) | tt, 40 samples | +1453 % +- 27704 % (3 sigma) | within 50 % | missed |
 
 The figures of each corner are listed below.
 
-| Corner | weight (%) | settle (ns) | supply (uA) | psrr (dB) | d (uV a step) | rest level (%) | least MEM (V) |
-|--------|------------|-------------|-------------|-----------|---------------|----------------|---------------|
-| tt     | -0.007 | 63.3 | 11.56 | 40.14 | +195.3 | +1705 | 0.757 |
-| ss_lv  | -0.011 | 96.0 | 11.29 | 41.07 | +70.9  | +619  | 0.727 |
-| ss_hv  | -0.011 | 78.3 | 11.99 | 42.03 | +282.2 | +2464 | 0.725 |
-| ff_lv  | -0.019 | 51.9 | 11.11 | 38.03 | +65.7  | +574  | 0.802 |
-| ff_hv  | -0.008 | 44.4 | 11.78 | 39.06 | +318.8 | +2784 | 0.783 |
+| Corner | weight (%) | settle (ns) | supply (uA) | psrr (dB) | rest level (%) | least MEM (V) |
+|--------|------------|-------------|-------------|-----------|----------------|---------------|
+| tt     | -0.129 | 62.9 | 11.76 | 40.14 | +1703 | 0.757 |
+| ss_lv  | -0.047 | 95.2 | 11.72 | 41.08 | +617  | 0.727 |
+| ss_hv  | -0.057 | 77.9 | 12.15 | 42.03 | +2461 | 0.725 |
+| ff_lv  | -0.164 | 51.5 | 11.17 | 38.05 | +568  | 0.802 |
+| ff_hv  | -0.004 | 44.2 | 11.90 | 39.06 | +2779 | 0.783 |
 
 The settling agreement misses because the prediction reads the extracted cells' capacitances while the
 schematic has no diffusion or wiring capacitance; it stands on signoff/pending as a row of its own. The leak
-bench runs on the neuron unchanged in method (build/neuron/benches/lif_leak.sp, with a method test on a
-macromodel neuron in tests/test_integrator_benches.py), but on the schematic 25 of its 215 periods took
-4.0 minutes of one core at tt, about 34 minutes in all, so it is not in the signoff run; leak_agreement
-stays pending and int_leak on the integrator stands in (-0.2 %).
+bench runs its two start levels (a quarter and three quarters of the swing) as two instances of the neuron for
+200 periods at tt. Its tau of 205.6 ms is 2.35 times the prediction, while int_leak on the same cells' schematics
+with ideal clocks (`signoff sim signoff/lif_neuron.toml int_leak --corner tt --schematic`) reads 101.5 ms, so a part of the neuron outside the integrator roughly halves the leak. The
+cause is not found yet, and leak_agreement/schematic stands on signoff/pending with the figure.
 
 ## 7. Faults
 
@@ -177,10 +178,12 @@ section 10. The kit draws mismatch once an instance, so the comparator's templat
 as an instance of its own.
 
 The threshold bench (ulucap/templates/benches/threshold.sp.j2) measures, in each mismatch sample, the net
-change per step d at VIN = VCM and the weight w, then sets VIN by alterparam so that the net step near VTH is
-0.35 mV. A coarse pass brings MEM below VTH plus the expected offset and crosses a window of 5 sigma of the
-row's 4 mV in 5 mV steps; a fine pass repeats it up to the last decision that did not fire and crosses the
-rest in net steps of 0.35 mV. vfire_mv is MEM at the first decision that fires. A sample that fires outside its
+change per step d at VIN = VCM and the weight w (run A, at reltol 1e-5 trtol 1), then sets VIN by alterparam so
+that the net step near VTH is 0.35 mV. Pass 1 starts by an initial condition on MEM and X just below a window of
+5 sigma of the row's 4 mV around VTH plus the expected offset, with RST held low, and crosses the window in 5 mV
+steps; pass 2 starts just below pass 1's last read before the decision that fired and crosses the rest in net
+steps of 0.35 mV. Both passes run at reltol 1e-4 trtol 3 ("Ulucap: CI budget", section 4). vfire_mv is MEM at
+the first decision that fires. A sample that fires outside its
 window, or never, prints no vfire_mv and fails the row. The bench also prints rest_pct from d and the predicted
 r (section 11). Its method is tested on macromodels with a planted comparator offset of either sign and a
 negative net step (tests/test_threshold_bench.py).
@@ -197,22 +200,24 @@ The figures are listed below. The sizing's are from `make build` at commit 95527
 
 | Figure | Sizing | Measured |
 |--------|--------|----------|
-| Threshold sigma (vfire) | 2.88 mV (preamplifier pair 1.88, loads 2.10, latch 0.58 in all) | 3.08 mV over 40 samples, vfire 2191.1 to 2204.8 mV, mean 2199.8 mV |
+| Threshold sigma (vfire) | 2.88 mV (preamplifier pair 1.88, loads 2.10, latch 0.58 in all) | 3.04 mV over 40 samples (run B), vfire 2191.3 to 2204.5 mV, mean 2199.8 mV |
 | Systematic offset at tt (vfire - VTH) | 0 | +0.13 mV without mismatch (helper run) |
 | OTA offset sigma on the schematic | 12.80 mV | 13.70 mV over 80 samples (tests/test_threshold_spread.py) |
 | Firing swing sigma (reset level to threshold) | 13.12 mV | not measured |
 | Net step at VIN = VCM, 40 samples | | mean +166 uV, sigma 1058 uV |
-| Cycles a sample | | 36 to 45 |
+| Cycles a sample | | 11.5 to 26.5 (run B) |
 
 The preamplifier's own Monte Carlo (80 instances, two seeds, a helper run) reads 3.20 and 2.98 mV against
-2.82 mV predicted for its pair and loads, 6 to 14 % above the sizing. The row is met with a margin of 0.92 mV;
-4 mV over the measured 3.08 mV is 1.30, just above the sizing's margin of 1.25.
+2.82 mV predicted for its pair and loads, 6 to 14 % above the sizing. The row is met with a margin of 0.96 mV;
+4 mV over the measured 3.04 mV is 1.32, just above the sizing's margin of 1.25.
 
 ## 9. Supply rejection
 
 The psrr bench (ulucap/templates/benches/psrr.sp.j2) holds VIN at VCM and runs three transients of one neuron by
-alterparam: with a 10 mV, 100 kHz sine on VDD, without it, and without it with one period at VCM + 50 mV. MEM is
-read once a period, 1 ns before CLK rises (the end of p2), over one ripple period after four start-up periods.
+alterparam: with a 10 mV, 100 kHz sine on VDD, without it, and without it with the second period at VCM + 50 mV.
+MEM is read once a period, 1 ns before CLK rises (the end of p2), over one ripple period after two start-up
+periods, at reltol 1e-5 trtol 1. The three transients cost a third of three instances of the neuron in one
+transient ("Ulucap: CI budget", section 5).
 Each difference from the quiet run is fitted to an offset, a trend and the 100 kHz cosine and sine, and
 psrr_db = 20 log10(10 mV / amplitude). The kicked run's 100 kHz component, times 20, is the bench's floor, at
 least 0.1 uV; a component at or below it prints -1000 dB. Its method is tested on macromodels of known ripple
@@ -237,7 +242,7 @@ subthreshold current from MEM into X is a constant change per step of about -0.5
 tables), under the sizing's bound of 1 uV at every corner. The clamp draws 30 nA.
 
 The lower-limit bench (ulucap/templates/benches/lower_limit.sp.j2) runs 50 full inhibitory steps (VIN = VCM -
-0.5 V), then 25 weak steps (VIN = VCM + 11 mV), and prints floor_v (MEM after the inhibition), least_v (the
+0.5 V), then weak steps (VIN = VCM + 11 mV), twice as many as a hard limit takes to pass 5 mV (10 at w = 0.1), and prints floor_v (MEM after the inhibition), least_v (the
 lowest MEM of the run), x_dev_mv (the largest departure of X from VCM at the ends of p2) and rise_steps (the
 steps MEM takes to rise by its first 5 mV). The OTA's gain is read by ota_dc down to the least level that the
 sizing predicts at any corner, 0.73 V, besides the swing.
