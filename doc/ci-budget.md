@@ -12,7 +12,7 @@ gave 2.
 |-----|--------|-------|---------|--------|
 | A | e3ae93f | 2 | 46.6 | exit 0; both `signoff run` SIGNOFF OPEN, every failure on signoff/pending |
 | B | e7b8bc7 | 2 | 43.6 | exit 0; both `signoff run` SIGNOFF OPEN, every failure on signoff/pending; pytest 912 passed, 7 listed misses |
-| C | RUN_C_COMMIT | 8 | RUN_C_MINUTES | RUN_C_RESULT |
+| C | e7b8bc7 | 8 | 19.5 | exit 0; both `signoff run` SIGNOFF OPEN, every failure on signoff/pending; pytest 912 passed, 7 listed misses |
 
 Run A had the leak bench at trtol 1 (21.6 core-minutes). Run B differs from it only in the leak bench's trtol
 (section 4) and in the reasons of signoff/pending. At commit 135fc18, whose design cd38ef8 carries, the same CI took 55.3 minutes on 8 cores, and
@@ -24,12 +24,12 @@ The minutes of each stage are given below, from the time stamps that `.ci/run` a
 
 | Stage | Run B, 2 cores | Run C, 8 cores | What runs |
 |-------|----------------|----------------|-----------|
-| Debian packages, tools, venv and install | 0.4 | RC1 | apt only where make, patch or coreutils are missing; `pip install -e ".[test]"` |
-| gm/ID tables and Pelgrom Monte Carlo | 1.8 | RC2 | `ulucap tables`: 4 mismatch runs, then 24 sweeps, JOBS at once |
-| Size, build and predict the default point | 1.2 | RC3 | `ulucap build`, `ulucap predict`, the centroid check |
-| pytest | 5.0 | RC4 | 912 tests on JOBS xdist workers |
-| signoff lif_neuron and sc_synapse, costs table, open list | 35.4 | RC5 | lock, drc, lvs and pex 8 s; the benches (spec) 34.7 minutes, 97 runs and 66.4 core-minutes (section 6); the faults 40 s, no_overlap and quarter_tail each one row at five corners (0.8 core-minutes), and no_guard_ring |
-| Total | 43.6 | RC6 | from the start of `.ci/run` to its end |
+| Debian packages, tools, venv and install | 0.4 | 0.3 | apt only where make, patch or coreutils are missing; `pip install -e ".[test]"` |
+| gm/ID tables and Pelgrom Monte Carlo | 1.8 | 1.0 | `ulucap tables`: 4 mismatch runs, then 24 sweeps, JOBS at once |
+| Size, build and predict the default point | 1.2 | 0.9 | `ulucap build`, `ulucap predict`, the centroid check |
+| pytest | 5.0 | 1.6 | 912 tests on JOBS xdist workers |
+| signoff lif_neuron and sc_synapse, costs table, open list | 35.4 | 15.7 | lock, drc, lvs and pex 8 s; the benches (spec) 34.7 minutes on 2 cores and 15.2 on 8, 97 runs and 66.4 core-minutes in run B (section 6); the faults 40 s and 29 s, no_overlap and quarter_tail each one row at five corners (0.8 core-minutes), and no_guard_ring |
+| Total | 43.6 | 19.5 | from the start of `.ci/run` to its end |
 
 pytest takes the gm/ID tables that `make tables` swept in the same run, passed by path in ULUCAP_TABLES and
 checked against their index (DR-23), where it used to sweep its own. In run A it took 4.3 minutes on 2 cores for

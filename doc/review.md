@@ -8,7 +8,7 @@ work). "Open" means nothing answers it yet.
 | finding | what answers it | state |
 |---|---|---|
 | DR-1 rest level VCM + d/(1 - r) | relations.py derives d and M_rest (tests/test_relations.py, within 0.1 % of ngspice on the ideal-OTA integrator). `ulucap predict` predicts them from the OTA's offset and the switches' charge, and the drift bench (int_drift) measures them on the extracted integrator at every corner ("Ulucap: switched-capacitor integrator", sections 6 and 8): predicted +348 %, measured +354 % of the swing at tt (int_rest_agreement, +1.6 %), 120 % to 817 % over the corners. The rest level lies above VTH, so the neuron fires with no input; the stretch row int_rest_level prints it. On the neuron's schematic the drift bench reads +574 % to +2784 % over the corners and the threshold bench +1452 % +- 27700 % (3 sigma) over 40 samples ("Ulucap: leaky integrate-and-fire neuron", section 11). Offset storage and an early p2 are not built. | measured; rest level outside the swing |
-| DR-2 threshold bench stalls under mismatch | The threshold bench (ulucap/templates/benches/threshold.sp.j2) measures each sample's net step and weight at VIN = VCM in run A, then starts pass 1 by an initial condition just below a window of 5 sigma around VTH, crosses it in 5 mV steps, and starts pass 2 just below pass 1's last read before the firing decision, with net steps of 0.35 mV set by alterparam. Its method is tested on macromodels with a planted offset of each sign and a negative net step (tests/test_threshold_bench.py). In the 2-core CI run B of the CI budget (section 1) all 40 samples fired and vfire read a sigma of SIGMA_B mV. | answered on the schematic |
+| DR-2 threshold bench stalls under mismatch | The threshold bench (ulucap/templates/benches/threshold.sp.j2) measures each sample's net step and weight at VIN = VCM in run A, then starts pass 1 by an initial condition just below a window of 5 sigma around VTH, crosses it in 5 mV steps, and starts pass 2 just below pass 1's last read before the firing decision, with net steps of 0.35 mV set by alterparam. Its method is tested on macromodels with a planted offset of each sign and a negative net step (tests/test_threshold_bench.py). In the 2-core CI run B of the CI budget (section 1) all 40 samples fired and vfire read a sigma of 3.04 mV. | answered on the schematic |
 | DR-3 leak at the default reltol | Each bench names its own tolerance (CI budget, section 4). The leak bench keeps reltol 1e-5, runs its two start levels as two instances in one transient, and its method test with the kit's switches agrees within 0.1 % at ten times tighter tolerance, on the integrator and in the neuron's form (tests/test_integrator_benches.py); run one after the other they read 17 % to 37 % low at 1e-5. | answered |
 | DR-4 C_r and C_p in the leak and weight | relations.py derives the weight and the leak in their general form with sympy; tests/test_relations.py holds them within 0.002 % of ngspice with C_r = 10 fF and with a C_p, and Razavi's form fails there by 9.1 %. `ulucap predict` reads C_r (14.8 fF) and C_p (87.7 fF) from the extracted cells (node_caps). | answered |
 | DR-5 couplings between the C_s plates and from X to MEM | cap_array puts a grounded track between A and B and between X and MEM; the coupling reader gives A to B 5.88 fF and X to MEM 62.1 fF on the extracted array, one of them checked against the technology file's capacitances (tests/test_couplings.py); node_caps carries them into C_s and C_f of the predictions. | answered |
@@ -20,7 +20,7 @@ work). "Open" means nothing answers it yet.
 | DR-11 supply bench at VIN = VCM + 0.5 V | The supply bench (ulucap/templates/benches/supply.sp.j2) holds VIN at VCM + 0.5 V and averages I(VDD) + I(VDDD), IBIAS drawn from VDD, over 50 periods after the first, at reltol 1e-3 (CI budget, section 4), and prints 1000 where the neuron did not fire; its method is tested on macromodels of known currents (tests/test_integrator_benches.py). On the neuron's schematic it reads 11.01 uA (ff_lv) to 11.82 uA (ss_hv) with two spikes at every corner; the sizing's budget gives 11.79 uA by part. | answered on the schematic |
 | DR-12 weight bench from mid-swing | The weight bench presets MEM to mid-swing and runs VCM + a and VCM - a from there, each inside the swing; int_weight reads -0.27 % to -0.35 % over the corners on the extracted integrator. | answered |
 | DR-13 CI time | doc/ci-budget.md gives each stage's minutes in two CI runs of 2026-12-24 at commit c3dea82: 5.6 minutes on 8 cores and 9.8 minutes on 2 cores, against the 60 minutes of the budget. Resistance extraction ("rc") is not used yet: every cell is extracted with "c", the default. | measured for this stage of the work |
-| DR-14 one tolerance for every bench | Each bench names its reltol and trtol on its own `.options` line, which ngspice obeys over the configuration's (tests/test_spice_options.py); the configuration sets the loosest, reltol 1e-3 trtol 7. Weight, supply, clock and the threshold bench's passes are looser than before, each checked at its worst corner against a run ten times tighter; the benches on the neuron start from an initial condition in place of preset steps. The sign-off's runs fell from about 186 core-minutes in the benches and 50 in the faults (commit cd38ef8) to TOTAL_B core-minutes in all (run B), and `.ci/run` takes MINUTES_B minutes on 2 cores (CI budget, sections 1 to 6). Benches over 16 core-seconds a corner are named there with their cost and reason. | answered; the benches that keep the tight tolerance stay over the cap |
-| DR-20 leak bench within 15 core-minutes | The leak bench on the neuron keeps 200 cycles and its two instances in one transient, starts from an initial condition at its two levels, and runs at reltol 1e-5 with the default trtol (its kit-switch test within 0.1 % at ten times tighter; tau within 1.0 % of trtol 1 on the neuron). It takes LEAK_B core-minutes at tt (run B), and signoff judges leak_agreement on the schematic: tau 205.6 ms against the predicted 87.3 ms (+135 %), pending with that figure. signoff starts it after the threshold samples, in the order of the specification's rows. | measured; the row misses |
+| DR-14 one tolerance for every bench | Each bench names its reltol and trtol on its own `.options` line, which ngspice obeys over the configuration's (tests/test_spice_options.py); the configuration sets the loosest, reltol 1e-3 trtol 7. Weight, supply, clock and the threshold bench's passes are looser than before, each checked at its worst corner against a run ten times tighter; the benches on the neuron start from an initial condition in place of preset steps. The sign-off's runs fell from about 186 core-minutes in the benches and 50 in the faults (commit cd38ef8) to 67.2 core-minutes in all (run B), and `.ci/run` takes 43.6 minutes on 2 cores (CI budget, sections 1 to 6). Benches over 16 core-seconds a corner are named there with their cost and reason. | answered; the benches that keep the tight tolerance stay over the cap |
+| DR-20 leak bench within 15 core-minutes | The leak bench on the neuron keeps 200 cycles and its two instances in one transient, starts from an initial condition at its two levels, and runs at reltol 1e-5 with the default trtol (its kit-switch test within 0.1 % at ten times tighter; tau within 1.0 % of trtol 1 on the neuron). It takes 12.6 core-minutes at tt (run B), and signoff judges leak_agreement on the schematic: tau 205.6 ms against the predicted 87.3 ms (+135 %), pending with that figure. signoff starts it after the threshold samples, in the order of the specification's rows. | measured; the row misses |
 | DR-23 tables swept twice in CI | pytest takes the tables of `make tables` by path (ULUCAP_TABLES, set by the Makefile) and refuses them unless their index is that of a full sweep by the same code, with every file present (tests/test_swept_tables.py: the reduced table, no index, another grid, a missing file). pytest took 4.3 minutes on 2 cores in run A. | answered |
 | DR-24 tolerance test where a margin is small | The tolerance checks ran at each row's worst corner, with the bound of a tenth of the margin or 1 % of the limit, and for threshold_sigma five samples at tt each within 0.2 mV (CI budget, section 4). psrr, settle, drift, lower_limit and run A of the threshold bench keep reltol 1e-5 trtol 1, because their rows miss or, for lower_limit_mem, the margin of 25.5 mV is under a tenth of 0.7 V. | answered |
