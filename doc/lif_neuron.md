@@ -113,10 +113,10 @@ Each bench's tolerance and short form are given in "Ulucap: CI budget", sections
 | Row | Worst corner | Figure | Limit | Margin |
 |-----|--------------|--------|-------|--------|
 | weight/schematic | ff_lv | -0.164 % | within 2 % | 1.836 % |
-| settling/schematic | ss_lv | 95.2 ns | at most 200 ns | 104.8 ns |
+| settling/schematic | ss_lv | 95.2 ns, the bench's one excitatory step from mid-swing | at most 200 ns | 104.8 ns on that step; missed near VTH and on inhibitory steps |
 | supply_current/schematic | ss_hv | 12.15 uA | at most 15 uA | 2.85 uA |
 | threshold_sigma/schematic | tt, 40 samples | 3.04 mV | at most 4 mV | 0.96 mV |
-| psrr/schematic | ff_lv | 38.05 dB | at least 40 dB | missed by 1.95 dB |
+| psrr/schematic | ff_lv | 38.05 dB | at least 40 dB | missed by 1.95 dB; with ota_fc, cap_array and switches extracted, missed at tt and ss_lv too |
 | weight_agreement/schematic | tt | +0.12 % | within 10 % | 9.88 % |
 | settling_agreement/schematic | tt | -62.5 % (62.9 ns against 167.7 ns) | within 10 % | missed |
 | leak_agreement/schematic | tt | +135 % (205.6 ms against 87.3 ms) | within 10 % | missed |
@@ -127,7 +127,10 @@ Each bench's tolerance and short form are given in "Ulucap: CI budget", sections
 | rest_level (stretch) | ff_hv | +2779 % | within 50 % | missed |
 | rest_level_mismatch (stretch) | tt, 40 samples | +1453 % +- 27704 % (3 sigma) | within 50 % | missed |
 
-The figures of each corner are listed below.
+The figures of each corner are listed below. The settle column is the settle bench's one excitatory step from
+mid-swing. Steps that end near VTH, and inhibitory steps near or below VCM, settle in more than 200 ns, so the
+settling row is missed on the neuron. The psrr column is read on the schematic cells: with ota_fc, cap_array
+and switches extracted, psrr also misses 40 dB at tt and ss_lv.
 
 | Corner | weight (%) | settle (ns) | supply (uA) | psrr (dB) | rest level (%) | least MEM (V) |
 |--------|------------|-------------|-------------|-----------|----------------|---------------|
@@ -230,6 +233,9 @@ tied to its tail instead of VDD (2026-12-24, build of commit 51e0373, a deck out
 body effect moves the tail node with VDD, and the pair's gate-source capacitance carries that into X, so the
 OTA drives MEM against it. Tying the body to the tail needs the pair in an n-well of its own, with its guard
 ring on the tail, which the OTA's layout and the guard-ring check do not have yet.
+
+The psrr figures of section 6 are those of the neuron's schematic. With ota_fc, cap_array and switches
+extracted, psrr misses 40 dB at tt and ss_lv as well as at ff_lv and ff_hv.
 
 ## 10. Lower limit of MEM
 
