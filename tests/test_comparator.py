@@ -278,6 +278,40 @@ def test_decides_behind_unequal_impedances(default, cell, tmp_path):
 
 
 # ------------------------------------------------------------------
+# RSTH clears the decision latch
+# ------------------------------------------------------------------
+# Three instances with dec started high by .ic and INP 100 mV above VTH, so that every evaluation sets dec. RSTH
+# rises in p1, in p2, and in the gap after p2, 4 ns after p2 ends and the latch has decided; dec must read low 20 ns later and
+# at the end of the next evaluation, while RSTH is still high. Before RSTH rises dec reads high (the start took).
+CLEAR_AFTER = 20e-9    # s
+CLEARS = {"p1": 0.25 * PERIOD, "p2": 0.75 * PERIOD, "gap": PERIOD + 0.4 * GAP}
+
+
+def test_rsth_clears_the_decision_latch_in_every_phase(default, cell, tmp_path):
+    vdd, vth = default.vdd, default.vth
+    v = _number(vdd)
+    lines = _head("test_comparator: RSTH clears the decision latch", cell, vdd) + _clocks(vdd) + [
+        f"Vinn inn 0 {_number(vth)}", f"Vinp inp 0 {_number(vth + 0.1)}"]
+    ics = []
+    for name, rise in CLEARS.items():
+        lines += [f"Vrsth_{name} rsth_{name} 0 pwl(0 0 {_number(rise)} 0 {_number(rise + EDGE)} {v})",
+                  f"X{name} vdd vss inp inn vbn p1 p2 p2b rsth_{name} spk_{name} r_{name} rb_{name} comparator",
+                  *_loads("_" + name)]
+        ics += [f"v(x{name}.dec)={v}", f"v(x{name}.decb)=0"]
+    lines += [".ic " + " ".join(ics), ".control", f"tran 1n {_number(2 * PERIOD + 3 * GAP)}"]
+    for name, rise in CLEARS.items():
+        lines += [f"meas tran before_{name} find v(x{name}.dec) at={_number(rise - EDGE)}",
+                  f"meas tran after_{name} find v(x{name}.dec) at={_number(rise + CLEAR_AFTER)}",
+                  f"meas tran next_{name} find v(x{name}.dec) at={_number(2 * PERIOD + GAP / 2)}"]
+    lines += [f"print {kind}_{name}" for name in CLEARS for kind in ("before", "after", "next")] + [".endc"]
+    found = _run(lines, tmp_path)
+    for name in CLEARS:
+        read = [_level(found[f"{kind}_{name}"], vdd) for kind in ("before", "after", "next")]
+        print(f"RSTH rising in {name}: dec before, {CLEAR_AFTER * 1e9:g} ns after, at the next decision: {read}")
+        assert read == [1, 0, 0], name
+
+
+# ------------------------------------------------------------------
 # Static current with the clocks stopped
 # ------------------------------------------------------------------
 # Three instances on their own supplies: a spike held (INP above, P1 low after one p1), no spike held (INP below)

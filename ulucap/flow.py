@@ -11,7 +11,7 @@ import tempfile
 from pathlib import Path
 
 from . import benches, netlist
-from .benches import clock, lower_limit, ota_dc, psrr, threshold
+from .benches import clock, lower_limit, ota_dc, powerup, psrr, threshold
 from .benches.inputs import KIT
 from .checks import couplings
 from .errors import BadInput, UlucapError
@@ -175,6 +175,8 @@ def predict(spec, args):
            benches.render(lower_limit.NAME, lower_limit.context(design, whole, dut="lif_neuron", model_lib=KIT)))
     _write(folder / "benches/threshold.sp",
            benches.render(threshold.NAME, threshold.context(design, netlists=whole, model_lib=KIT)))
+    _write(folder / "benches/powerup.sp",
+           benches.render(powerup.NAME, powerup.context(design, netlists=whole, model_lib=KIT)))
     for line in integrator.report(part):
         print(line)
     print(f"wrote {folder / 'design.json'} and {folder}/benches")

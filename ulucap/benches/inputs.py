@@ -78,3 +78,24 @@ def deck(bench, netlists, model_lib, corner, spice_options):
     facts = sky130.CORNERS[corner or "tt"]
     found.update({"process": facts["process"], "temp": facts["temp"] if corner else None})
     return found, facts
+
+
+# ------------------------------------------------------------------
+# supplies and levels of a bench on the neuron
+# ------------------------------------------------------------------
+
+def supplies(design, bench, facts, corner):
+    """VDD and VDDD: CORNER's VDD from the kit's FACTS, or the design's where corner is None, and the interface
+    supply scaled with it."""
+    design_vdd = number(design, bench, "vdd", kind="positive")
+    vdd = facts["vdd"] if corner else design_vdd
+    return vdd, number(design, bench, "spec", "vddd", kind="positive") * vdd / design_vdd
+
+
+def levels(design, bench):
+    """VCM and VTH, the threshold above VCM."""
+    vcm = number(design, bench, "vcm", kind="positive")
+    vth = number(design, bench, "spec", "vth", kind="positive")
+    if vth <= vcm:
+        raise UlucapError(f"design.json gives spec.vth = {vth} V, at or below vcm = {vcm} V")
+    return vcm, vth

@@ -51,9 +51,7 @@ def context(design, netlists=(), model_lib=None, corner=None, spice_options=None
     found, facts = inputs.deck(BENCH, netlists, model_lib, corner, spice_options)
 
     # supplies, the interface supply scaled with VDD at a corner
-    design_vdd = _positive(design, "vdd")
-    vdd = facts["vdd"] if corner else design_vdd
-    vddd = _positive(design, "spec", "vddd") * vdd / design_vdd
+    vdd, vddd = inputs.supplies(design, BENCH, facts, corner)
 
     # whole clock periods in each ripple period
     fclk = _positive(design, "spec", "fclk")
@@ -62,10 +60,7 @@ def context(design, netlists=(), model_lib=None, corner=None, spice_options=None
         raise UlucapError(f"spec.fclk = {fclk:g} Hz holds no whole number of at least 3 clock periods in each "
                           f"ripple period of {RIPPLE_FREQ:g} Hz")
 
-    vcm = _positive(design, "vcm")
-    vth = _positive(design, "spec", "vth")
-    if vth <= vcm:
-        raise UlucapError(f"design.json gives spec.vth = {vth} V, at or below vcm = {vcm} V")
+    vcm, vth = inputs.levels(design, BENCH)
     found.update({"dut_line": dut_line, "probe": PROBE, "vdd": vdd, "vddd": vddd, "fclk": fclk, "vcm": vcm,
                   "vth": vth, "ibias": _positive(design, "ibias"), "ripple": RIPPLE, "ripple_freq": RIPPLE_FREQ,
                   "per_ripple": round(per_ripple), "startup": startup, "read": ripples * round(per_ripple),

@@ -65,6 +65,7 @@ the tolerance of commit cd38ef8 (reltol 1e-5, trtol 1).
 | weight | weight, ff_lv | 1e-3, 7 | -0.164 % against -0.040 % at 1e-4, 0.7: moves 0.124 %, bound 0.198 % |
 | supply | supply_current, ss_hv | 1e-3, 7 | 12.146 uA against 11.987 uA at 1e-4, 0.7: moves 0.159 uA, bound 0.301 uA |
 | clock | clock_gap and clock_lead, ff_hv | 1e-4, 7, step 5 ns | gap 7.285 against 7.284 ns, lead 4.086 against 4.076 ns at 1e-5, 0.7 and a step of 0.1 ns: bounds 0.228 and 0.208 ns |
+| powerup | powerup, every corner | 1e-3, 7 | 0 spikes at every corner, as at 1e-4, 1; with the fault stale_decision's netlist 1 spike at every corner at both tolerances (helper runs of 2026-12-25 on the schematic) |
 | threshold, passes 1 and 2 | threshold_sigma, tt | 1e-4, 3 | five samples' vfire move 0.05, 0.05, 0.03, 0.00 and 0.01 mV at 1e-5, 0.3: bound 0.2 mV |
 | threshold, run A | rest_level_mismatch misses | 1e-5, 1 | kept |
 | leak | leak_agreement, tt | 1e-5, 7 | tau 205.6 ms against 203.5 ms at trtol 1 (1.0 %); the kit's gates in the method test 96,576 against 96,507 us at 1e-6, 0.7 (0.07 %, bound 2 %) |
@@ -98,6 +99,7 @@ first read. The changes are listed below.
 | leak (tt only) | two instances from a quarter and three quarters of the swing, one warm-up period, 200 cycles | 758.5 | its own line of at most 15 core-minutes (DR-20): 12.6 minutes |
 | psrr | three transients of 12 periods, the kick in period 1, one ripple period read from period 2 | 90.0 to 99.5 | a read of 10 periods, three times, at reltol 1e-5 trtol 1 |
 | threshold, a sample | run A of 3 periods at reltol 1e-5 trtol 1; passes started at their windows by an initial condition | 15.5 to 30.7 (mean 22.7) | run A takes about 10 s at the tight tolerance, and pass 2 up to 19 fine steps |
+| powerup | two transients of 1.7 periods from .ic, the decision latch high and low | 2.3 to 3.6 (runs of 2026-12-25, the machine loaded) | |
 | clock | 2 + 4 + 1 periods at a time step of 5 ns | 6.9 to 8.3 | |
 | lower_limit | reset, 50 inhibitory steps, 10 weak steps | 157.2 to 175.6 | 61 periods of its definition at reltol 1e-5 trtol 1 |
 | int_leak (extracted, tt only) | unchanged | 40.0 | 200 cycles of two integrators at reltol 1e-5 trtol 1, over 30 s on the extracted cells |

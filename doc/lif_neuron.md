@@ -13,7 +13,8 @@ ota_fc, cap_array and switches).
 
 Each clock period adds w (VIN - VCM) to MEM. The comparator decides MEM against VTH at the end of p2. A spike
 holds SPIKE high for one clock period, and the reset switch across C_f closes in the p1 that follows, so MEM
-returns to X, within the OTA's offset of VCM. RST (active high) closes the reset switch and clears the latch.
+returns to X, within the OTA's offset of VCM. RST (active high) closes the reset switch and clears the comparator's decision latch and spike latch
+whatever CLK does, so that no spike follows its release (the powerup row, section 6).
 
 ## 2. Ports
 
@@ -43,7 +44,7 @@ ulucap/templates/cells and is sized by `ulucap build` into build/neuron/design.j
 | Level shifters | level_up, level_down | ulucap/sizing/shifters.py | VDDD inverter, nfet pull-downs under a cross-coupled pfet pair on VDD; two inverters on VDDD for SPIKE |
 | Clock generator | clkgen | ulucap/sizing/clkgen.py | p1e = CK AND CK delayed, p2 = CKB AND CKB delayed, p1 = p1e OR p1e delayed, drivers and complements |
 | Integrator | ota_fc, cap_array, switches | "Ulucap: switched-capacitor integrator" | four-switch integrator with the reset switch |
-| Comparator | comparator | ulucap/sizing/comparator.py | preamplifier, isolation switches, StrongARM latch, NOR decision latch, spike latch, reset request |
+| Comparator | comparator | ulucap/sizing/comparator.py | preamplifier, isolation switches, StrongARM latch, decision latch cleared by RST, spike latch, reset request |
 | Clamp | clamp | ulucap/sizing/clamp.py | nfet from X to MEM on a two-diode bias, MEM's lower limit (section 10) |
 
 The clock generator makes its phases non-overlapping by delaying each rising edge, and by nothing else. Each
@@ -64,6 +65,12 @@ preamplifier's gate-drain overlap. The same bench reads +0.13 mV at tt, and MEM 
 evaluation edge (helper runs on the schematic at the five corners, 2026-12-24, commit 840b84a with the new
 comparator). A first version precharged the latch when p2 rose, and its kickback during p2 lengthened the
 settling to 209 ns at tt.
+
+The decision latch (dec, decb) holds the StrongARM latch's decision from the end of p2 through the next p1, and
+the spike latch is transparent while P1 is high. RST clears both in any phase: through its level shifter it
+pulls decb up and opens decb's pull-down, so dec falls, and a decision sets dec through two pfets in series.
+tests/test_comparator.py raises RSTH in p1, in p2 and 4 ns after a decision, from dec high with INP 100 mV above
+VTH, and reads dec low 20 ns later and after the next decision.
 
 ## 4. Phases at tt
 
@@ -88,25 +95,28 @@ The mean supply current while firing, by part, is listed below. The sizing's fig
 its mirror ratios, the static currents of the comparator's preamplifier (1 uA) and of the clamp (30 nA), and
 C V f over the nodes that switch once a period for the other parts, an upper bound; `ulucap build` refuses a spec whose parts exceed budget.supply_current and names the largest part.
 The supply bench reads the whole neuron at VIN = VCM + 0.5 V over 50 periods, where it fires twice, and reads
-11.11 to 11.99 uA over the corners.
+11.19 to 12.13 uA over the corners (section 6).
 
 | Part | By the sizing (uA) |
 |------|--------------------|
 | ota_fc with IBIAS | 8.500 |
 | Level shifters | 0.223 |
 | clkgen | 1.142 |
-| comparator, preamplifier included | 2.910 |
+| comparator, preamplifier included | 2.929 |
 | clamp | 0.030 |
-| Total | 12.805 |
+| Total | 12.824 |
 
-These are the figures of `make build` on 2026-12-24 at commit 9552743.
+These are the figures of `make build` on 2026-12-25, with RST clearing the comparator's decision latch.
 
 The supply bench's figures at every corner are in section 6.
 
 ## 6. Rows on the schematic
 
 The rows of the specification and the project that signoff judges on the neuron's schematic are listed below,
-from the sign-off of the 2-core CI run B of "Ulucap: CI budget" (2026-12-25, commit e7b8bc7). The prediction of
+from the sign-off of the 2-core CI run B of "Ulucap: CI budget" (2026-12-25, commit e7b8bc7), except the
+supply_current, threshold_sigma and powerup rows and the supply column, which are from `signoff sim
+signoff/lif_neuron.toml supply threshold powerup --schematic` with RST clearing the decision latch (2026-12-25,
+before the commit that makes it so). The prediction of
 the agreement rows is the one of "Ulucap: switched-capacitor integrator", section 6, made on the extracted cells.
 Each bench's tolerance and short form are given in "Ulucap: CI budget", sections 4 and 5.
 
@@ -114,8 +124,9 @@ Each bench's tolerance and short form are given in "Ulucap: CI budget", sections
 |-----|--------------|--------|-------|--------|
 | weight/schematic | ff_lv | -0.164 % | within 2 % | 1.836 % |
 | settling/schematic | ss_lv | 95.2 ns, the bench's one excitatory step from mid-swing | at most 200 ns | 104.8 ns on that step; missed near VTH and on inhibitory steps |
-| supply_current/schematic | ss_hv | 12.15 uA | at most 15 uA | 2.85 uA |
-| threshold_sigma/schematic | tt, 40 samples | 3.04 mV | at most 4 mV | 0.96 mV |
+| supply_current/schematic | ss_hv | 12.13 uA | at most 15 uA | 2.87 uA |
+| threshold_sigma/schematic | tt, 40 samples | 3.05 mV | at most 4 mV | 0.95 mV |
+| powerup/schematic | every corner | 0 spikes from either start of the decision latch | no spike | met |
 | psrr/schematic | ff_lv | 38.05 dB | at least 40 dB | missed by 1.95 dB; with ota_fc, cap_array and switches extracted, missed at tt and ss_lv too |
 | weight_agreement/schematic | tt | +0.12 % | within 10 % | 9.88 % |
 | settling_agreement/schematic | tt | -62.5 % (62.9 ns against 167.7 ns) | within 10 % | missed |
@@ -134,11 +145,11 @@ and switches extracted, psrr also misses 40 dB at tt and ss_lv.
 
 | Corner | weight (%) | settle (ns) | supply (uA) | psrr (dB) | rest level (%) | least MEM (V) |
 |--------|------------|-------------|-------------|-----------|----------------|---------------|
-| tt     | -0.129 | 62.9 | 11.76 | 40.14 | +1703 | 0.757 |
+| tt     | -0.129 | 62.9 | 11.68 | 40.14 | +1703 | 0.757 |
 | ss_lv  | -0.047 | 95.2 | 11.72 | 41.08 | +617  | 0.727 |
-| ss_hv  | -0.057 | 77.9 | 12.15 | 42.03 | +2461 | 0.725 |
-| ff_lv  | -0.164 | 51.5 | 11.17 | 38.05 | +568  | 0.802 |
-| ff_hv  | -0.004 | 44.2 | 11.90 | 39.06 | +2779 | 0.783 |
+| ss_hv  | -0.057 | 77.9 | 12.13 | 42.03 | +2461 | 0.725 |
+| ff_lv  | -0.164 | 51.5 | 11.19 | 38.05 | +568  | 0.802 |
+| ff_hv  | -0.004 | 44.2 | 11.91 | 39.06 | +2779 | 0.783 |
 
 The settling agreement misses because the prediction reads the extracted cells' capacitances while the
 schematic has no diffusion or wiring capacitance; it stands on signoff/pending as a row of its own. The leak
@@ -199,20 +210,21 @@ device's W L without m; 80 Monte Carlo samples of the OTA in unity feedback chec
 (tests/test_threshold_spread.py).
 
 The figures are listed below. The sizing's are from `make build` at commit 9552743; the bench's from
-`signoff run -v signoff/lif_neuron.toml` at the same commit (40 samples at tt, each its own seed).
+`signoff sim signoff/lif_neuron.toml threshold --schematic` with RST clearing the decision latch (2026-12-25,
+40 samples at tt, each its own seed).
 
 | Figure | Sizing | Measured |
 |--------|--------|----------|
-| Threshold sigma (vfire) | 2.88 mV (preamplifier pair 1.88, loads 2.10, latch 0.58 in all) | 3.04 mV over 40 samples (run B), vfire 2191.3 to 2204.5 mV, mean 2199.8 mV |
+| Threshold sigma (vfire) | 2.88 mV (preamplifier pair 1.88, loads 2.10, latch 0.58 in all) | 3.05 mV over 40 samples, vfire 2191.2 to 2204.5 mV, mean 2199.7 mV |
 | Systematic offset at tt (vfire - VTH) | 0 | +0.13 mV without mismatch (helper run) |
 | OTA offset sigma on the schematic | 12.80 mV | 13.70 mV over 80 samples (tests/test_threshold_spread.py) |
 | Firing swing sigma (reset level to threshold) | 13.12 mV | not measured |
 | Net step at VIN = VCM, 40 samples | | mean +166 uV, sigma 1058 uV |
-| Cycles a sample | | 11.5 to 26.5 (run B) |
+| Cycles a sample | | 11.5 to 26.5 |
 
 The preamplifier's own Monte Carlo (80 instances, two seeds, a helper run) reads 3.20 and 2.98 mV against
-2.82 mV predicted for its pair and loads, 6 to 14 % above the sizing. The row is met with a margin of 0.96 mV;
-4 mV over the measured 3.04 mV is 1.32, just above the sizing's margin of 1.25.
+2.82 mV predicted for its pair and loads, 6 to 14 % above the sizing. The row is met with a margin of 0.95 mV;
+4 mV over the measured 3.05 mV is 1.31, just above the sizing's margin of 1.25.
 
 ## 9. Supply rejection
 

@@ -24,3 +24,5 @@ work). "Open" means nothing answers it yet.
 | DR-20 leak bench within 15 core-minutes | The leak bench on the neuron keeps 200 cycles and its two instances in one transient, starts from an initial condition at its two levels, and runs at reltol 1e-5 with the default trtol (its kit-switch test within 0.1 % at ten times tighter; tau within 1.0 % of trtol 1 on the neuron). It takes 12.6 core-minutes at tt (run B), and signoff judges leak_agreement on the schematic: tau 205.6 ms against the predicted 87.3 ms (+135 %), pending with that figure. signoff starts it after the threshold samples, in the order of the specification's rows. | measured; the row misses |
 | DR-23 tables swept twice in CI | pytest takes the tables of `make tables` by path (ULUCAP_TABLES, set by the Makefile) and refuses them unless their index is that of a full sweep by the same code, with every file present (tests/test_swept_tables.py: the reduced table, no index, another grid, a missing file). pytest took 4.3 minutes on 2 cores in run A. | answered |
 | DR-24 tolerance test where a margin is small | The tolerance checks ran at each row's worst corner, with the bound of a tenth of the margin or 1 % of the limit, and for threshold_sigma five samples at tt each within 0.2 mV (CI budget, section 4). psrr, settle, drift, lower_limit and run A of the threshold bench keep reltol 1e-5 trtol 1, because their rows miss or, for lower_limit_mem, the margin of 25.5 mV is under a tenth of 0.7 V. | answered |
+| DR-25 and DR-26 settling near VTH and on inhibitory steps | The settle benches step once, excitatory, from mid-swing. The neuron's datasheet, the README and signoff/pending say so, and that steps ending near VTH and inhibitory steps settle past 200 ns. | open |
+| DR-27 RST leaves the decision latch set | RST clears the decision latch in every phase (tests/test_comparator.py). The powerup bench releases RST while CLK is high from both latch states at five corners; the fault stale_decision restores the uncleared latch and must fail it. | answered on the schematic |
