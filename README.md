@@ -20,8 +20,8 @@ doc/ota_fc.md, doc/integrator.md and doc/lif_neuron.md.
 
 ## 2. Results of the default point
 
-The figures of the default point (specs/neuron.toml) are listed below. They come from the 2-core CI run B of the
-CI budget (doc/ci-budget.md, commit e7b8bc7), whose `signoff run signoff/lif_neuron.toml` ended SIGNOFF OPEN
+The figures of the default point (specs/neuron.toml) are listed below. They come from the 2-core CI run D of the
+CI budget (doc/ci-budget.md, commit 9d2c7ab), whose `signoff run signoff/lif_neuron.toml` ended SIGNOFF OPEN
 with every failure on signoff/pending.
 
 | Figure | Value | Limit |
@@ -38,13 +38,13 @@ with every failure on signoff/pending.
 | Integrator settling, five corners | 108 ns to 147 ns (147 ns at ss_hv) | 200 ns (stretch, met) |
 | Integrator settling against the prediction at tt | -22.5 % | within 10 % (stretch, missed) |
 | Integrator rest level, five corners | +120 % to +803 % of the reset-to-threshold swing | within 50 % (stretch, missed) |
-| Neuron on its schematic: weight, settling, supply current, five corners | -0.16 % to -0.004 %; 44 to 95 ns, the bench's one excitatory step from mid-swing (steps ending near VTH and inhibitory steps near or below VCM take more than 200 ns, so settling is missed); 11.2 to 12.1 uA | 2 %; 200 ns; 15 uA |
-| Neuron on its schematic: psrr, five corners | 38.05 dB (ff_lv) to 42.03 dB (ss_hv) | at least 40 dB; missed at ff_lv and ff_hv, and at tt and ss_lv too once ota_fc, cap_array and switches are extracted |
+| Neuron on its schematic: weight, settling, supply current, five corners | -0.16 % to -0.013 %; 44 to 95 ns, the bench's one excitatory step from mid-swing (steps ending near VTH and inhibitory steps near or below VCM take more than 200 ns, so settling is missed); 11.2 to 12.1 uA | 2 %; 200 ns; 15 uA |
+| Neuron on its schematic: psrr, five corners | 38.02 dB (ff_lv) to 42.03 dB (ss_hv) | at least 40 dB; missed at ff_lv and ff_hv, and at tt and ss_lv too once ota_fc, cap_array and switches are extracted |
 | Neuron on its schematic: threshold sigma, 40 samples at tt | 3.05 mV | at most 4 mV |
 | Neuron on its schematic: powerup, RST released while CLK is high, five corners | 0 spikes from either start of the decision latch | no spike (project row) |
 | Neuron on its schematic: leak at tt | 205.6 ms, +135 % on the prediction of 87.3 ms | within 10 % (leak_agreement); missed |
 | Guard-ring and common-centroid checks | pass | |
-| Faults no_overlap, quarter_tail, no_guard_ring | caught | |
+| Faults no_overlap, quarter_tail, stale_decision, no_guard_ring | caught | |
 | `.ci/run` on a clean clone | 43.6 minutes on 2 cores | 45 minutes |
 
 The rest level lies above VTH, so the integrator as built drifts to threshold with no input (design review

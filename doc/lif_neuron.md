@@ -113,21 +113,18 @@ The supply bench's figures at every corner are in section 6.
 ## 6. Rows on the schematic
 
 The rows of the specification and the project that signoff judges on the neuron's schematic are listed below,
-from the sign-off of the 2-core CI run B of "Ulucap: CI budget" (2026-12-25, commit e7b8bc7), except the
-supply_current, threshold_sigma and powerup rows and the supply column, which are from `signoff sim
-signoff/lif_neuron.toml supply threshold powerup --schematic` with RST clearing the decision latch (2026-12-25,
-before the commit that makes it so). The prediction of
+from the sign-off of the 2-core CI run D of "Ulucap: CI budget" (2026-12-25, commit 9d2c7ab). The prediction of
 the agreement rows is the one of "Ulucap: switched-capacitor integrator", section 6, made on the extracted cells.
 Each bench's tolerance and short form are given in "Ulucap: CI budget", sections 4 and 5.
 
 | Row | Worst corner | Figure | Limit | Margin |
 |-----|--------------|--------|-------|--------|
 | weight/schematic | ff_lv | -0.164 % | within 2 % | 1.836 % |
-| settling/schematic | ss_lv | 95.2 ns, the bench's one excitatory step from mid-swing | at most 200 ns | 104.8 ns on that step; missed near VTH and on inhibitory steps |
+| settling/schematic | ss_lv | 95.3 ns, the bench's one excitatory step from mid-swing | at most 200 ns | 104.7 ns on that step; missed near VTH and on inhibitory steps |
 | supply_current/schematic | ss_hv | 12.13 uA | at most 15 uA | 2.87 uA |
 | threshold_sigma/schematic | tt, 40 samples | 3.05 mV | at most 4 mV | 0.95 mV |
 | powerup/schematic | every corner | 0 spikes from either start of the decision latch | no spike | met |
-| psrr/schematic | ff_lv | 38.05 dB | at least 40 dB | missed by 1.95 dB; with ota_fc, cap_array and switches extracted, missed at tt and ss_lv too |
+| psrr/schematic | ff_lv | 38.02 dB | at least 40 dB | missed by 1.98 dB; with ota_fc, cap_array and switches extracted, missed at tt and ss_lv too |
 | weight_agreement/schematic | tt | +0.12 % | within 10 % | 9.88 % |
 | settling_agreement/schematic | tt | -62.5 % (62.9 ns against 167.7 ns) | within 10 % | missed |
 | leak_agreement/schematic | tt | +135 % (205.6 ms against 87.3 ms) | within 10 % | missed |
@@ -145,11 +142,11 @@ and switches extracted, psrr also misses 40 dB at tt and ss_lv.
 
 | Corner | weight (%) | settle (ns) | supply (uA) | psrr (dB) | rest level (%) | least MEM (V) |
 |--------|------------|-------------|-------------|-----------|----------------|---------------|
-| tt     | -0.129 | 62.9 | 11.68 | 40.14 | +1703 | 0.757 |
-| ss_lv  | -0.047 | 95.2 | 11.72 | 41.08 | +617  | 0.727 |
-| ss_hv  | -0.057 | 77.9 | 12.13 | 42.03 | +2461 | 0.725 |
-| ff_lv  | -0.164 | 51.5 | 11.19 | 38.05 | +568  | 0.802 |
-| ff_hv  | -0.004 | 44.2 | 11.91 | 39.06 | +2779 | 0.783 |
+| tt     | -0.130 | 63.0 | 11.68 | 40.14 | +1703 | 0.757 |
+| ss_lv  | -0.028 | 95.3 | 11.72 | 41.07 | +617  | 0.727 |
+| ss_hv  | -0.037 | 77.8 | 12.13 | 42.03 | +2461 | 0.725 |
+| ff_lv  | -0.164 | 51.5 | 11.19 | 38.02 | +569  | 0.802 |
+| ff_hv  | -0.013 | 44.2 | 11.91 | 39.06 | +2779 | 0.783 |
 
 The settling agreement misses because the prediction reads the extracted cells' capacitances while the
 schematic has no diffusion or wiring capacitance; it stands on signoff/pending as a row of its own. The leak
@@ -181,6 +178,22 @@ without the delay.
 The overlap is at least 1 ns at every corner, as DR-7 of the design review requires. quarter_tail exceeds the
 200 ns limit at tt, ss_lv and ss_hv and stays inside it at the two ff corners.
 
+The fault stale_decision (tests/faults/stale_decision.patch) makes decb a NOR of sp and dec, without RSTH's
+input, so that RST leaves the decision latch as it is. It must fail powerup/schematic. The powerup bench's peak
+of SPIKE after RST falls, from each start of the decision latch, is listed below for the neuron and for the
+patched copy, from the sign-off of run D of "Ulucap: CI budget" (2026-12-25, commit 9d2c7ab).
+
+| Corner | Neuron: high start, low start | stale_decision: high start, low start |
+|--------|-------------------------------|---------------------------------------|
+| tt     | 0.02 mV, 0.02 mV              | 1.800 V, 0.03 mV                      |
+| ss_lv  | 0.01 mV, 0.01 mV              | 1.622 V, 0.01 mV                      |
+| ss_hv  | 0.01 mV, 0.02 mV              | 1.986 V, 0.03 mV                      |
+| ff_lv  | 0.01 mV, 0.01 mV              | 1.632 V, 0.01 mV                      |
+| ff_hv  | 0.02 mV, 0.02 mV              | 2.005 V, 0.01 mV                      |
+
+The patched copy spikes from the high start at every corner, with SPIKE at VDDD, and the neuron spikes from
+neither start.
+
 ## 8. Threshold
 
 The comparator decides the followers' or preamplifier's copy of MEM against VTH at the end of p2, and the
@@ -210,8 +223,8 @@ device's W L without m; 80 Monte Carlo samples of the OTA in unity feedback chec
 (tests/test_threshold_spread.py).
 
 The figures are listed below. The sizing's are from `make build` at commit 9552743; the bench's from
-`signoff sim signoff/lif_neuron.toml threshold --schematic` with RST clearing the decision latch (2026-12-25,
-40 samples at tt, each its own seed).
+the sign-off of run D of "Ulucap: CI budget" (2026-12-25, commit 9d2c7ab, 40 samples at tt, each its own
+seed).
 
 | Figure | Sizing | Measured |
 |--------|--------|----------|
