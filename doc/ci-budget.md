@@ -13,23 +13,34 @@ gave 2.
 | A | e3ae93f | 2 | 46.6 | exit 0; both `signoff run` SIGNOFF OPEN, every failure on signoff/pending |
 | B | e7b8bc7 | 2 | 43.6 | exit 0; both `signoff run` SIGNOFF OPEN, every failure on signoff/pending; pytest 912 passed, 7 listed misses |
 | C | e7b8bc7 | 8 | 19.5 | exit 0; both `signoff run` SIGNOFF OPEN, every failure on signoff/pending; pytest 912 passed, 7 listed misses |
+| D | 9d2c7ab | 2 | 79.8 | exit 0; both `signoff run` SIGNOFF OPEN, every failure on signoff/pending, four faults caught; pytest 937 passed, 7 listed misses; beside run E |
+| E | 8843a59 | 2 | 76.4 | exit 0; both `signoff run` SIGNOFF OPEN, every failure on signoff/pending; pytest 912 passed, 7 listed misses; beside run D |
+| F | f80c4c3 | 2 | 64.5 | exit 0; both `signoff run` SIGNOFF OPEN, every failure on signoff/pending, four faults caught; pytest 937 passed, 7 listed misses |
 
 Run A had the leak bench at trtol 1 (21.6 core-minutes). Run B differs from it only in the leak bench's trtol
 (section 4) and in the reasons of signoff/pending. At commit 135fc18, whose design cd38ef8 carries, the same CI took 55.3 minutes on 8 cores, and
 the run folders of its sign-off added up to about 186 core-minutes in the benches and 50 in the faults.
 
+Runs D, E and F were made later on 2026-12-25, when the machine ran the same decks about 1.5 times as slowly as
+in runs A to C. Each bench's core-seconds in run F are 1.36 to 1.69 times run B's (section 6), and this holds for
+the benches on the extracted integrator, which nothing since run B has changed (ota_dc 1.45, int_weight 1.64,
+int_leak 1.57). Runs D and E ran at the same time on cores 0 and 1 and on cores 2 and 3. Run D was on the commit
+that adds the powerup bench and the fault stale_decision, and run E was on the commit before it, whose code is run
+B's. Run F ran alone, on the same code as run D with documents changed. The powerup bench and its fault cost 32.8
+core-seconds in run F, 0.5 % of the sign-off's runs. Run D read every figure of the sign-off as run F did.
+
 ## 2. Stages
 
 The minutes of each stage are given below, from the time stamps that `.ci/run` and `make test` print.
 
-| Stage | Run B, 2 cores | Run C, 8 cores | What runs |
-|-------|----------------|----------------|-----------|
-| Debian packages, tools, venv and install | 0.4 | 0.3 | apt only where make, patch or coreutils are missing; `pip install -e ".[test]"` |
-| gm/ID tables and Pelgrom Monte Carlo | 1.8 | 1.0 | `ulucap tables`: 4 mismatch runs, then 24 sweeps, JOBS at once |
-| Size, build and predict the default point | 1.2 | 0.9 | `ulucap build`, `ulucap predict`, the centroid check |
-| pytest | 5.0 | 1.6 | 912 tests on JOBS xdist workers |
-| signoff lif_neuron and sc_synapse, costs table, open list | 35.4 | 15.7 | lock, drc, lvs and pex 8 s; the benches (spec) 34.7 minutes on 2 cores and 15.2 on 8, 97 runs and 66.4 core-minutes in run B (section 6); the faults 40 s and 29 s, no_overlap and quarter_tail each one row at five corners (0.8 core-minutes), and no_guard_ring |
-| Total | 43.6 | 19.5 | from the start of `.ci/run` to its end |
+| Stage | Run B, 2 cores | Run C, 8 cores | Run F, 2 cores | What runs |
+|-------|----------------|----------------|----------------|-----------|
+| Debian packages, tools, venv and install | 0.4 | 0.3 | 0.5 | apt only where make, patch or coreutils are missing; `pip install -e ".[test]"` |
+| gm/ID tables and Pelgrom Monte Carlo | 1.8 | 1.0 | 2.2 | `ulucap tables`: 4 mismatch runs, then 24 sweeps, JOBS at once |
+| Size, build and predict the default point | 1.2 | 0.9 | 1.3 | `ulucap build`, `ulucap predict`, the centroid check |
+| pytest | 5.0 | 1.6 | 5.7 | 912 tests on JOBS xdist workers (937 in run F) |
+| signoff lif_neuron and sc_synapse, costs table, open list | 35.4 | 15.7 | 54.9 | lock, drc, lvs and pex 8 s; the benches (spec) 34.7 minutes on 2 cores and 15.2 on 8, 97 runs and 66.4 core-minutes in run B (section 6); the faults 40 s and 29 s, no_overlap and quarter_tail each one row at five corners (0.8 core-minutes), and no_guard_ring |
+| Total | 43.6 | 19.5 | 64.5 | from the start of `.ci/run` to its end |
 
 pytest takes the gm/ID tables that `make tables` swept in the same run, passed by path in ULUCAP_TABLES and
 checked against their index (DR-23), where it used to sweep its own. In run A it took 4.3 minutes on 2 cores for
@@ -99,7 +110,7 @@ first read. The changes are listed below.
 | leak (tt only) | two instances from a quarter and three quarters of the swing, one warm-up period, 200 cycles | 758.5 | its own line of at most 15 core-minutes (DR-20): 12.6 minutes |
 | psrr | three transients of 12 periods, the kick in period 1, one ripple period read from period 2 | 90.0 to 99.5 | a read of 10 periods, three times, at reltol 1e-5 trtol 1 |
 | threshold, a sample | run A of 3 periods at reltol 1e-5 trtol 1; passes started at their windows by an initial condition | 15.5 to 30.7 (mean 22.7) | run A takes about 10 s at the tight tolerance, and pass 2 up to 19 fine steps |
-| powerup | two transients of 1.7 periods from .ic, the decision latch high and low | 2.3 to 3.6 (runs of 2026-12-25, the machine loaded) | |
+| powerup | two transients of 1.7 periods from .ic, the decision latch high and low | 2.5 to 3.2 (run F) | |
 | clock | 2 + 4 + 1 periods at a time step of 5 ns | 6.9 to 8.3 | |
 | lower_limit | reset, 50 inhibitory steps, 10 weak steps | 157.2 to 175.6 | 61 periods of its definition at reltol 1e-5 trtol 1 |
 | int_leak (extracted, tt only) | unchanged | 40.0 | 200 cycles of two integrators at reltol 1e-5 trtol 1, over 30 s on the extracted cells |
@@ -144,7 +155,32 @@ corners on a patched copy.
 The 107 runs took 4034.624 core-seconds (67.24 core-minutes).
 Faults with no ngspice run, not counted: no_guard_ring.
 
-The runs of each bench at each corner and sample are listed below (`ulucap costs --runs`).
+The sums of run F (`ulucap costs` after its sign-off) are compared below with run B's. The 117 runs of run F took
+6237.5 core-seconds (103.96 core-minutes).
+
+| Bench or fault | Run B (s) | Run F (s) | F over B |
+|----------------|-----------|-----------|----------|
+| threshold | 906.0 | 1307.7 | 1.44 |
+| leak | 758.5 | 1281.4 | 1.69 |
+| lower_limit | 846.4 | 1275.9 | 1.51 |
+| drift | 694.3 | 1110.3 | 1.60 |
+| psrr | 478.3 | 677.1 | 1.42 |
+| supply | 93.9 | 140.0 | 1.49 |
+| fault quarter_tail | 32.7 | 65.1 | 1.99 |
+| int_leak | 40.0 | 62.8 | 1.57 |
+| clock | 38.2 | 57.8 | 1.51 |
+| int_weight | 32.4 | 53.0 | 1.64 |
+| settle | 32.9 | 49.9 | 1.51 |
+| int_drift | 29.2 | 39.8 | 1.36 |
+| fault no_overlap | 15.3 | 29.9 | 1.96 |
+| weight | 16.9 | 25.7 | 1.52 |
+| int_settle | 14.9 | 21.7 | 1.46 |
+| fault stale_decision | | 19.2 | new |
+| powerup | | 13.7 | new |
+| ota_dc | 4.7 | 6.8 | 1.45 |
+| Total | 4034.6 | 6237.5 | 1.55 |
+
+The runs of run B, each bench at each corner and sample, are listed below (`ulucap costs --runs`).
 
 | Run folder                                | Core-seconds |
 | ----------------------------------------- | -----------: |
@@ -286,16 +322,25 @@ names reltol 1e-5 trtol 1, where it ran at ngspice's default reltol 1e-3 before.
 read -0.35 %; the +1.6 % of cd38ef8 is the figure that the README gave then. The new prediction is the one at the
 tighter tolerance, and the row holds within its 10 %.
 
+Runs D and F, with RST clearing the comparator's decision latch, read every row of the table within its bound of
+run B's figure: settling/schematic 95.3 ns, supply_current/schematic 12.13 uA, threshold_sigma/schematic 3.05 mV,
+psrr/schematic 38.02 dB and clock_lead 4.085 ns, and the other rows as in run B to the digits shown.
+
 The weight moved most among the neuron's rows, by three quarters of its bound: the weight bench now runs at reltol 1e-3 with N = 2, and
 its run at ten times tighter tolerance reads -0.040 % (section 4). The three faults were caught in runs A and B:
-no_overlap fails weight/schematic, quarter_tail settling/schematic, and no_guard_ring the guard-ring check.
+no_overlap fails weight/schematic, quarter_tail settling/schematic, and no_guard_ring the guard-ring check. Runs D
+and F also caught the fourth, stale_decision, which fails powerup/schematic at every corner.
 
 ## 8. Misses
 
 The items below are not met, or rest on less than their rule asks.
 
-- Run B took 43.6 minutes on 2 cores, 1.4 minutes inside the 45. Once the neuron is laid out its benches will
-  cost about 1.85 times as much (section 3), so the benches over their cap (section 5) will not fit then.
+- Run F took 64.5 minutes on 2 cores, over the 45 of this page and the 60 of the plan. The same decks ran about
+  1.5 times as slowly on the machine that day as in run B (section 1), and run B took 43.6 minutes, 1.4 minutes
+  inside the 45. The powerup bench and its fault add 32.8 core-seconds. Once the neuron is laid out its benches
+  will cost about 1.85 times as much (section 3), so the benches over their cap (section 5) will not fit then.
+- In run F the last lower_limit run (ff_hv, 4.9 minutes) ran alone on one core while the other was idle, because
+  signoff starts the runs in the order of the rows and the lower-limit rows are the configuration's last.
 - Six benches stay over their cap a corner or a sample: supply, drift, psrr, threshold, lower_limit and, on the
   extracted integrator, int_leak. Together they take 51.0 of the 66.4 core-minutes of the benches. All but supply
   keep reltol 1e-5 trtol 1, in whole or in part, because a row of theirs misses or has a small margin; supply,
