@@ -193,6 +193,10 @@ patched copy, from the sign-off of run D of "Ulucap: CI budget" (2026-12-25, com
 
 The patched copy spikes from the high start at every corner, with SPIKE at VDDD, and the neuron spikes from
 neither start.
+The bench does not run the start that the operating point itself gives the decision latch. Its deck with the
+.ic on dec and decb taken out was run once at each corner (a deck outside the repository, 2026-12-25, commit
+9d2c7ab): SPIKE stays under 0.03 mV at every corner on the neuron, and on the comparator without the clear it
+reaches 1.98 V at ss_hv and 1.63 V at ff_lv.
 
 ## 8. Threshold
 
