@@ -12,9 +12,6 @@ powerup: RST released while CLK is high, the decision latch starting high and lo
 {% if starts | length < 2 %}
 {{ fail("bench powerup: the decision latch must start in both states; got %d starts" % (starts | length,)) }}
 {% endif %}
-{% set period = 1 / fclk %}
-{% set half   = period / 2 %}
-{% set stop   = (toggle + read) * period %}
 .param vdd={{ n(vdd) }} vddd={{ n(vddd) }} fclk={{ n(fclk) }}
 .param dec_start={{ starts[0][1] }}
 .csparam powerup_vdd={vdd}
