@@ -16,6 +16,7 @@ gave 2.
 | D | 9d2c7ab | 2 | 79.8 | exit 0; both `signoff run` SIGNOFF OPEN, every failure on signoff/pending, four faults caught; pytest 937 passed, 7 listed misses; beside run E |
 | E | 8843a59 | 2 | 76.4 | exit 0; both `signoff run` SIGNOFF OPEN, every failure on signoff/pending; pytest 912 passed, 7 listed misses; beside run D |
 | F | f80c4c3 | 2 | 64.5 | exit 0; both `signoff run` SIGNOFF OPEN, every failure on signoff/pending, four faults caught; pytest 937 passed, 7 listed misses |
+| G | 3eec324 | 2 | 76.7 | exit 0; as run F, with the same figures; the sign-off's runs took 7152.1 core-seconds against run F's 6237.5 |
 
 Run A had the leak bench at trtol 1 (21.6 core-minutes). Run B differs from it only in the leak bench's trtol
 (section 4) and in the reasons of signoff/pending. At commit 135fc18, whose design cd38ef8 carries, the same CI took 55.3 minutes on 8 cores, and
@@ -26,7 +27,7 @@ in runs A to C. Each bench's core-seconds in run F are 1.36 to 1.69 times run B'
 the benches on the extracted integrator, which nothing since run B has changed (ota_dc 1.45, int_weight 1.64,
 int_leak 1.57). Runs D and E ran at the same time on cores 0 and 1 and on cores 2 and 3. Run D was on the commit
 that adds the powerup bench and the fault stale_decision, and run E was on the commit before it, whose code is run
-B's. Run F ran alone, on the same code as run D with documents changed. The powerup bench and its fault cost 32.8
+B's. Run F ran alone, on the same code as run D with documents changed. Run G ran alone on the last commit, whose decks are run F's; its runs took 15 % longer than run F's on the same decks. The powerup bench and its fault cost 32.8
 core-seconds in run F, 0.5 % of the sign-off's runs. Run D read every figure of the sign-off as run F did.
 
 ## 2. Stages
@@ -335,7 +336,7 @@ and F also caught the fourth, stale_decision, which fails powerup/schematic at e
 
 The items below are not met, or rest on less than their rule asks.
 
-- Run F took 64.5 minutes on 2 cores, over the 45 of this page and the 60 of the plan. The same decks ran about
+- Run F took 64.5 minutes on 2 cores and run G 76.7, over the 45 of this page and the 60 of the plan. The same decks ran about
   1.5 times as slowly on the machine that day as in run B (section 1), and run B took 43.6 minutes, 1.4 minutes
   inside the 45. The powerup bench and its fault add 32.8 core-seconds. Once the neuron is laid out its benches
   will cost about 1.85 times as much (section 3), so the benches over their cap (section 5) will not fit then.
