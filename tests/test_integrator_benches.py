@@ -65,9 +65,13 @@ def context(name, case, found=None, dut="integrator", model_lib=None, **override
     return plan
 
 
+# On the macromodels KLU takes over 30 times as long as Sparse 1.3 (21 periods of the leak deck with the kit's
+# gates took 9.9 s with Sparse 1.3, and KLU had run a third of them after 300 s), so the leak method runs on Sparse 1.3
 def run(tmp_path, name, case, found=None, dut="integrator", **options):
     if options.get("model_lib") is None:
         options = {**MACROMODEL, **options}
+    if name == "leak":
+        options = {"solver": "sparse", **options}
     deck = benches.render(name, context(name, case, found, dut, **options))
     return ngspice.values(ngspice.run(deck, tmp_path / f"{name}_{case}_{dut}", sky130.spiceinit_lines()))
 
@@ -471,7 +475,7 @@ def test_missing_neuron_context_key_fails(name, key):
     ("drift",  "integrator", ".options reltol=1e-05 trtol=1"),
     ("weight", "lif_neuron", ".options reltol=0.001 trtol=7"),
     ("settle", "lif_neuron", ".options reltol=1e-05 trtol=1"),
-    ("leak",   "lif_neuron", ".options reltol=1e-05 trtol=7"),
+    ("leak",   "lif_neuron", ".options reltol=1e-05 trtol=7 klu"),
     ("drift",  "lif_neuron", ".options reltol=1e-05 trtol=1"),
     ("supply", "lif_neuron", ".options reltol=0.001 trtol=7"),
 ])
@@ -481,6 +485,30 @@ def test_options_line(name, dut, line):
     assert [each for each in lines if each.lower().startswith((".option", "option"))] == [line]
     assert lines.index(line) > max(index for index, each in enumerate(lines) if each.startswith(".include"))
     assert lines[lines.index(".endc") - 1] == "rusage totalcputime"
+
+
+# The leak deck names its solver on its .options line: KLU on lif_neuron, Sparse 1.3 on the integrator
+@pytest.mark.parametrize("dut, case, line", [("integrator", "weight_up", ".options reltol=1e-05 trtol=1"),
+                                             ("lif_neuron", "supply_known", ".options reltol=1e-05 trtol=7 klu")])
+@pytest.mark.parametrize("solver", ["sparse", "klu"])
+def test_leak_solver_on_the_options_line(dut, case, line, solver):
+    lines = benches.render("leak", context("leak", case, dut=dut, solver=solver)).splitlines()
+    found = [each for each in lines if each.startswith(".options")]
+    assert found == [line.removesuffix(" klu") + (" klu" if solver == "klu" else "")]
+
+
+@pytest.mark.parametrize("dut, case", [("integrator", "weight_up"), ("lif_neuron", "supply_known")])
+@pytest.mark.parametrize("solver", [None, "", "KLU ", "umfpack"])
+def test_leak_refuses_an_unknown_solver(dut, case, solver):
+    with pytest.raises(UlucapError, match="bench leak: no solver"):
+        benches.render("leak", context("leak", case, dut=dut, solver=solver))
+
+
+def test_leak_without_a_solver_fails():
+    found = context("leak", "supply_known", dut="lif_neuron")
+    del found["solver"]
+    with pytest.raises(UlucapError, match="solver"):
+        benches.render("leak", found)
 
 
 # 10 uA from VDD, 5 uA from VDDD and IBIAS's 1 uA, with SPIKE every 20 periods or never

@@ -7,6 +7,9 @@ leak: leak time constant and rest level from two traces at VIN = VCM from two st
 {% if cycles < 200 %}
 {{ fail("bench leak: the fit needs at least 200 cycles; got %r" % (cycles,)) }}
 {% endif %}
+{% if dut in ("integrator", "lif_neuron") and solver not in ("klu", "sparse") %}
+{{ fail("bench leak: no solver %r; the bench knows klu and sparse" % (solver,)) }}
+{% endif %}
 {% set period = 1 / fclk %}
 {% set half   = period / 2 %}
 {% set before = warm_up if dut == "lif_neuron" else preset_steps %}
@@ -25,7 +28,7 @@ leak: leak time constant and rest level from two traces at VIN = VCM from two st
 {% for netlist in netlists %}
 .include {{ netlist }}
 {% endfor %}
-.options reltol={{ n(reltol) }} trtol={{ n(trtol) }}
+.options reltol={{ n(reltol) }} trtol={{ n(trtol) }}{{ " klu" if solver == "klu" else "" }}
 
 * supplies and references
 .param vdd={{ n(vdd) }}
