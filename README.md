@@ -42,10 +42,10 @@ with every failure on signoff/pending.
 | Neuron on its schematic: psrr, five corners | 38.02 dB (ff_lv) to 42.03 dB (ss_hv) | at least 40 dB; missed at ff_lv and ff_hv, and at tt and ss_lv too once ota_fc, cap_array and switches are extracted |
 | Neuron on its schematic: threshold sigma, 40 samples at tt | 3.05 mV | at most 4 mV |
 | Neuron on its schematic: powerup, RST released while CLK is high, five corners | 0 spikes from either start of the decision latch | no spike (project row) |
-| Neuron on its schematic: leak at tt | 205.6 ms, +135 % on the prediction of 87.3 ms | within 10 % (leak_agreement); missed |
+| Neuron on its schematic: leak at tt | 205.5 ms, +135 % on the prediction of 87.3 ms | within 10 % (leak_agreement); missed |
 | Guard-ring and common-centroid checks | pass | |
 | Faults no_overlap, quarter_tail, stale_decision, no_guard_ring | caught | |
-| `.ci/run` on a clean clone | 64.5 minutes on 2 cores (run F), 76.7 in run G on the same decks; run B took 43.6 minutes on the same machine when it ran the same decks 1.5 times as fast | 45 minutes; missed |
+| `.ci/run` on a clean clone | 75.4 minutes on 2 cores (run H), 64.5 and 76.7 in runs F and G; run B took 43.6 minutes on the same machine when it ran the same decks 1.5 to 2 times as fast | 45 minutes; missed |
 
 The rest level lies above VTH, so the integrator as built drifts to threshold with no input (design review
 DR-1). The gain at each corner and at the crossings is given in doc/ota_fc.md, and the integrator's figures in

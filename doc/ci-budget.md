@@ -17,6 +17,8 @@ gave 2.
 | E | 8843a59 | 2 | 76.4 | exit 0; both `signoff run` SIGNOFF OPEN, every failure on signoff/pending; pytest 912 passed, 7 listed misses; beside run D |
 | F | f80c4c3 | 2 | 64.5 | exit 0; both `signoff run` SIGNOFF OPEN, every failure on signoff/pending, four faults caught; pytest 937 passed, 7 listed misses |
 | G | 3eec324 | 2 | 76.7 | exit 0; as run F, with the same figures; the sign-off's runs took 7152.1 core-seconds against run F's 6237.5 |
+| H | b03592c | 2 | 75.4 | exit 0; both `signoff run` SIGNOFF OPEN, every failure on signoff/pending, four faults caught; pytest 950 passed, 7 listed misses; beside run I |
+| I | b03592c | 6 | 43.8 | exit 0; as run H, with the same figures; on cores 2 to 7, beside run H |
 
 Run A had the leak bench at trtol 1 (21.6 core-minutes). Run B differs from it only in the leak bench's trtol
 (section 4) and in the reasons of signoff/pending. At commit 135fc18, whose design cd38ef8 carries, the same CI took 55.3 minutes on 8 cores, and
@@ -27,21 +29,26 @@ in runs A to C. Each bench's core-seconds in run F are 1.36 to 1.69 times run B'
 the benches on the extracted integrator, which nothing since run B has changed (ota_dc 1.45, int_weight 1.64,
 int_leak 1.57). Runs D and E ran at the same time on cores 0 and 1 and on cores 2 and 3. Run D was on the commit
 that adds the powerup bench and the fault stale_decision, and run E was on the commit before it, whose code is run
-B's. Run F ran alone, on the same code as run D with documents changed. Run G ran alone on the last commit, whose decks are run F's; its runs took 15 % longer than run F's on the same decks. The powerup bench and its fault cost 32.8
+B's. Run F ran alone, on the same code as run D with documents changed. Run G ran alone on commit 3eec324, whose decks are run F's; its runs took 15 % longer than run F's on the same decks. The powerup bench and its fault cost 32.8
 core-seconds in run F, 0.5 % of the sign-off's runs. Run D read every figure of the sign-off as run F did.
+
+Runs H and I are on the commit that runs the leak deck on KLU with a time-out of 60 minutes (section 5), after the
+project's CI run at commit 436ff3f gave no leak figure inside the 25 minutes it had then. They ran at the same time,
+so the machine's 8 cores were busy while run I ran. Each read every figure of run G, but for leak_agreement,
++135.40 % against +135.48 %. The sign-off's runs took 6665.9 core-seconds in run H and 8678.2 in run I.
 
 ## 2. Stages
 
 The minutes of each stage are given below, from the time stamps that `.ci/run` and `make test` print.
 
-| Stage | Run B, 2 cores | Run C, 8 cores | Run F, 2 cores | What runs |
+| Stage | Run B, 2 cores | Run C, 8 cores | Run H, 2 cores | What runs |
 |-------|----------------|----------------|----------------|-----------|
-| Debian packages, tools, venv and install | 0.4 | 0.3 | 0.5 | apt only where make, patch or coreutils are missing; `pip install -e ".[test]"` |
-| gm/ID tables and Pelgrom Monte Carlo | 1.8 | 1.0 | 2.2 | `ulucap tables`: 4 mismatch runs, then 24 sweeps, JOBS at once |
-| Size, build and predict the default point | 1.2 | 0.9 | 1.3 | `ulucap build`, `ulucap predict`, the centroid check |
-| pytest | 5.0 | 1.6 | 5.7 | 912 tests on JOBS xdist workers (937 in run F) |
-| signoff lif_neuron and sc_synapse, costs table, open list | 35.4 | 15.7 | 54.9 | lock, drc, lvs and pex 8 s; the benches (spec) 34.7 minutes on 2 cores and 15.2 on 8, 97 runs and 66.4 core-minutes in run B (section 6); the faults 40 s and 29 s, no_overlap and quarter_tail each one row at five corners (0.8 core-minutes), and no_guard_ring |
-| Total | 43.6 | 19.5 | 64.5 | from the start of `.ci/run` to its end |
+| Debian packages, tools, venv and install | 0.4 | 0.3 | 0.7 | apt only where make, patch or coreutils are missing; `pip install -e ".[test]"` |
+| gm/ID tables and Pelgrom Monte Carlo | 1.8 | 1.0 | 3.6 | `ulucap tables`: 4 mismatch runs, then 24 sweeps, JOBS at once |
+| Size, build and predict the default point | 1.2 | 0.9 | 2.6 | `ulucap build`, `ulucap predict`, the centroid check |
+| pytest | 5.0 | 1.6 | 10.2 | 912 tests on JOBS xdist workers (950 in run H) |
+| signoff lif_neuron and sc_synapse, costs table, open list | 35.4 | 15.7 | 58.3 | lock, drc, lvs and pex 8 s; the benches (spec) 34.7 minutes on 2 cores and 15.2 on 8, 97 runs and 66.4 core-minutes in run B (section 6); the faults 40 s and 29 s, no_overlap and quarter_tail each one row at five corners (0.8 core-minutes), and no_guard_ring |
+| Total | 43.6 | 19.5 | 75.4 | from the start of `.ci/run` to its end |
 
 pytest takes the gm/ID tables that `make tables` swept in the same run, passed by path in ULUCAP_TABLES and
 checked against their index (DR-23), where it used to sweep its own. In run A it took 4.3 minutes on 2 cores for
@@ -80,7 +87,7 @@ the tolerance of commit cd38ef8 (reltol 1e-5, trtol 1).
 | powerup | powerup, every corner | 1e-3, 7 | 0 spikes at every corner, as at 1e-4, 1; with the fault stale_decision's netlist 1 spike at every corner at both tolerances (helper runs of 2026-12-25 on the schematic) |
 | threshold, passes 1 and 2 | threshold_sigma, tt | 1e-4, 3 | five samples' vfire move 0.05, 0.05, 0.03, 0.00 and 0.01 mV at 1e-5, 0.3: bound 0.2 mV |
 | threshold, run A | rest_level_mismatch misses | 1e-5, 1 | kept |
-| leak | leak_agreement, tt | 1e-5, 7 | tau 205.6 ms against 203.5 ms at trtol 1 (1.0 %); the kit's gates in the method test 96,576 against 96,507 us at 1e-6, 0.7 (0.07 %, bound 2 %) |
+| leak | leak_agreement, tt | 1e-5, 7, KLU | tau 205.6 ms against 203.5 ms at trtol 1 (1.0 %); the kit's gates in the method test 96,576 against 96,507 us at 1e-6, 0.7 (0.07 %, bound 2 %); KLU 205,538 us against Sparse 1.3's 205,612 us (-0.04 %) |
 | settle | settling_agreement misses | 1e-5, 1 | kept |
 | drift | rest_level misses | 1e-5, 1 | kept |
 | psrr | psrr misses | 1e-5, 1 | kept |
@@ -124,7 +131,15 @@ transient cost 246 to 275 core-seconds a corner against 88 to 102.
 
 signoff starts the runs in the order of the specification's rows, not of the configuration's benches, so the leak
 bench starts after the 40 threshold samples. The leak bench has a line of its own, at most 15 core-minutes at
-tt: it takes 12.6 minutes (run B) at reltol 1e-5 trtol 7, and took 21.6 minutes at trtol 1 (run A).
+tt: it took 12.6 minutes (run B) at reltol 1e-5 trtol 7 on Sparse 1.3, and 21.6 minutes at trtol 1 (run A). On the
+slower machine of runs D to G it took 18.1 to 22.0 minutes on Sparse 1.3, and on KLU 14.3 minutes in run H and 22.2
+minutes in run I, which ran beside it.
+
+The leak deck on the neuron (2,661 equations) runs on KLU, which takes three quarters of Sparse 1.3's time on it.
+Over 21 periods at tt the deck took 205 s on KLU and 274 s on Sparse 1.3, each alone on a core, and the whole deck
+read the same tau within 0.04 % (section 4). On the macromodels of the method tests KLU is over 30 times slower,
+so those tests and the integrator's deck keep Sparse 1.3. The leak run's time-out is 60 minutes, twice the longest
+run seen, because the project's CI run at commit 436ff3f gave no leak figure inside the 25 minutes it had then.
 
 ## 6. Core-seconds of the sign-off's runs
 
@@ -156,30 +171,34 @@ corners on a patched copy.
 The 107 runs took 4034.624 core-seconds (67.24 core-minutes).
 Faults with no ngspice run, not counted: no_guard_ring.
 
-The sums of run F (`ulucap costs` after its sign-off) are compared below with run B's. The 117 runs of run F took
-6237.5 core-seconds (103.96 core-minutes).
+The sums of runs F and H (`ulucap costs` after each sign-off) are compared below with run B's. The 117 runs of run F
+took 6237.5 core-seconds (103.96 core-minutes), and those of run H 6665.9 (111.10 core-minutes). Of the decks, only
+the leak deck differs between them: it runs on KLU in run H.
 
-| Bench or fault | Run B (s) | Run F (s) | F over B |
-|----------------|-----------|-----------|----------|
-| threshold | 906.0 | 1307.7 | 1.44 |
-| leak | 758.5 | 1281.4 | 1.69 |
-| lower_limit | 846.4 | 1275.9 | 1.51 |
-| drift | 694.3 | 1110.3 | 1.60 |
-| psrr | 478.3 | 677.1 | 1.42 |
-| supply | 93.9 | 140.0 | 1.49 |
-| fault quarter_tail | 32.7 | 65.1 | 1.99 |
-| int_leak | 40.0 | 62.8 | 1.57 |
-| clock | 38.2 | 57.8 | 1.51 |
-| int_weight | 32.4 | 53.0 | 1.64 |
-| settle | 32.9 | 49.9 | 1.51 |
-| int_drift | 29.2 | 39.8 | 1.36 |
-| fault no_overlap | 15.3 | 29.9 | 1.96 |
-| weight | 16.9 | 25.7 | 1.52 |
-| int_settle | 14.9 | 21.7 | 1.46 |
-| fault stale_decision | | 19.2 | new |
-| powerup | | 13.7 | new |
-| ota_dc | 4.7 | 6.8 | 1.45 |
-| Total | 4034.6 | 6237.5 | 1.55 |
+| Bench or fault | Run B (s) | Run F (s) | F over B | Run H (s) | H over B |
+|----------------|-----------|-----------|----------|-----------|----------|
+| threshold | 906.0 | 1307.7 | 1.44 | 1778.9 | 1.96 |
+| leak | 758.5 | 1281.4 | 1.69 | 858.2 | 1.13 |
+| lower_limit | 846.4 | 1275.9 | 1.51 | 1309.1 | 1.55 |
+| drift | 694.3 | 1110.3 | 1.60 | 1021.6 | 1.47 |
+| psrr | 478.3 | 677.1 | 1.42 | 991.8 | 2.07 |
+| supply | 93.9 | 140.0 | 1.49 | 223.8 | 2.38 |
+| fault quarter_tail | 32.7 | 65.1 | 1.99 | 60.3 | 1.84 |
+| int_leak | 40.0 | 62.8 | 1.57 | 57.9 | 1.45 |
+| clock | 38.2 | 57.8 | 1.51 | 53.6 | 1.40 |
+| int_weight | 32.4 | 53.0 | 1.64 | 40.5 | 1.25 |
+| settle | 32.9 | 49.9 | 1.51 | 87.5 | 2.66 |
+| int_drift | 29.2 | 39.8 | 1.36 | 40.1 | 1.37 |
+| fault no_overlap | 15.3 | 29.9 | 1.96 | 29.1 | 1.90 |
+| weight | 16.9 | 25.7 | 1.52 | 56.8 | 3.36 |
+| int_settle | 14.9 | 21.7 | 1.46 | 21.3 | 1.43 |
+| fault stale_decision |  | 19.2 | new | 13.3 | new |
+| powerup |  | 13.7 | new | 12.2 | new |
+| ota_dc | 4.7 | 6.8 | 1.45 | 9.8 | 2.09 |
+| Total | 4034.6 | 6237.5 | 1.55 | 6665.9 | 1.65 |
+
+In run H, which ran beside run I for its first 44 minutes, the other benches took 1.25 to 3.36 times their core-seconds
+of run B, and the leak deck on KLU 1.13 times.
 
 The runs of run B, each bench at each corner and sample, are listed below (`ulucap costs --runs`).
 
@@ -336,17 +355,19 @@ and F also caught the fourth, stale_decision, which fails powerup/schematic at e
 
 The items below are not met, or rest on less than their rule asks.
 
-- Run F took 64.5 minutes on 2 cores and run G 76.7, over the 45 of this page and the 60 of the plan. The same decks ran about
-  1.5 times as slowly on the machine that day as in run B (section 1), and run B took 43.6 minutes, 1.4 minutes
-  inside the 45. The powerup bench and its fault add 32.8 core-seconds. Once the neuron is laid out its benches
+- Run H took 75.4 minutes on 2 cores, as runs F and G took 64.5 and 76.7, over the 45 of this page and the 60 of
+  the plan. The same decks ran 1.5 to 2 times as slowly on the machine that day as in run B (section 1), and run B
+  took 43.6 minutes, 1.4 minutes inside the 45. The powerup bench and its fault add 32.8 core-seconds. Once the neuron is laid out its benches
   will cost about 1.85 times as much (section 3), so the benches over their cap (section 5) will not fit then.
+- The leak run took 14.3 minutes on KLU in run H, inside its line of 15 core-minutes, and 22.2 minutes in run I,
+  over it. On Sparse 1.3 it took 18.1 to 22.0 minutes in runs D to G.
 - In run F the last lower_limit run (ff_hv, 4.9 minutes) ran alone on one core while the other was idle, because
   signoff starts the runs in the order of the rows and the lower-limit rows are the configuration's last.
 - Six benches stay over their cap a corner or a sample: supply, drift, psrr, threshold, lower_limit and, on the
   extracted integrator, int_leak. Together they take 51.0 of the 66.4 core-minutes of the benches. All but supply
   keep reltol 1e-5 trtol 1, in whole or in part, because a row of theirs misses or has a small margin; supply,
   drift and lower_limit run the number of periods that their definitions fix.
-- leak_agreement misses on the schematic: tau 205.6 ms against the predicted 87.3 ms (+135 %), on signoff/pending.
+- leak_agreement misses on the schematic: tau 205.5 ms against the predicted 87.3 ms (+135 %), on signoff/pending.
 - The threshold bench's passes meet their tolerance test on five samples with no margin beyond them (section 4).
 - The lower-limit bench's run at ten times tighter tolerance at ss_hv stopped on "Timestep too small" at reltol
   1e-6 and at trtol 0.1, so it has no pair; it keeps reltol 1e-5 trtol 1 by the rule for a small margin.

@@ -127,7 +127,7 @@ Each bench's tolerance and short form are given in "Ulucap: CI budget", sections
 | psrr/schematic | ff_lv | 38.02 dB | at least 40 dB | missed by 1.98 dB; with ota_fc, cap_array and switches extracted, missed at tt and ss_lv too |
 | weight_agreement/schematic | tt | +0.12 % | within 10 % | 9.88 % |
 | settling_agreement/schematic | tt | -62.5 % (62.9 ns against 167.7 ns) | within 10 % | missed |
-| leak_agreement/schematic | tt | +135 % (205.6 ms against 87.3 ms) | within 10 % | missed |
+| leak_agreement/schematic | tt | +135 % (205.5 ms against 87.3 ms, run H) | within 10 % | missed |
 | clock_gap (goal on the schematic) | ff_hv | 7.29 ns | at least 5 ns | 2.29 ns |
 | clock_lead (goal on the schematic) | ff_hv | 4.09 ns | at least 2 ns | 2.09 ns |
 | lower_limit_x (goal on the schematic) | ss_hv | 0.26 mV | at most 1 mV | 0.74 mV |
@@ -151,7 +151,7 @@ and switches extracted, psrr also misses 40 dB at tt and ss_lv.
 The settling agreement misses because the prediction reads the extracted cells' capacitances while the
 schematic has no diffusion or wiring capacitance; it stands on signoff/pending as a row of its own. The leak
 bench runs its two start levels (a quarter and three quarters of the swing) as two instances of the neuron for
-200 periods at tt. Its tau of 205.6 ms is 2.35 times the prediction, while int_leak on the same cells' schematics
+200 periods at tt. Its tau of 205.5 ms (run H) is 2.35 times the prediction, while int_leak on the same cells' schematics
 with ideal clocks (`signoff sim signoff/lif_neuron.toml int_leak --corner tt --schematic`) reads 101.5 ms, so a part of the neuron outside the integrator roughly halves the leak. The
 cause is not found yet, and leak_agreement/schematic stands on signoff/pending with the figure.
 

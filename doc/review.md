@@ -21,7 +21,7 @@ work). "Open" means nothing answers it yet.
 | DR-12 weight bench from mid-swing | The weight bench presets MEM to mid-swing and runs VCM + a and VCM - a from there, each inside the swing; int_weight reads -0.27 % to -0.35 % over the corners on the extracted integrator. | answered |
 | DR-13 CI time | doc/ci-budget.md gives each stage's minutes in two CI runs of 2026-12-24 at commit c3dea82: 5.6 minutes on 8 cores and 9.8 minutes on 2 cores, against the 60 minutes of the budget. Resistance extraction ("rc") is not used yet: every cell is extracted with "c", the default. | measured for this stage of the work |
 | DR-14 one tolerance for every bench | Each bench names its reltol and trtol on its own `.options` line, which ngspice obeys over the configuration's (tests/test_spice_options.py); the configuration sets the loosest, reltol 1e-3 trtol 7. Weight, supply, clock and the threshold bench's passes are looser than before, each checked at its worst corner against a run ten times tighter; the benches on the neuron start from an initial condition in place of preset steps. The sign-off's runs fell from about 186 core-minutes in the benches and 50 in the faults (commit cd38ef8) to 67.2 core-minutes in all (run B), and `.ci/run` takes 43.6 minutes on 2 cores (CI budget, sections 1 to 6). Benches over 16 core-seconds a corner are named there with their cost and reason. | answered; the benches that keep the tight tolerance stay over the cap |
-| DR-20 leak bench within 15 core-minutes | The leak bench on the neuron keeps 200 cycles and its two instances in one transient, starts from an initial condition at its two levels, and runs at reltol 1e-5 with the default trtol (its kit-switch test within 0.1 % at ten times tighter; tau within 1.0 % of trtol 1 on the neuron). It takes 12.6 core-minutes at tt (run B), and signoff judges leak_agreement on the schematic: tau 205.6 ms against the predicted 87.3 ms (+135 %), pending with that figure. signoff starts it after the threshold samples, in the order of the specification's rows. | measured; the row misses |
+| DR-20 leak bench within 15 core-minutes | The leak bench on the neuron keeps 200 cycles and its two instances in one transient, starts from an initial condition at its two levels, and runs at reltol 1e-5 with the default trtol (its kit-switch test within 0.1 % at ten times tighter; tau within 1.0 % of trtol 1 on the neuron). It took 12.6 core-minutes at tt in run B and 14.3 on KLU in run H (22.2 in run I, over its line), and signoff judges leak_agreement on the schematic: tau 205.5 ms against the predicted 87.3 ms (+135 %), pending with that figure. signoff starts it after the threshold samples, in the order of the specification's rows. | measured; the row misses |
 | DR-23 tables swept twice in CI | pytest takes the tables of `make tables` by path (ULUCAP_TABLES, set by the Makefile) and refuses them unless their index is that of a full sweep by the same code, with every file present (tests/test_swept_tables.py: the reduced table, no index, another grid, a missing file). pytest took 4.3 minutes on 2 cores in run A. | answered |
 | DR-24 tolerance test where a margin is small | The tolerance checks ran at each row's worst corner, with the bound of a tenth of the margin or 1 % of the limit, and for threshold_sigma five samples at tt each within 0.2 mV (CI budget, section 4). psrr, settle, drift, lower_limit and run A of the threshold bench keep reltol 1e-5 trtol 1, because their rows miss or, for lower_limit_mem, the margin of 25.5 mV is under a tenth of 0.7 V. | answered |
 | DR-25 and DR-26 settling near VTH and on inhibitory steps | The settle benches step once, excitatory, from mid-swing. The neuron's datasheet, the README and signoff/pending say so, and that steps ending near VTH and inhibitory steps settle past 200 ns. | open |
