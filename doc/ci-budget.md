@@ -19,6 +19,8 @@ gave 2.
 | G | 3eec324 | 2 | 76.7 | exit 0; as run F, with the same figures; the sign-off's runs took 7152.1 core-seconds against run F's 6237.5 |
 | H | b03592c | 2 | 75.4 | exit 0; both `signoff run` SIGNOFF OPEN, every failure on signoff/pending, four faults caught; pytest 950 passed, 7 listed misses; beside run I |
 | I | b03592c | 6 | 43.8 | exit 0; as run H, with the same figures; on cores 2 to 7, beside run H |
+| J | 554394a | 2 | 61.9 | exit 0; as run H, with the same figures; pytest 950 passed, 7 listed misses; beside run K for its first 27 minutes |
+| K | 554394a | 6 | 27.4 | exit 0; as run H, with the same figures; on cores 2 to 7 |
 
 Run A had the leak bench at trtol 1 (21.6 core-minutes). Run B differs from it only in the leak bench's trtol
 (section 4) and in the reasons of signoff/pending. At commit 135fc18, whose design cd38ef8 carries, the same CI took 55.3 minutes on 8 cores, and
@@ -35,7 +37,9 @@ core-seconds in run F, 0.5 % of the sign-off's runs. Run D read every figure of 
 Runs H and I are on the commit that runs the leak deck on KLU with a time-out of 60 minutes (section 5), after the
 project's CI run at commit 436ff3f gave no leak figure inside the 25 minutes it had then. They ran at the same time,
 so the machine's 8 cores were busy while run I ran. Each read every figure of run G, but for leak_agreement,
-+135.40 % against +135.48 %. The sign-off's runs took 6665.9 core-seconds in run H and 8678.2 in run I.
++135.40 % against +135.48 %. The sign-off's runs took 6665.9 core-seconds in run H and 8678.2 in run I. Runs J
+and K repeat them on the next commit, which changes documents only; their runs took 5665.3 and 5460.5
+core-seconds, and the leak run 742 s and 828 s.
 
 ## 2. Stages
 
@@ -355,7 +359,7 @@ and F also caught the fourth, stale_decision, which fails powerup/schematic at e
 
 The items below are not met, or rest on less than their rule asks.
 
-- Run H took 75.4 minutes on 2 cores, as runs F and G took 64.5 and 76.7, over the 45 of this page and the 60 of
+- Run H took 75.4 minutes on 2 cores and run J 61.9, as runs F and G took 64.5 and 76.7, over the 45 of this page and the 60 of
   the plan. The same decks ran 1.5 to 2 times as slowly on the machine that day as in run B (section 1), and run B
   took 43.6 minutes, 1.4 minutes inside the 45. The powerup bench and its fault add 32.8 core-seconds. Once the neuron is laid out its benches
   will cost about 1.85 times as much (section 3), so the benches over their cap (section 5) will not fit then.
