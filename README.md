@@ -45,7 +45,7 @@ with every failure on signoff/pending.
 | Neuron on its schematic: leak at tt | 205.5 ms, +135 % on the prediction of 87.3 ms | within 10 % (leak_agreement); missed |
 | Guard-ring and common-centroid checks | pass | |
 | Faults no_overlap, quarter_tail, stale_decision, no_guard_ring | caught | |
-| `.ci/run` on a clean clone | 61.9 minutes on 2 cores (run J), 75.4 in run H on the same decks; run B took 43.6 minutes on the same machine when it ran the same decks 1.5 to 2 times as fast | 45 minutes; missed |
+| `.ci/run` on a clean clone | 61.9 minutes on 2 cores (run J), 75.4 in run H on the same decks; run B took 43.6 minutes on the same machine when it ran the same decks 1.4 to 2 times as fast | 45 minutes; missed |
 
 The rest level lies above VTH, so the integrator as built drifts to threshold with no input (design review
 DR-1). The gain at each corner and at the crossings is given in doc/ota_fc.md, and the integrator's figures in
